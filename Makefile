@@ -1,0 +1,71 @@
+# ----------------------------------------------------------------------------
+# Makefile  build, tests and sign-off of cassar
+# ----------------------------------------------------------------------------
+
+SHELL   := /bin/bash
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+GROUPS  := measure trim cosim logic signoff
+
+.PHONY: all cdac test convert clean $(addprefix test-,$(GROUPS))
+
+all: cdac cosim
+
+include rtl/Makefile.inc
+
+# ============================================================================
+# Array netlist
+# ============================================================================
+
+cdac: circuit/cdac.spice
+
+circuit/cdac.spice: circuit/cdac.tcl
+	tclsh circuit/cdac.tcl $@
+
+# ============================================================================
+# Tests
+# ============================================================================
+
+# Every group runs even when an earlier one fails; the last line counts groups.
+test: all
+	@passed=0; failed=0; \
+	for group in $(GROUPS); do \
+	    if $(MAKE) --no-print-directory test-$$group; then \
+	        passed=$$((passed + 1)); \
+	    else \
+	        failed=$$((failed + 1)); echo "FAILED: test-$$group"; \
+	    fi; \
+	done; \
+	echo "$$passed passed, $$failed failed"; \
+	test $$failed -eq 0
+
+test-measure:
+	tclsh tests/test_measure.tcl
+
+test-trim:
+	python3 tests/test_trim.py
+
+test-cosim: cosim-test
+
+test-logic: logic-test
+
+# The verdict is the last line; SIGNOFF FAIL and ERROR exit non-zero.
+test-signoff: all
+	@echo "pending rows:"; sed 's/^/  /' signoff/pending
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
+	    code=$${PIPESTATUS[0]}; \
+	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	    test $$code -eq 0 || status=1; \
+	done; \
+	exit $$status
+
+# ============================================================================
+# Whole converter at typical
+# ============================================================================
+
+convert: all
+	signoff sim signoff/cassar.toml sine --corner tt
+
+clean:
+	rm -rf build

@@ -1,0 +1,52 @@
+* sine.sp  whole converter, -1 dBFS tone, 7 cycles in 32 samples
+.option num_threads=1 method=gear reltol=1e-4
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/circuit/cassar.spice
+
+* record
+* the phase puts the sample nearest a zero crossing a quarter bin away
+.param nsamp=32 ncyc=7 tfirst=4.001u
+.param fin={ncyc/nsamp*100k} amp={0.8*pow(10, -1/20)/2}
+.param phase={(3.14159265/64 - 2*3.14159265*fin*tfirst)*180/3.14159265}
+
+.include $ROOT/benches/frame.inc
+
+* input through 1 kOhm a side
+vinp  inp_s 0 sin(0.6 {amp}  {fin} 0 0 {phase})
+vinn  inn_s 0 sin(0.6 {-amp} {fin} 0 0 {phase})
+rinp  inp_s inp 1k
+rinn  inn_s inn 1k
+
+* trim at mid code
+vt5   trim5 0 {vdd}
+vt4   trim4 0 0
+vt3   trim3 0 0
+vt2   trim2 0 0
+vt1   trim1 0 0
+vt0   trim0 0 0
+
+.control
+set num_threads=1
+save done vddd dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+tran 100n 323u
+let half = vecmax(v(vddd))/2
+shell rm -f codes.txt
+let k = 0
+while k < 32
+  let tk = 4.001u + k*10u
+  meas tran tdone when v(done)=$&half rise=1 td=$&tk
+  let tread = tdone + 20n
+  let code = 0
+  let bit = 9
+  while bit >= 0
+    meas tran vb find v(dout$&bit) at=$&tread
+    if vb > half
+      let code = code + 2^bit
+    end
+    let bit = bit - 1
+  end
+  echo "$&code" >> codes.txt
+  let k = k + 1
+end
+.endc
+.end

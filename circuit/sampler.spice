@@ -1,0 +1,25 @@
+* ----------------------------------------------------------------------------
+* sampler.spice  top-plate transmission-gate samplers
+* ----------------------------------------------------------------------------
+.subckt cassar_sampler VINP VINN TOPP TOPN CLK VDDA VSSA
+
+* clock buffer
+* two stages so the NMOS gate follows CLK and the PMOS gate its complement
+xbuf1p clkb  CLK   VDDA VDDA sg13_lv_pmos w=4u   l=0.13u ng=2
+xbuf1n clkb  CLK   VSSA VSSA sg13_lv_nmos w=2u   l=0.13u ng=1
+xbuf2p clkt  clkb  VDDA VDDA sg13_lv_pmos w=8u   l=0.13u ng=4
+xbuf2n clkt  clkb  VSSA VSSA sg13_lv_nmos w=4u   l=0.13u ng=2
+
+* P side switch
+* Ron 1.85 kOhm worst at 0.5 V, ss 1.08 V 0 C, where both devices sit near threshold
+xswpn VINP  clkt  TOPP  VSSA sg13_lv_nmos w=16u  l=0.13u ng=8
+xswpp VINP  clkb  TOPP  VDDA sg13_lv_pmos w=32u  l=0.13u ng=16
+
+* N side switch
+xswnn VINN  clkt  TOPN  VSSA sg13_lv_nmos w=16u  l=0.13u ng=8
+xswnp VINN  clkb  TOPN  VDDA sg13_lv_pmos w=32u  l=0.13u ng=16
+
+* wire loads
+cwclkb clkb  VSSA 5f
+cwclkt clkt  VSSA 5f
+.ends cassar_sampler

@@ -1,0 +1,2 @@
+* stand-in header for trim tests
+.param vdd=1.2
