@@ -18,8 +18,8 @@ rrb   vrb_s vrb 1k
 vrst  rst_s 0 pwl(0 0 300n 0 302n {vddd} 400n {vddd} 402n 0 1u 0 1.002u {vddd})
 rrst  rst_s rst_n 100
 
-* clock, track 3 us from 1 us, convert 7 us, 2 ns edges through 100 Ohm
-vclk  clk_s 0 pulse(0 {vddd} 1u 2n 2n 2.998u 10u)
+* clock from 1 us, high clk_high (track) in clk_period, 2 ns edges through 100 Ohm
+vclk  clk_s 0 pulse(0 {vddd} 1u 2n 2n {clk_high} {clk_period})
 rclk  clk_s clk 100
 
 xadc  inp inn vrt vcm vrb clk rst_n trim5 trim4 trim3 trim2 trim1 trim0

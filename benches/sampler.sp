@@ -1,5 +1,5 @@
 * sampler.sp  sampler with its array load, -1 dBFS 21.09 kHz, 128 samples
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 .param fin=21.09k amp={0.8*pow(10, -1/20)/2} phase=0.3
@@ -27,6 +27,15 @@ xsmp  inp inn topp topn clk vdda 0 cassar_sampler
 xarp  topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 0 cassar_cdac
 xarn  topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 vcm 0 cassar_cdac
 
+* comparator held in reset, trim at mid code
+xcmp  topp topn 0 outp outn dec vdda 0 0 0 0 0 vdda 0 cassar_comparator
+
+* on-resistance of a third switch pair, swept in the DC analysis alone
+vron  ron_in 0 0.6
+vrond ron_s ron_in 0.01
+vronm ron_s ron_top 0
+xron  ron_in ron_in ron_top ron_top2 vdda vdda 0 cassar_sampler
+
 * bottom plates held at VCM by their drivers
 xdp8 0 0 bp8 vrt vcm vrb vdda 0 cassar_driver
 xdp7 0 0 bp7 vrt vcm vrb vdda 0 cassar_driver
@@ -48,18 +57,20 @@ xdn1 0 0 bn1 vrt vcm vrb vdda 0 cassar_driver
 
 .control
 set num_threads=1
-save topp topn clk
-tran 10n 1283u
+save topp topn clk vronm#branch
+dc vron 0.2 1.0 0.05
+let ron = abs(0.01/i(vronm))
+let ron_max = vecmax(ron)
+echo "ron_max_ohm = $&ron_max"
+tran 100n 1283u
 let vd = v(topp) - v(topn)
-let samples = vector(128)
+shell rm -f samples.txt
 let k = 0
 while k < 128
   let tk = 3u + k*10u + 1u
   meas tran sk find vd at=$&tk
-  let samples[k] = sk
+  echo "$&sk" >> samples.txt
   let k = k + 1
 end
-wrdata samples.txt samples
-meas tran ron_check find vd at=2.5u
 .endc
 .end

@@ -55,4 +55,9 @@ cwclkc clkc  VSSA 5f
 cwrdy  ready VSSA 5f
 cwdec  dec   VSSA 5f
 cwen   en    VSSA 5f
+
+* reference rails along the 17 drivers
+cwvrt  VRT   VSSA 100f
+cwvcm  VCM   VSSA 100f
+cwvrb  VRB   VSSA 100f
 .ends cassar

@@ -11,7 +11,8 @@ xbuf2p clkt  clkb  VDDA VDDA sg13_lv_pmos w=8u   l=0.13u ng=4
 xbuf2n clkt  clkb  VSSA VSSA sg13_lv_nmos w=4u   l=0.13u ng=2
 
 * P side switch
-* Ron 1.85 kOhm worst at 0.5 V, ss 1.08 V 0 C, where both devices sit near threshold
+* Ron peaks near 0.55 V, where both devices sit near threshold; the sampler
+* bench reads 2.7 kOhm there at ss, 1.08 V, 0 C, which the 72 dB SFDR allows
 xswpn VINP  clkt  TOPP  VSSA sg13_lv_nmos w=16u  l=0.13u ng=8
 xswpp VINP  clkb  TOPP  VDDA sg13_lv_pmos w=32u  l=0.13u ng=16
 

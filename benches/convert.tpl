@@ -1,0 +1,58 @@
+* ----------------------------------------------------------------------------
+* convert.tpl  whole converter, 8 DC levels across +-90 % of full scale
+* ----------------------------------------------------------------------------
+* Deck body filled by the convert bench with the trim code it found.
+.option num_threads=1
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/circuit/cassar.spice
+.param clk_high=2.998u clk_period=10u
+.include $ROOT/benches/frame.inc
+
+* levels at code centres, changed in each track phase
+* gain is the step attenuation (Ctot + Cp)/Ctot with about 100 fF of
+* top-plate parasitic, so the levels land near code centres
+.param lsb=1.5625m gain=1.06
+.param x0=-459.5 x1=-328.5 x2=-197.5 x3=-65.5 x4=66.5 x5=197.5 x6=328.5 x7=459.5
+vdiff diff 0 pwl(0 {x0*lsb/gain} 11.5u {x0*lsb/gain} 11.502u {x1*lsb/gain}
++                21.5u {x1*lsb/gain} 21.502u {x2*lsb/gain} 31.5u {x2*lsb/gain}
++                31.502u {x3*lsb/gain} 41.5u {x3*lsb/gain} 41.502u {x4*lsb/gain}
++                51.5u {x4*lsb/gain} 51.502u {x5*lsb/gain} 61.5u {x5*lsb/gain}
++                61.502u {x6*lsb/gain} 71.5u {x6*lsb/gain} 71.502u {x7*lsb/gain})
+binp   inp_s 0 v={vcm + v(diff)/2}
+binn   inn_s 0 v={vcm - v(diff)/2}
+rinp   inp_s inp 1k
+rinn   inn_s inn 1k
+
+* trim pins
+vt5    trim5 0     {$T5*vdd}
+vt4    trim4 0     {$T4*vdd}
+vt3    trim3 0     {$T3*vdd}
+vt2    trim2 0     {$T2*vdd}
+vt1    trim1 0     {$T1*vdd}
+vt0    trim0 0     {$T0*vdd}
+
+.control
+set num_threads=1
+save done vddd diff dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+tran 100n 83u
+let half = vecmax(v(vddd))/2
+let k = 0
+while k lt 8
+  let tk = 4.001u + k*10u
+  meas tran level find v(diff) at=$&tk
+  meas tran tdone when v(done)=$&half rise=1 td=$&tk
+  let tread = tdone + 20n
+  let code = 0
+  let bit = 9
+  while bit ge 0
+    meas tran vb find v(dout$&bit) at=$&tread
+    if vb gt half
+      let code = code + 2^bit
+    end
+    let bit = bit - 1
+  end
+  let level_lsb = level/1.5625m
+  echo "level_$&k = $&level_lsb code $&code"
+  let k = k + 1
+end
+.endc

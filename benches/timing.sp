@@ -1,0 +1,80 @@
+* timing.sp  whole converter, levels with small residues at D1, D9, D10
+* Gear with a tight reltol: trap and a loose gear both stopped on a
+* too-small timestep while the comparator hung on a 0.05 LSB residue.
+.option num_threads=1 method=gear reltol=1e-4
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/circuit/cassar.spice
+* track 3 us, convert 7 us
+.param clk_high=2.998u clk_period=10u
+.include $ROOT/benches/frame.inc
+
+* levels in LSB at the comparator
+* gain is the step attenuation (Ctot + Cp)/Ctot with about 100 fF of
+* top-plate parasitic; residues: D1 +0.05 and -0.05, D10 +0.05,
+* D9 +0.05, D9 +0.5, D1 and D10 -0.5
+.param lsb=1.5625m gain=1.06
+.param x0=0.05  x1=-0.05 x2=1.05 x3=-1.95 x4=2.5 x5=-0.5
+.param d0={x0*lsb/gain} d1={x1*lsb/gain} d2={x2*lsb/gain}
+.param d3={x3*lsb/gain} d4={x4*lsb/gain} d5={x5*lsb/gain}
+
+* differential level, changed in each track phase
+vdiff diff 0 pwl(0 {d0} 11.5u {d0} 11.502u {d1} 21.5u {d1} 21.502u {d2}
++                31.5u {d2} 31.502u {d3} 41.5u {d3} 41.502u {d4}
++                51.5u {d4} 51.502u {d5})
+binp  inp_s 0 v={vcm + v(diff)/2}
+binn  inn_s 0 v={vcm - v(diff)/2}
+rinp  inp_s inp 1k
+rinn  inn_s inn 1k
+
+* trim at mid code
+vt5   trim5 0 {vdd}
+vt4   trim4 0 0
+vt3   trim3 0 0
+vt2   trim2 0 0
+vt1   trim1 0 0
+vt0   trim0 0 0
+
+.control
+set num_threads=1
+save done vddd xadc.ready dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
+tran 100n 63u
+let half = vecmax(v(vddd))/2
+let ideal = vector(6)
+let ideal[0] = 512
+let ideal[1] = 511
+let ideal[2] = 513
+let ideal[3] = 510
+let ideal[4] = 514
+let ideal[5] = 511
+let margin = 10
+let code_error = 0
+let k = 0
+while k < 6
+  let tk = 4.001u + k*10u
+  meas tran tlast when v(xadc.ready)=$&half fall=10 td=$&tk
+  let left = (tk + 7u - tlast)*1e6
+  if left < margin
+    let margin = left
+  end
+  meas tran tdone when v(done)=$&half rise=1 td=$&tk
+  let tread = tdone + 20n
+  let code = 0
+  let bit = 9
+  while bit >= 0
+    meas tran vb find v(dout$&bit) at=$&tread
+    if vb > half
+      let code = code + 2^bit
+    end
+    let bit = bit - 1
+  end
+  let miss = abs(code - ideal[k])
+  if miss > code_error
+    let code_error = miss
+  end
+  echo "level $&k code $&code"
+  let k = k + 1
+end
+echo "margin_us = $&margin"
+echo "code_error_lsb = $&code_error"
+.endc
+.end

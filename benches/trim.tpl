@@ -1,0 +1,70 @@
+* ----------------------------------------------------------------------------
+* trim.tpl  comparator and its load, inputs at VCM, one run of decisions
+* ----------------------------------------------------------------------------
+* Deck body for the production trim. The bench script fills $PDK_ROOT and
+* the noise before the trim fills the @ fields.
+* The 0.5 ns step ceiling matters: with a step of nanoseconds the
+* integrator holds the latch at its balance point for good, a hang that no
+* real device noise would allow.
+.option num_threads=1
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+
+* supplies and common mode
+vdda   vdda  0     pwl(0 0 200n {vdd})
+vddd   vddd  0     pwl(0 0 200n {vddd})
+vcm    vcm_s 0     {vcm}
+rcm    vcm_s vcm   1k
+
+* inputs through 1 kOhm a side
+* The noise is the comparator's .noise estimate, held 50 ns a value so each
+* decision sees about one draw.
+voff   inp_o vcm   {@VIN_UV@*1e-6}
+vnoise inp_s inp_o dc 0 trrandom(2 50n 25n {$NOISE_UV*1e-6} 0)
+rinp   inp_s inp   1k
+rinn   vcm   inn   1k
+
+* array load on both inputs, bottom plates at VCM
+xarp   inp vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cassar_cdac
+xarn   inn vcm vcm vcm vcm vcm vcm vcm vcm vcm 0 cassar_cdac
+
+* trim pins
+vt5    trim5 0     {@T5@*vdd}
+vt4    trim4 0     {@T4@*vdd}
+vt3    trim3 0     {@T3@*vdd}
+vt2    trim2 0     {@T2@*vdd}
+vt1    trim1 0     {@T1@*vdd}
+vt0    trim0 0     {@T0@*vdd}
+
+* enable from a kit buffer, free-running loop
+ven    en_s  0     pwl(0 0 400n 0 402n {vddd})
+ren    en_s  en_a  100
+xenbuf en    en_a  vddd  0 sg13g2_buf_1
+xcmp   inp inn clkc outp outn dec trim5 trim4 trim3 trim2 trim1 trim0 vdda 0
++      cassar_comparator
+xrdy   outp outn en clkc ready vdda 0 cassar_readydet
+
+* SAR input loads
+xldr   readyl ready vddd 0 sg13g2_buf_1
+xldd   decl   dec   vddd 0 sg13g2_buf_1
+
+.control
+set num_threads=1
+save ready dec vdda
+let count = @COUNT@
+let tstop = 600n + count*250n
+tran 0.5n $&tstop
+let half = vecmax(v(vdda))/2
+let i = 1
+while i <= count
+  let tf = -1
+  meas tran tf when v(ready)=$&half fall=$&i
+  let d = -1
+  if tf gt 0
+    let tread = tf - 1n
+    meas tran vd find v(dec) at=$&tread
+    let d = vd gt half
+  end
+  echo "dec_$&i = $&d"
+  let i = i + 1
+end
+.endc

@@ -1,0 +1,135 @@
+=====================================
+cassar design review findings
+=====================================
+
+1 Findings on the plan
+======================
+
+The plan was read by reviewers with no part in it, who worked concrete cases
+through it by hand. The table below lists each fault they showed, the fix that
+was taken into the design and the test or run that covers it. A cover marked
+"not built yet" stands on the pending list, signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A trim code found in a comparator deck is applied to the converter,
+       whose seed draws other devices, so about 3.6 LSB of offset is left.
+     - high
+     - Each trim runs in the deck where it acts. The convert bench trims the
+       whole converter (inputs at VCM, majority of D1) in a deck with the
+       same instance order as its linearity deck. The trim bench trims the
+       comparator alone. No code or offset passes between decks.
+     - convert bench (dc_linearity), which prints the untrimmed offset, code
+       and residual of each run; trim bench (trimmed_offset).
+       model_agreement is not built yet.
+   * - R2
+     - READY taken from latched outputs never falls, and DEC read on READY
+       rising reads a stale 1 at small residues.
+     - high
+     - READY is the XOR of the raw StrongARM outputs, which return to equal
+       at every reset. The SR latch holds DEC, and the SAR control stores DEC
+       on READY falling. Input bridges switch at VDDD/2 with no unknown band.
+     - timing bench at slow_cold with residues of 0.05 and 0.5 LSB at D1, D9
+       and D10, each code checked against the ideal (timing.code_error_lsb);
+       cosim reset deck. The flow's hold check on DEC is not built yet.
+   * - R3
+     - A conversion stalled at the window end read its open bits as 0, so a
+       zero input stalled at D1 gave 0 instead of 512.
+     - medium
+     - On a stall the pending bit reads 1 and the later bits 0, and DONE
+       rises with CLK. The sine record puts no sample at exactly zero.
+     - Icarus logic bench (READY withheld at each decision k = 1 to 11);
+       cosim stall deck (hangs at D1 twice, D4 and D10).
+   * - R4
+     - A binary trim search leaves up to a whole step of residual, the 31 to
+       32 carry sits where offsets cluster, and silent devices repeat one
+       answer.
+     - medium
+     - After the search the trim measures codes c and c+1 and keeps the
+       smaller residual. Codes 0 and 63 fail as out of range. Decisions see
+       a seeded trrandom input noise sized from the comparator's .noise
+       estimate, and each decision has a timeout.
+     - trim tests (synthetic comparators in both signs, near the carry, a
+       case where c+1 wins, beyond the range); trimmed_offset.
+       The 64-code monotonicity run is made by the trimchar bench.
+   * - R5
+     - The model carried no sampled-input gain, so at the 90 % levels it
+       would be off by about 14 LSB.
+     - high
+     - The model will carry the DAC attenuation and an end-to-end gain,
+       offset and cubic term from a front-end transient at the same corner
+       and seed. The transmission gate is sized at slow_cold.
+     - sampler bench prints Ron over 0.2 V to 1.0 V at slow_cold. The model
+       and its gain test are not built yet.
+   * - R6
+     - The 21.09 kHz record over 128 samples is not coherent, so a
+       rectangular spectrum of a perfect sine reads 46 dB.
+     - medium
+     - Non-coherent records use a 4-term Blackman-Harris window with the
+       lobes of DC and the fundamental excluded and harmonics folded.
+     - measurement tests: an ideal tone at three phases reads at least
+       75 dB, a -65 dBc third harmonic reads 65 dB, harmonics in both
+       orders, a record of the wrong length fails.
+   * - R7
+     - With RST_N low from zero supply, Verilator sees no reset edge.
+     - medium
+     - Benches drive RST_N high for 100 ns after the supplies settle, then
+       low until 1 us. The Verilator build uses --x-initial unique.
+     - cosim reset deck (EN, UP, DN, DONE and the first code after the
+       pulse); every converter bench uses the same frame.
+   * - R8
+     - DONE and DOUT left d_cosim in the same step, so a host capturing on
+       DONE saw zero setup.
+     - medium
+     - After D10 the loop runs one more comparator cycle and DONE rises on
+       its READY falling edge, about one cycle after DOUT settles.
+     - Icarus logic bench (DOUT stable from 10 ns before DONE rises until it
+       falls); cosim reset deck (300 ns seen). The converter benches read
+       DOUT at DONE rising.
+   * - R9
+     - On the plan's run times CI did not fit its 120 minutes on two cores.
+     - high
+     - Two seeds a corner for the convert rows, short benches for the faults,
+       minutes stated for every bench.
+     - the timed run recorded in the README.
+   * - R10
+     - The model_sfdr stretch is marginal with a 2 x 2 um unit, and an ideal
+       noiseless quantiser at 21.00 kHz reads 67 to 71 dB.
+     - medium
+     - The model's noise stays on in its spectrum. The unit stays 2 x 2 um.
+     - measurement test with an ideal quantiser at 21.00 kHz (67.6 dB SFDR).
+       The model is not built yet.
+
+2 Findings of the second review
+===============================
+
+A second reading of the plan against the specification gave the case below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The 32-sample sine record has bins 0 to 16. With the window, the lobes
+       of DC and of the tone at bin 7 hide bins 0 to 10, so a fifth harmonic
+       at -50 dBc (bin 3) and most of the noise go uncounted and a true
+       52 dB reads above 56 dB.
+     - high
+     - The record is coherent (7 cycles in 32 samples), so it is measured
+       with no window and every bin but 0 and 7 counts as noise and
+       distortion. The window stays for the two non-coherent records.
+     - measurement test: a coherent record with a -50 dBc fifth harmonic
+       reads at most 50 dB; sine bench uses the coherent mode.

@@ -1,0 +1,93 @@
+#!/usr/bin/env python3
+# =============================================================================
+#  benchrun.py   deck rendering and ngspice runs for command benches
+# =============================================================================
+
+import os
+import re
+import subprocess
+import sys
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    """Header, netlist and run folder that the sign-off tool hands a command bench."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError("not run by the sign-off tool: " + ", ".join(missing) + " unset")
+    for name in names[:2]:
+        if not os.path.isfile(os.environ[name]):
+            raise BenchError(f"{name} names no file: {os.environ[name]}")
+    return os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"]
+
+
+def render(path, values):
+    """Template text with $NAME fields filled; an unfilled field is an error."""
+    with open(path) as handle:
+        text = handle.read()
+    fields = dict(values)
+    fields.setdefault("ROOT", ROOT)
+    fields.setdefault("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+
+    def fill(match):
+        name = match.group(1)
+        if name not in fields:
+            raise BenchError(f"{path}: no value for ${name}")
+        return str(fields[name])
+
+    return re.sub(r"\$([A-Z][A-Z_0-9]*)", fill, text)
+
+
+def body(path, values):
+    """A signoff deck without its title line, ready to follow a header."""
+    text = render(path, values)
+    lines = text.splitlines()
+    if lines and not lines[0].startswith((".", "*")):
+        lines = lines[1:]
+    return "\n".join(line for line in lines if line.strip().lower() != ".end") + "\n"
+
+
+def run(name, text, folder, header, netlist):
+    """Runs one deck in batch mode and returns its output."""
+    deck = os.path.join(folder, name + ".sp")
+    log = os.path.join(folder, name + ".log")
+    # Corner parameters again at the end, so that a deck's own defaults lose.
+    with open(header) as handle:
+        params = "".join(line for line in handle if line.lower().startswith(".param"))
+    with open(deck, "w") as handle:
+        handle.write(f"* {name}\n.include {header}\n.include {netlist}\n{text}{params}.end\n")
+    result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
+                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    with open(log, "w") as handle:
+        handle.write(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
+    for line in result.stdout.splitlines():
+        if re.search(r"\berror\b|timestep too small|singular matrix", line, re.IGNORECASE):
+            raise BenchError(f"ngspice reported '{line.strip()}' in {deck}")
+    return result.stdout
+
+
+def figure(output, name):
+    """The one value printed as 'name = number'; none, two or garbage fails."""
+    values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", output, re.MULTILINE)
+    if len(values) != 1:
+        raise BenchError(f"expected one line '{name} = number', found {len(values)}")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise BenchError(f"'{name}' is not a number: {values[0]}")
+
+
+def main_guard(function):
+    try:
+        function()
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        sys.exit(1)
