@@ -66,6 +66,7 @@ test-signoff: all
 
 convert: all
 	signoff sim signoff/cassar.toml sine --corner tt
+	@echo "codes:"; tr '\n' ' ' < build/signoff/cassar.sim.sine/spec/sine/tt/codes.txt; echo
 
 clean:
 	rm -rf build

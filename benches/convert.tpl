@@ -2,9 +2,11 @@
 * convert.tpl  whole converter, 8 DC levels across +-90 % of full scale
 * ----------------------------------------------------------------------------
 * Deck body filled by the convert bench with the trim code it found.
-.option num_threads=1
+* Gear with a tight reltol, as in every converter deck, because trapezoidal
+* integration stopped on a too-small timestep at comparator edges.
+.option num_threads=1 method=gear reltol=1e-4
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/circuit/cassar.spice
+.include $CIRCUIT/cassar.spice
 .param clk_high=2.998u clk_period=10u
 .include $ROOT/benches/frame.inc
 

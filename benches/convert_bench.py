@@ -16,6 +16,8 @@ ROOT = benchrun.ROOT
 
 def main():
     header, netlist, folder = benchrun.environment()
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    circuit = benchrun.circuit(folder)
 
     # noise estimate of this corner
     noise_text = benchrun.run("cmpnoise", benchrun.body(os.path.join(ROOT, "benches/cmpnoise.sp"), {}),
@@ -28,8 +30,9 @@ def main():
     # the linearity deck, so a seed draws the same devices in both.
     template = os.path.join(folder, "convert_trim_body.tpl")
     with open(template, "w") as handle:
-        handle.write(benchrun.render(os.path.join(ROOT, "benches/convert_trim.tpl"), {"NOISE_UV": noise_uv}))
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts/trim.py"), template, "--count", "5"],
+        noise = benchrun.noise_pwl(noise_uv, 0.6e-6, 1.1e-6, 40, seed, ramp=10e-9)
+        handle.write(benchrun.render(os.path.join(ROOT, "benches/convert_trim.tpl"), {"NOISE_PWL": noise, "CIRCUIT": circuit}))
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts/trim.py"), template, "--count", "3", "--resolution-uv", "100", "--span-uv", "25600"],
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     sys.stdout.write(result.stdout)
     sys.stderr.write(result.stderr)
@@ -39,6 +42,7 @@ def main():
 
     # levels with the chosen code
     bits = {f"T{bit}": (code >> bit) & 1 for bit in range(6)}
+    bits["CIRCUIT"] = circuit
     output = benchrun.run("convert", benchrun.body(os.path.join(ROOT, "benches/convert.tpl"), bits),
                           folder, header, netlist)
     pairs = re.findall(r"^level_(\d) = (\S+) code (\d+)\s*$", output, re.MULTILINE)

@@ -8,14 +8,15 @@
 * step holds the latch at its balance point.
 .option num_threads=1 method=gear reltol=1e-4
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/circuit/cassar.spice
+.include $CIRCUIT/cassar.spice
 .param clk_high=0.198u clk_period=0.6u
 .include $ROOT/benches/frame.inc
 
 * inputs at VCM through 1 kOhm, offset and noise on the P side
-* The noise is the comparator's .noise estimate, one draw a conversion.
+* The noise is a seeded draw of the comparator's .noise estimate, one a
+* conversion, changed in the track phase.
 voff   inp_o vcm_s {@VIN_UV@*1e-6}
-vnoise inp_s inp_o dc 0 trrandom(2 0.6u 1.1u {$NOISE_UV*1e-6} 0)
+vnoise inp_s inp_o $NOISE_PWL
 rinp   inp_s inp   1k
 rinn   vcm_s inn   1k
 

@@ -1,5 +1,7 @@
 * power.sp  whole converter at 100 kS/s, supply and reference power
-.option num_threads=1
+* Gear with a tight reltol, as in every converter deck, because trapezoidal
+* integration stopped on a too-small timestep at comparator edges.
+.option num_threads=1 method=gear reltol=1e-4
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuit/cassar.spice
 * track 3 us, convert 7 us

@@ -1,7 +1,7 @@
 * sine.sp  whole converter, -1 dBFS tone, 7 cycles in 32 samples
-* The 5 ns ceiling on the step is needed: with a free step the transient
-* stopped on a too-small timestep at the first comparator edges.
-.option num_threads=1
+* Gear with a tight reltol: trapezoidal integration, with or without a
+* step ceiling, stopped on a too-small timestep at comparator edges.
+.option num_threads=1 method=gear reltol=1e-4
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/circuit/cassar.spice
 
@@ -32,7 +32,7 @@ vt0   trim0 0 0
 .control
 set num_threads=1
 save done vddd dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 5n 323u
+tran 100n 323u
 let half = vecmax(v(vddd))/2
 shell rm -f codes.txt
 let k = 0

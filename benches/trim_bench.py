@@ -13,6 +13,7 @@ import benchrun
 
 def main():
     header, netlist, folder = benchrun.environment()
+    seed = int(os.environ.get("SIGNOFF_SEED") or 0)
 
     # noise estimate
     noise_text = benchrun.run("cmpnoise", benchrun.body(os.path.join(benchrun.ROOT, "benches/cmpnoise.sp"), {}),
@@ -23,9 +24,10 @@ def main():
     # production trim
     template = os.path.join(folder, "trim_body.tpl")
     with open(template, "w") as handle:
-        handle.write(benchrun.render(os.path.join(benchrun.ROOT, "benches/trim.tpl"), {"NOISE_UV": noise_uv}))
+        noise = benchrun.noise_pwl(noise_uv, 50e-9, 25e-9, 200, seed)
+        handle.write(benchrun.render(os.path.join(benchrun.ROOT, "benches/trim.tpl"), {"NOISE_PWL": noise}))
     result = subprocess.run([sys.executable, os.path.join(benchrun.ROOT, "scripts/trim.py"), template,
-                             "--count", "9"], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                             "--count", "5", "--resolution-uv", "50", "--span-uv", "25600"], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     sys.stdout.write(result.stdout)
     sys.stderr.write(result.stderr)
     if result.returncode != 0:

@@ -4,6 +4,7 @@
 # =============================================================================
 
 import os
+import random
 import re
 import subprocess
 import sys
@@ -44,6 +45,18 @@ def render(path, values):
     return re.sub(r"\$([A-Z][A-Z_0-9]*)", fill, text)
 
 
+def circuit(folder):
+    """Copies of the top level and the SAR control's netlist with $ROOT filled.
+
+    ngspice reads included files itself, so the d_cosim library path in
+    circuit/sar.spice would keep its $ROOT. The copies go beside the decks.
+    """
+    for name in ("cassar.spice", "sar.spice"):
+        with open(os.path.join(folder, name), "w") as handle:
+            handle.write(render(os.path.join(ROOT, "circuit", name), {}))
+    return folder
+
+
 def body(path, values):
     """A signoff deck without its title line, ready to follow a header."""
     text = render(path, values)
@@ -51,6 +64,24 @@ def body(path, values):
     if lines and not lines[0].startswith((".", "*")):
         lines = lines[1:]
     return "\n".join(line for line in lines if line.strip().lower() != ".end") + "\n"
+
+
+def noise_pwl(sigma_uv, period, start, count, seed, ramp=2e-9):
+    """Seeded Gaussian draws held for a period each, with short ramps between.
+
+    trrandom jumps between draws, and a jump in a source with no breakpoint
+    drove the trim decks into too-small timesteps.
+    """
+    draws = random.Random(seed)
+    points = ["0 0"]
+    level = 0.0
+    for index in range(count):
+        edge = start + index * period
+        points.append(f"{edge:.4e} {level:.4e}")
+        level = draws.gauss(0.0, sigma_uv * 1e-6)
+        points.append(f"{edge + ramp:.4e} {level:.4e}")
+    lines = [" ".join(points[i:i + 8]) for i in range(0, len(points), 8)]
+    return "pwl(" + "\n+ ".join(lines) + ")"
 
 
 def run(name, text, folder, header, netlist):
@@ -69,7 +100,7 @@ def run(name, text, folder, header, netlist):
     if result.returncode != 0:
         raise BenchError(f"ngspice failed on {deck} (exit {result.returncode}); see {log}")
     for line in result.stdout.splitlines():
-        if re.search(r"\berror\b|timestep too small|singular matrix", line, re.IGNORECASE):
+        if re.search(r"\berror\b|timestep too small|singular matrix|failed to load|cannot open", line, re.IGNORECASE):
             raise BenchError(f"ngspice reported '{line.strip()}' in {deck}")
     return result.stdout
 
