@@ -26,13 +26,15 @@ def main():
     print(f"noise_uv_rms = {noise_uv:.6g}")
 
     # production trim in this deck
+    # Three decisions a run and a 200 uV resolution, because a run of the
+    # whole converter costs about half a minute of CPU.
     # The trim deck holds the whole converter in the same instance order as
     # the linearity deck, so a seed draws the same devices in both.
     template = os.path.join(folder, "convert_trim_body.tpl")
     with open(template, "w") as handle:
         noise = benchrun.noise_pwl(noise_uv, 0.6e-6, 1.1e-6, 40, seed, ramp=10e-9)
         handle.write(benchrun.render(os.path.join(ROOT, "benches/convert_trim.tpl"), {"NOISE_PWL": noise, "CIRCUIT": circuit}))
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts/trim.py"), template, "--count", "3", "--resolution-uv", "100", "--span-uv", "25600"],
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts/trim.py"), template, "--count", "3", "--resolution-uv", "200", "--span-uv", "25600"],
                             stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     sys.stdout.write(result.stdout)
     sys.stderr.write(result.stderr)

@@ -3,7 +3,7 @@
 * integration stopped on a too-small timestep at comparator edges.
 .option num_threads=1 method=gear reltol=1e-4
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/circuit/cassar.spice
+.include $CIRCUIT/cassar.spice
 * track 3 us, convert 7 us
 .param clk_high=2.998u clk_period=10u
 .include $ROOT/benches/frame.inc

@@ -3,7 +3,7 @@
 * step ceiling, stopped on a too-small timestep at comparator edges.
 .option num_threads=1 method=gear reltol=1e-4
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.include $ROOT/circuit/cassar.spice
+.include $CIRCUIT/cassar.spice
 
 * record
 * the phase puts the sample nearest a zero crossing a quarter bin away

@@ -15,13 +15,13 @@ vddd   vddd  0     pwl(0 0 100n {vddd})
 vcm    vcm_s 0     {vcm}
 rcm    vcm_s vcm   1k
 
-* inputs through 1 kOhm a side
+* inputs through 1 kOhm a side from the VCM source, as from a front end
 * The noise is a seeded draw of the comparator's .noise estimate, held
 * 50 ns a value so each decision sees about one draw.
-voff   inp_o vcm   {@VIN_UV@*1e-6}
+voff   inp_o vcm_s {@VIN_UV@*1e-6}
 vnoise inp_s inp_o $NOISE_PWL
 rinp   inp_s inp   1k
-rinn   vcm   inn   1k
+rinn   vcm_s inn   1k
 
 * array capacitance on both inputs, bottom plates at VCM
 * One 32.8 um square MIM a side (1.62 pF) stands for the 256 units, which

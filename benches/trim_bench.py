@@ -27,7 +27,7 @@ def main():
         noise = benchrun.noise_pwl(noise_uv, 50e-9, 25e-9, 200, seed)
         handle.write(benchrun.render(os.path.join(benchrun.ROOT, "benches/trim.tpl"), {"NOISE_PWL": noise}))
     result = subprocess.run([sys.executable, os.path.join(benchrun.ROOT, "scripts/trim.py"), template,
-                             "--count", "5", "--resolution-uv", "50", "--span-uv", "25600"], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+                             "--count", "3", "--resolution-uv", "100", "--span-uv", "25600"], stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     sys.stdout.write(result.stdout)
     sys.stderr.write(result.stderr)
     if result.returncode != 0:

@@ -84,17 +84,37 @@ def noise_pwl(sigma_uv, period, start, count, seed, ramp=2e-9):
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
+# A run that stops on a too-small timestep is run again with another
+# tolerance, at most twice. The kit's MOS and MIM models stop now and then at
+# a comparator edge; the retried run simulates the same circuit. Retries are
+# counted and printed as sim_retries.
+RETRY_OPTIONS = (".option reltol=5e-5", ".option reltol=2e-4 maxord=2")
+retries = 0
+
+
 def run(name, text, folder, header, netlist):
     """Runs one deck in batch mode and returns its output."""
+    global retries
     deck = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
     # Corner parameters again at the end, so that a deck's own defaults lose.
     with open(header) as handle:
         params = "".join(line for line in handle if line.lower().startswith(".param"))
+    base = f"* {name}\n.include {header}\n.include {netlist}\n{text}{params}"
     with open(deck, "w") as handle:
-        handle.write(f"* {name}\n.include {header}\n.include {netlist}\n{text}{params}.end\n")
+        handle.write(base + ".end\n")
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    for attempt, option in enumerate(RETRY_OPTIONS, 1):
+        if "timestep too small" not in result.stdout.lower():
+            break
+        with open(os.path.join(folder, f"{name}.stop{attempt}.log"), "w") as handle:
+            handle.write(result.stdout)
+        retries += 1
+        with open(deck, "w") as handle:
+            handle.write(base + option + "\n.end\n")
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder,
+                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     with open(log, "w") as handle:
         handle.write(result.stdout)
     if result.returncode != 0:

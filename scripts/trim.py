@@ -257,6 +257,13 @@ def run_ngspice(path, folder, timeout=600):
     return done.returncode, done.stdout + done.stderr
 
 
+# A run that stops on a too-small timestep is run again with another
+# tolerance, at most twice. The kit's MOS and MIM models stop now and then
+# at a comparator edge, and the retried run simulates the same circuit, so
+# its decisions count; every retry is counted in the report.
+RETRY_OPTIONS = (".option reltol=5e-5", ".option reltol=2e-4 maxord=2")
+
+
 class Ngspice:
     """decide() that writes and runs one deck a call."""
 
@@ -271,14 +278,25 @@ class Ngspice:
         self.folder = folder
         self.runner = runner
         self.runs = 0
+        self.retries = 0
 
     def __call__(self, code, vin_uv, count):
         self.runs += 1
         path = os.path.join(self.folder, f"trim_{self.runs:03d}.sp")
+        text = deck(self.template, self.header, self.netlist, code, vin_uv, count)
         with open(path, "w") as handle:
-            handle.write(deck(self.template, self.header, self.netlist, code, vin_uv, count))
+            handle.write(text)
 
         status, output = self.runner(path, self.folder)
+        for attempt, option in enumerate(RETRY_OPTIONS, 1):
+            if status == 0 or "timestep too small" not in output.lower():
+                break
+            with open(path[:-3] + f".stop{attempt}.log", "w") as handle:
+                handle.write(output)
+            self.retries += 1
+            with open(path, "w") as handle:
+                handle.write(text.rstrip().removesuffix(".end").rstrip() + f"\n{option}\n.end\n")
+            status, output = self.runner(path, self.folder)
         with open(path[:-3] + ".log", "w") as handle:
             handle.write(output)
         if status != 0:
@@ -298,6 +316,8 @@ def report(result, stream=sys.stdout):
     print(f"trim_code = {result['trim_code']}", file=stream)
     print(f"residual_mv = {result['residual_mv']:.4f}", file=stream)
     print(f"timeouts = {result['timeouts']}", file=stream)
+    if "sim_retries" in result:
+        print(f"sim_retries = {result['sim_retries']}", file=stream)
 
 
 def main(argv=None):
@@ -334,6 +354,7 @@ def main(argv=None):
             decide = Ngspice(template, header, netlist, os.path.abspath(folder or scratch), runner)
             result = trim(decide, arguments.count, arguments.polarity, arguments.resolution_uv,
                           arguments.span_uv, log if arguments.verbose else None)
+            result["sim_retries"] = decide.retries
     except TrimError as error:
         print(f"trim.py: {error}", file=sys.stderr)
         return 1

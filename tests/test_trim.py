@@ -341,6 +341,44 @@ class NgspiceTest(unittest.TestCase):
         self.assertTrue(os.path.isfile(os.path.join(self.folder, "trim_001.sp")))
         self.assertTrue(os.path.isfile(os.path.join(self.folder, "trim_001.log")))
 
+    def test_retry_after_timestep_stop(self):
+        good = fake_runner(Comparator(-3.0), [])
+        stops = []
+
+        def runner(path, folder):
+            if len(stops) < 1:
+                stops.append(path)
+                return 1, "doAnalyses: TRAN:  Timestep too small; time = 4e-07\n"
+            with open(path) as handle:
+                self.assertIn(trim.RETRY_OPTIONS[0], handle.read())
+            return good(path, folder)
+
+        decide = self.backend(runner)
+        self.assertEqual(len(decide(32, 0.0, 5)), 5)
+        self.assertEqual(decide.retries, 1)
+        self.assertTrue(os.path.isfile(os.path.join(self.folder, "trim_001.stop1.log")))
+
+    def test_retries_run_out(self):
+        def runner(path, folder):
+            return 1, "doAnalyses: TRAN:  Timestep too small; time = 4e-07\n"
+
+        decide = self.backend(runner)
+        with self.assertRaises(trim.TrimError):
+            decide(32, 0.0, 5)
+        self.assertEqual(decide.retries, len(trim.RETRY_OPTIONS))
+
+    def test_other_failure_not_retried(self):
+        calls = []
+
+        def runner(path, folder):
+            calls.append(path)
+            return 1, "Error: unknown subckt\n"
+
+        decide = self.backend(runner)
+        with self.assertRaises(trim.TrimError):
+            decide(32, 0.0, 5)
+        self.assertEqual(len(calls), 1)
+
     def test_ngspice_failure(self):
         decide = self.backend(fake_runner(Comparator(1.0), status=1))
         with self.assertRaisesRegex(trim.TrimError, "exited with 1"):
@@ -409,7 +447,8 @@ class CommandTest(unittest.TestCase):
         self.assertEqual(done.returncode, 0, done.stderr)
         figures = dict(line.split(" = ") for line in done.stdout.splitlines())
         self.assertEqual(list(figures), ["offset_untrimmed_mv", "trim_code", "residual_mv",
-                                         "timeouts"])
+                                         "timeouts", "sim_retries"])
+        self.assertEqual(figures["sim_retries"], "0")
         self.assertAlmostEqual(float(figures["offset_untrimmed_mv"]), 5.0, delta=0.011)
         self.assertEqual(figures["trim_code"], "40")
         self.assertAlmostEqual(float(figures["residual_mv"]), -0.2, delta=0.011)

@@ -15,4 +15,7 @@ model.
 
 ## Fix
 
-The deck gives the VCM rail the same 100 fF wire load as the top level.
+The deck gives the VCM rail the same 100 fF wire load as the top level, and
+the input sources hang from the ideal VCM source through their own 1 kOhm,
+as a front end would drive them, instead of from the loaded rail. The wire
+load alone still left some runs stopping at that node.
