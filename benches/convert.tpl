@@ -10,16 +10,14 @@
 .param clk_high=2.998u clk_period=10u
 .include $ROOT/benches/frame.inc
 
-* levels at code centres, changed in each track phase
+* levels at code centres, one a deck
 * gain is the step attenuation (Ctot + Cp)/Ctot with about 100 fF of
 * top-plate parasitic, so the levels land near code centres
 .param lsb=1.5625m gain=1.06
 .param x0=-459.5 x1=-328.5 x2=-197.5 x3=-65.5 x4=66.5 x5=197.5 x6=328.5 x7=459.5
-vdiff diff 0 pwl(0 {x0*lsb/gain} 11.5u {x0*lsb/gain} 11.502u {x1*lsb/gain}
-+                21.5u {x1*lsb/gain} 21.502u {x2*lsb/gain} 31.5u {x2*lsb/gain}
-+                31.502u {x3*lsb/gain} 41.5u {x3*lsb/gain} 41.502u {x4*lsb/gain}
-+                51.5u {x4*lsb/gain} 51.502u {x5*lsb/gain} 61.5u {x5*lsb/gain}
-+                61.502u {x6*lsb/gain} 71.5u {x6*lsb/gain} 71.502u {x7*lsb/gain})
+.param level=$FIRST
+.param xsel={level == 0 ? x0 : level == 1 ? x1 : level == 2 ? x2 : level == 3 ? x3 : level == 4 ? x4 : level == 5 ? x5 : level == 6 ? x6 : x7}
+vdiff diff 0 {xsel*lsb/gain}
 binp   inp_s 0 v={vcm + v(diff)/2}
 binn   inn_s 0 v={vcm - v(diff)/2}
 rinp   inp_s inp 1k
@@ -36,11 +34,11 @@ vt0    trim0 0     {$T0*vdd}
 .control
 set num_threads=1
 save done vddd diff dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 100n 83u
+tran 100n 13u
 let half = vecmax(v(vddd))/2
-let k = 0
-while k lt 8
-  let tk = 4.001u + k*10u
+let k = $FIRST
+while k lt $FIRST + 1
+  let tk = 4.001u
   meas tran level find v(diff) at=$&tk
   meas tran tdone when v(done)=$&half rise=1 td=$&tk
   let tread = tdone + 20n

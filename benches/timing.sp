@@ -17,10 +17,10 @@
 .param d0={x0*lsb/gain} d1={x1*lsb/gain} d2={x2*lsb/gain}
 .param d3={x3*lsb/gain} d4={x4*lsb/gain} d5={x5*lsb/gain}
 
-* differential level, changed in each track phase
-vdiff diff 0 pwl(0 {d0} 11.5u {d0} 11.502u {d1} 21.5u {d1} 21.502u {d2}
-+                31.5u {d2} 31.502u {d3} 41.5u {d3} 41.502u {d4}
-+                51.5u {d4} 51.502u {d5})
+* one level a deck
+.param level=$FIRST
+.param dsel={level == 0 ? d0 : level == 1 ? d1 : level == 2 ? d2 : level == 3 ? d3 : level == 4 ? d4 : d5}
+vdiff diff 0 {dsel}
 binp  inp_s 0 v={vcm + v(diff)/2}
 binn  inn_s 0 v={vcm - v(diff)/2}
 rinp  inp_s inp 1k
@@ -37,7 +37,7 @@ vt0   trim0 0 0
 .control
 set num_threads=1
 save done vddd xadc.ready dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 100n 63u
+tran 100n 13u
 let half = vecmax(v(vddd))/2
 let ideal = vector(6)
 let ideal[0] = 512
@@ -48,9 +48,9 @@ let ideal[4] = 514
 let ideal[5] = 511
 let margin = 10
 let code_error = 0
-let k = 0
-while k < 6
-  let tk = 4.001u + k*10u
+let k = $FIRST
+while k < $FIRST + 1
+  let tk = 4.001u
   meas tran tlast when v(xadc.ready)=$&half fall=10 td=$&tk
   let left = (tk + 7u - tlast)*1e6
   if left < margin

@@ -3,6 +3,7 @@
 #  benchrun.py   deck rendering and ngspice runs for command benches
 # =============================================================================
 
+import concurrent.futures
 import os
 import random
 import re
@@ -123,6 +124,21 @@ def run(name, text, folder, header, netlist):
         if re.search(r"\berror\b|timestep too small|singular matrix|failed to load|cannot open", line, re.IGNORECASE):
             raise BenchError(f"ngspice reported '{line.strip()}' in {deck}")
     return result.stdout
+
+
+def run_segments(name, path, values, segments, folder, header, netlist, workers=4):
+    """One deck a segment, FIRST set to the segment's index, run side by side.
+
+    A whole record in one transient stopped on a too-small timestep far into
+    the run, and a retry then cost the whole record again. Each conversion
+    starts from the track phase, so the record splits without changing it.
+    """
+    def one(index):
+        text = body(path, dict(values, FIRST=index))
+        return run(f"{name}_{index}", text, folder, header, netlist)
+
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        return list(pool.map(one, range(segments)))
 
 
 def figure(output, name):

@@ -29,7 +29,21 @@ d_cosim. Full scale is 1.6 Vpp differential, so 1 LSB is 1.5625 mV.
 
 ## 1 Results
 
+The table below gives each figure of the specification as the latest run
+measured it. Every transistor figure comes from the schematic with estimated
+wire loads, since nothing is drawn yet, and was made by `signoff run
+signoff/cassar.toml` on a fresh clone (the CI run recorded in section 4)
+unless the row names another run. Rows that are not met, or not built,
+stand in signoff/pending, which CI prints.
+
 RESULTS_TABLE
+
+The converter decks run Gear integration with a tight tolerance. The kit's
+MOS and MIM models still stop now and then on a too-small timestep at a
+comparator edge, so a stopped run is run again with another tolerance, at
+most twice, and every bench prints the number of such retries
+(sim_retries). The notes in doc/notes/ give the failures met and their
+fixes.
 
 ## 2 Use
 
