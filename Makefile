@@ -6,7 +6,7 @@ SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GROUPS  := measure trim cosim logic signoff
 
-.PHONY: all cdac test convert clean $(addprefix test-,$(GROUPS))
+.PHONY: all cdac test convert check-sampler clean $(addprefix test-,$(GROUPS))
 
 all: cdac cosim
 
@@ -59,6 +59,11 @@ test-signoff: all
 	    test $$code -eq 0 || status=1; \
 	done; \
 	exit $$status
+
+# Sampler row alone, for the planted sampler fault
+check-sampler:
+	@signoff sim signoff/cassar.toml sampler --corner slow_cold | tee build/check-sampler.log
+	@grep -q '^row sampler_sfdr, met' build/check-sampler.log || { echo "sampler_sfdr is not met"; exit 1; }
 
 # ============================================================================
 # Whole converter at typical

@@ -28,7 +28,8 @@ was taken into the design and the test or run that covers it. A cover marked
        same instance order as its linearity deck. The trim bench trims the
        comparator alone. No code or offset passes between decks.
      - convert bench (dc_linearity), which prints the untrimmed offset, code
-       and residual of each run; trim bench (trimmed_offset).
+       and residual of each run, though it does not yet finish within its
+       time (pending); trim bench (trimmed_offset).
        model_agreement is not built yet.
    * - R2
      - READY taken from latched outputs never falls, and DEC read on READY
@@ -59,7 +60,8 @@ was taken into the design and the test or run that covers it. A cover marked
        estimate, and each decision has a timeout.
      - trim tests (synthetic comparators in both signs, near the carry, a
        case where c+1 wins, beyond the range); trimmed_offset.
-       The 64-code monotonicity run is made by the trimchar bench.
+       A 64-code scan at tt read monotonic steps of 0.645 to 0.738 mV; it
+       was a one-off run outside the configuration.
    * - R5
      - The model carried no sampled-input gain, so at the 90 % levels it
        would be off by about 14 LSB.
@@ -98,8 +100,10 @@ was taken into the design and the test or run that covers it. A cover marked
      - On the plan's run times CI did not fit its 120 minutes on two cores.
      - high
      - Two seeds a corner for the convert rows, short benches for the faults,
-       minutes stated for every bench.
-     - the timed run recorded in the README.
+       minutes stated for every bench, converter records split into decks of
+       one conversion that run side by side.
+     - the bench times recorded in the README. No whole run finished in time
+       yet, and the convert bench exceeds its budget (pending).
    * - R10
      - The model_sfdr stretch is marginal with a 2 x 2 um unit, and an ideal
        noiseless quantiser at 21.00 kHz reads 67 to 71 dB.

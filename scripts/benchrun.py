@@ -86,10 +86,10 @@ def noise_pwl(sigma_uv, period, start, count, seed, ramp=2e-9):
 
 
 # A run that stops on a too-small timestep is run again with another
-# tolerance, at most twice. The kit's MOS and MIM models stop now and then at
-# a comparator edge; the retried run simulates the same circuit. Retries are
-# counted and printed as sim_retries.
-RETRY_OPTIONS = (".option reltol=5e-5", ".option reltol=2e-4 maxord=2")
+# tolerance, at most three times. The kit's MOS and MIM models stop now and
+# then at a comparator edge; the retried run simulates the same circuit.
+# Retries are counted and printed as sim_retries.
+RETRY_OPTIONS = (".option reltol=5e-5", ".option reltol=2e-4 maxord=2", ".option reltol=3e-5")
 retries = 0
 
 

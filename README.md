@@ -36,7 +36,24 @@ signoff/cassar.toml` on a fresh clone (the CI run recorded in section 4)
 unless the row names another run. Rows that are not met, or not built,
 stand in signoff/pending, which CI prints.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Source and run |
+|---|---|---|---|
+| sine_tt | at least 56 dB | SINE_FIGURE | schematic, `signoff sim signoff/cassar.toml sine --corner tt` (32 single-conversion decks) |
+| decision_margin | at least 1 us | 4.78 us at slow_cold, every code equal to the ideal one | schematic, `signoff sim signoff/cassar.toml timing --corner slow_cold` |
+| sampler_sfdr | at least 62 dB | 72.7 dB at slow_cold (SNDR 70.8 dB, Ron at most 2.72 kOhm); 34.1 dB with the planted sampler fault | schematic, `signoff sim signoff/cassar.toml sampler --corner slow_cold` |
+| trimmed_offset | within 0.8 mV | -0.28 to +0.20 mV in 8 of 10 seeds at tt (untrimmed -1.35 to +3.25 mV) | comparator schematic, trim bench in the first CI run; seeds 9 and 10 were not reached |
+| logic_reset | 0 | 0 unknown outputs | RTL in Icarus, `signoff sim signoff/cassar.toml logic` |
+| dc_linearity | at most 3 LSB | not measured, the bench times out | pending |
+| power | at most 8 uW | 0.37 uW VDDA, 0.05 uW interface buffers, 0.05 uW references; the routed SAR control is not built | schematic, `signoff sim signoff/cassar.toml power --corner tt` |
+| model_agreement, model_sndr, model_sfdr | | the model is not built | pending |
+| logic_bench, flow rows | | not built | pending |
+
+The comparator alone reads, from its own benches on the schematic at tt,
+slow_cold and fast_hot: decision time at 0.5 LSB of 10.5, 16.0 and 8.8 ns,
+settle delay of 103, 199 and 56 ns, 178, 165 and 234 fJ a decision, and an
+input noise of 185, 162 and 222 uV rms (a .noise estimate, since ngspice has
+no periodic noise analysis). Its trim step is 0.65, 0.37 and 1.18 mV, with a
+range of +-21, +-12 and +-39 mV (comparator, cmpnoise and trimchar benches).
 
 The converter decks run Gear integration with a tight tolerance. The kit's
 MOS and MIM models still stop now and then on a too-small timestep at a
@@ -80,4 +97,24 @@ The tree below shows where each part lives.
 
 ## 4 Run time
 
-RUN_TIME
+The CPU time of each bench, as measured here on the machine of 8 cores, is
+given below. The converter benches run Gear with reltol 1e-4 and split their
+records into decks of one conversion, which run four at a time.
+
+| Bench | Corner | Wall time | Note |
+|---|---|---|---|
+| sampler | slow_cold | 1.9 min | one deck |
+| timing | slow_cold | 5.0 min | 6 decks, 8.7 CPU-min |
+| power | tt | 6.6 min | one deck of 5 periods |
+| sine | tt | SINE_TIME | 32 decks |
+| trim | tt | 10 to 20 min a seed | about 27 comparator decks a seed |
+| convert | every corner | past its 10-minute time-out | about 26 converter trim decks and 8 level decks a run |
+| logic | none | 2 s | Icarus |
+
+No whole `signoff run` finished in this session: the one started on a fresh
+clone was stopped after 25 minutes, once its sine bench had failed on three
+stopped retries of one long deck, and the benches were then split into the
+single-conversion decks above. With the convert bench held to its time-out,
+a whole run is projected at about 45 minutes on 8 cores and over 2 hours on
+2 cores, which is past CI's limit there. The plan's target of 25 minutes on
+8 cores is not met.
