@@ -258,10 +258,10 @@ def run_ngspice(path, folder, timeout=600):
 
 
 # A run that stops on a too-small timestep is run again with another
-# tolerance, at most twice. The kit's MOS and MIM models stop now and then
+# tolerance, at most three times. The kit's MOS and MIM models stop now and then
 # at a comparator edge, and the retried run simulates the same circuit, so
 # its decisions count; every retry is counted in the report.
-RETRY_OPTIONS = (".option reltol=5e-5", ".option reltol=2e-4 maxord=2")
+RETRY_OPTIONS = (".option reltol=5e-5", ".option reltol=2e-4 maxord=2", ".option reltol=3e-5")
 
 
 class Ngspice:

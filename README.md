@@ -38,7 +38,7 @@ stand in signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| sine_tt | at least 56 dB | SINE_FIGURE | schematic, `signoff sim signoff/cassar.toml sine --corner tt` (32 single-conversion decks) |
+| sine_tt | at least 56 dB | SNDR 60.9 dB, SFDR 62.0 dB, two decks retried | schematic, `signoff sim signoff/cassar.toml sine --corner tt` (32 single-conversion decks) |
 | decision_margin | at least 1 us | 4.78 us at slow_cold, every code equal to the ideal one | schematic, `signoff sim signoff/cassar.toml timing --corner slow_cold` |
 | sampler_sfdr | at least 62 dB | 72.7 dB at slow_cold (SNDR 70.8 dB, Ron at most 2.72 kOhm); 34.1 dB with the planted sampler fault | schematic, `signoff sim signoff/cassar.toml sampler --corner slow_cold` |
 | trimmed_offset | within 0.8 mV | -0.28 to +0.20 mV in 8 of 10 seeds at tt (untrimmed -1.35 to +3.25 mV) | comparator schematic, trim bench in the first CI run; seeds 9 and 10 were not reached |
@@ -106,7 +106,7 @@ records into decks of one conversion, which run four at a time.
 | sampler | slow_cold | 1.9 min | one deck |
 | timing | slow_cold | 5.0 min | 6 decks, 8.7 CPU-min |
 | power | tt | 6.6 min | one deck of 5 periods |
-| sine | tt | SINE_TIME | 32 decks |
+| sine | tt | 13.1 min | 32 decks, 45 CPU-min |
 | trim | tt | 10 to 20 min a seed | about 27 comparator decks a seed |
 | convert | every corner | past its 10-minute time-out | about 26 converter trim decks and 8 level decks a run |
 | logic | none | 2 s | Icarus |
