@@ -29,12 +29,10 @@ d_cosim. Full scale is 1.6 Vpp differential, so 1 LSB is 1.5625 mV.
 
 ## 1 Results
 
-The table below gives each figure of the specification as the latest run
-measured it. Every transistor figure comes from the schematic with estimated
-wire loads, since nothing is drawn yet, and was made by `signoff run
-signoff/cassar.toml` on a fresh clone (the CI run recorded in section 4)
-unless the row names another run. Rows that are not met, or not built,
-stand in signoff/pending, which CI prints.
+The table below gives each row of the specification with the figure of the
+latest run and the run that made it. Every transistor figure comes from the
+schematic with estimated wire loads, since nothing is drawn yet. Rows that
+are not met, or not built, stand in signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
@@ -58,7 +56,7 @@ range of +-21, +-12 and +-39 mV (comparator, cmpnoise and trimchar benches).
 The converter decks run Gear integration with a tight tolerance. The kit's
 MOS and MIM models still stop now and then on a too-small timestep at a
 comparator edge, so a stopped run is run again with another tolerance, at
-most twice, and every bench prints the number of such retries
+most three times, and every bench prints the number of such retries
 (sim_retries). The notes in doc/notes/ give the failures met and their
 fixes.
 
@@ -77,7 +75,7 @@ The project needs the `signoff` command, which is installed on the
 project's machines and is its sign-off. Only a last line of `SIGNOFF PASS`
 from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing
 item stands in signoff/pending, which `make test` prints. The tools used
-besides it are ngspice 45 with d_cosim, Verilator, Icarus Verilog, Yosys,
+besides it are ngspice 45 with d_cosim, Verilator, Icarus Verilog,
 tclsh with tcllib and Python 3, all from the machine image or Debian's
 packages.
 
@@ -105,7 +103,7 @@ records into decks of one conversion, which run four at a time.
 |---|---|---|---|
 | sampler | slow_cold | 1.9 min | one deck |
 | timing | slow_cold | 5.0 min | 6 decks, 8.7 CPU-min |
-| power | tt | 6.6 min | one deck of 5 periods |
+| power | tt | 6.6 min | one deck, averaged over three periods |
 | sine | tt | 13.1 min | 32 decks, 45 CPU-min |
 | trim | tt | 10 to 20 min a seed | about 27 comparator decks a seed |
 | convert | every corner | past its 10-minute time-out | about 26 converter trim decks and 8 level decks a run |
