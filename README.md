@@ -109,10 +109,13 @@ records into decks of one conversion, which run four at a time.
 | convert | every corner | past its 10-minute time-out | about 26 converter trim decks and 8 level decks a run |
 | logic | none | 2 s | Icarus |
 
-No whole `signoff run` finished in this session: the one started on a fresh
+No whole `signoff run` finished in this session. The first one on a fresh
 clone was stopped after 25 minutes, once its sine bench had failed on three
 stopped retries of one long deck, and the benches were then split into the
-single-conversion decks above. With the convert bench held to its time-out,
+single-conversion decks above. A second run on a fresh clone passed the
+build, the measurement, trim, d_cosim and logic tests and the lock check,
+and had finished the timing bench (4.78 us, every code ideal) when this
+record was written. With the convert bench held to its time-out,
 a whole run is projected at about 45 minutes on 8 cores and over 2 hours on
 2 cores, which is past CI's limit there. The plan's target of 25 minutes on
 8 cores is not met.
