@@ -4,14 +4,14 @@
 .subckt cassar_driver UP DN BOT VRT VCM VRB VDDA VSSA
 
 * VCM select, NOR(UP, DN)
-xnorp1 sel_m  UP    VDDA   VDDA sg13_lv_pmos w=0.3u  l=0.13u
-xnorp2 sel    DN    sel_m  VDDA sg13_lv_pmos w=0.3u  l=0.13u
+xnorp1 sel_m  UP    VDDA   VDDA sg13_lv_pmos w=0.3u  l=0.13u  $ minimum, only the slow
+xnorp2 sel    DN    sel_m  VDDA sg13_lv_pmos w=0.3u  l=0.13u  $ VCM switch hangs on sel
 xnorn1 sel    UP    VSSA   VSSA sg13_lv_nmos w=0.15u l=0.13u
 xnorn2 sel    DN    VSSA   VSSA sg13_lv_nmos w=0.15u l=0.13u
 
 * VRT gate
-xinvp  pg     UP    VDDA   VDDA sg13_lv_pmos w=0.6u  l=0.13u
-xinvn  pg     UP    VSSA   VSSA sg13_lv_nmos w=0.3u  l=0.13u
+xinvp  pg     UP    VDDA   VDDA sg13_lv_pmos w=0.6u  l=0.13u  $ 2:1 for equal edges into
+xinvn  pg     UP    VSSA   VSSA sg13_lv_nmos w=0.3u  l=0.13u  $ the 4 um VRT switch gate
 
 * reference switches
 * sized for the 128-unit group (0.81 pF): about 1 kOhm at ss, 1.08 V, 0 C,

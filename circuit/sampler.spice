@@ -5,10 +5,10 @@
 
 * clock buffer
 * two stages so the NMOS gate follows CLK and the PMOS gate its complement
-xbuf1p clkb  CLK   VDDA VDDA sg13_lv_pmos w=4u   l=0.13u ng=2
-xbuf1n clkb  CLK   VSSA VSSA sg13_lv_nmos w=2u   l=0.13u ng=1
-xbuf2p clkt  clkb  VDDA VDDA sg13_lv_pmos w=8u   l=0.13u ng=4
-xbuf2n clkt  clkb  VSSA VSSA sg13_lv_nmos w=4u   l=0.13u ng=2
+xbuf1p clkb  CLK   VDDA VDDA sg13_lv_pmos w=4u   l=0.13u ng=2  $ drives 64 um of PMOS gate
+xbuf1n clkb  CLK   VSSA VSSA sg13_lv_nmos w=2u   l=0.13u ng=1  $ falling edge opens the PMOS
+xbuf2p clkt  clkb  VDDA VDDA sg13_lv_pmos w=8u   l=0.13u ng=4  $ 2x stage up, sharp NMOS edge
+xbuf2n clkt  clkb  VSSA VSSA sg13_lv_nmos w=4u   l=0.13u ng=2  $ sets the sampling instant
 
 * P side switch
 * Ron peaks near 0.55 V, where both devices sit near threshold; the sampler
