@@ -23,13 +23,19 @@ binn   inn_s 0 v={vcm - v(diff)/2}
 rinp   inp_s inp 1k
 rinn   inn_s inn 1k
 
-* trim pins
-vt5    trim5 0     {$T5*vdd}
-vt4    trim4 0     {$T4*vdd}
-vt3    trim3 0     {$T3*vdd}
-vt2    trim2 0     {$T2*vdd}
-vt1    trim1 0     {$T1*vdd}
-vt0    trim0 0     {$T0*vdd}
+* trim pins from register outputs, as in the trim session
+vt5    t5_s  0     {$T5*vdd}
+vt4    t4_s  0     {$T4*vdd}
+vt3    t3_s  0     {$T3*vdd}
+vt2    t2_s  0     {$T2*vdd}
+vt1    t1_s  0     {$T1*vdd}
+vt0    t0_s  0     {$T0*vdd}
+rt5    t5_s  trim5 10k
+rt4    t4_s  trim4 10k
+rt3    t3_s  trim3 10k
+rt2    t2_s  trim2 10k
+rt1    t1_s  trim1 10k
+rt0    t0_s  trim0 10k
 
 .control
 set num_threads=1

@@ -10,13 +10,49 @@ import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import benchrun
+import trim
 
 ROOT = benchrun.ROOT
+
+# clock of the trim session
+CLOCK_START = 1e-6          # first rising edge of CLK in the frame
+EDGE        = 2e-9
+TRACK       = 2.998e-6      # the product's track phase
+SLOT_START  = CLOCK_START + 100e-9
+SLOTS       = 150
+MARGIN      = 40e-9         # beyond the first decision, for small residues and noise
+
+CALIBRATION = """
+.control
+set num_threads=1
+alter vt5 dc={vdd}
+save xadc.ready
+tran 20n {stop}
+meas tran d1_fall when v(xadc.ready)={half} fall=1 td={sampling}
+let d1_ns = (d1_fall - {sampling})*1e9
+print d1_ns
+.endc
+"""
+
+
+def first_decision(body, folder, header, netlist, vdd):
+    """Time from the sampling instant to READY falling after D1, at code 32 and zero input."""
+    sampling = CLOCK_START + EDGE + TRACK
+    text = body + CALIBRATION.format(vdd=vdd, half=vdd / 2, sampling=f"{sampling:.9g}",
+                                     stop=f"{sampling + 0.6e-6:.9g}")
+    return benchrun.figure(benchrun.run("convert_d1", text, folder, header, netlist), "d1_ns") * 1e-9
+
+
+def session_body(circuit, noise, window):
+    return benchrun.body(os.path.join(ROOT, "benches/convert_trim.tpl"),
+                         {"NOISE_PWL": noise, "CIRCUIT": circuit, "TRACK": f"{TRACK:.6g}",
+                          "PERIOD": f"{TRACK + window + 2 * EDGE:.9g}"})
 
 
 def main():
     header, netlist, folder = benchrun.environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
+    vdd = float(os.environ.get("SIGNOFF_VDD") or 1.2)
     circuit = benchrun.circuit(folder)
 
     # noise estimate of this corner
@@ -25,22 +61,25 @@ def main():
     noise_uv = benchrun.figure(noise_text, "noise_uv_rms")
     print(f"noise_uv_rms = {noise_uv:.6g}")
 
-    # production trim in this deck
-    # Three decisions a run and a 200 uV resolution, because a run of the
-    # whole converter costs about half a minute of CPU.
-    # The trim deck holds the whole converter in the same instance order as
-    # the linearity deck, so a seed draws the same devices in both.
-    template = os.path.join(folder, "convert_trim_body.tpl")
-    with open(template, "w") as handle:
-        noise = benchrun.noise_pwl(noise_uv, 0.6e-6, 1.1e-6, 40, seed, ramp=10e-9)
-        handle.write(benchrun.render(os.path.join(ROOT, "benches/convert_trim.tpl"), {"NOISE_PWL": noise, "CIRCUIT": circuit}))
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts/trim.py"), template, "--count", "3", "--resolution-uv", "200", "--span-uv", "25600"],
-                            stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-    sys.stdout.write(result.stdout)
-    sys.stderr.write(result.stderr)
-    if result.returncode != 0:
-        raise benchrun.BenchError(f"trim failed (exit {result.returncode})")
-    code = int(benchrun.figure(result.stdout, "trim_code"))
+    # production trim in one session of the whole converter
+    # Each conversion of the session ends soon after D1, which is all the
+    # trim reads, so the window is set from one conversion at this corner.
+    # The deck holds the converter in the same instance order as the level
+    # decks, so a seed draws the same devices in both.
+    window = first_decision(session_body(circuit, "0", 1e-6), folder, header, netlist, vdd) + MARGIN
+    print(f"trim_window_ns = {window * 1e9:.1f}")
+    period = TRACK + window + 2 * EDGE
+    noise = benchrun.noise_pwl(noise_uv, period, SLOT_START + 10e-9, SLOTS, seed, ramp=10e-9)
+    deck = benchrun.deck_text("convert trim session", session_body(circuit, noise, window), header, netlist)
+    sampling = CLOCK_START + EDGE + TRACK
+    reader = trim.ReadyReader("xadc.ready", "xadc.dec", sampling - SLOT_START, window, vdd / 2)
+    session = trim.Session(deck, folder, SLOT_START, period, SLOTS, 20e-9, reader,
+                           ["vt5", "vt4", "vt3", "vt2", "vt1", "vt0"], "voff", vdd)
+    try:
+        result = trim.run(session, count=3, resolution=200, span=25600)
+    except trim.TrimError as error:
+        raise benchrun.BenchError(f"trim: {error}") from None
+    code = result["trim_code"]
 
     # levels with the chosen code
     bits = {f"T{bit}": (code >> bit) & 1 for bit in range(6)}
@@ -62,7 +101,7 @@ def main():
     if fit.returncode != 0:
         raise benchrun.BenchError("line fit failed")
     sys.stdout.write(fit.stdout)
-    print(f"sim_retries = {benchrun.retries}")
+    print(f"sim_retries = {benchrun.retries + result['sim_retries']}")
 
 
 if __name__ == "__main__":

@@ -1,52 +1,36 @@
 * ----------------------------------------------------------------------------
-* convert_trim.tpl  whole converter, inputs at VCM, D1 of each conversion
+* convert_trim.tpl  whole converter for the production trim session
 * ----------------------------------------------------------------------------
-* Deck body for the production trim in the converter's own deck. The bench
-* script fills $ROOT, $PDK_ROOT and the noise before the trim fills the @
-* fields. Only D1 counts, so a 0.6 us clock with 0.4 us to convert will do.
+* The trim drives this deck interactively. It alters the trim and offset
+* sources early in each track phase and reads D1 of the conversion that
+* follows. The track phase is the product's own, so the 128-unit groups
+* return to VCM as in operation, and the conversion is cut short after D1.
 * Gear with a tight reltol resolves residues of tens of uV, where a free
 * step holds the latch at its balance point.
 .option num_threads=1 method=gear reltol=1e-4
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $CIRCUIT/cassar.spice
-.param clk_high=0.198u clk_period=0.6u
+.param clk_high=$TRACK clk_period=$PERIOD
 .include $ROOT/benches/frame.inc
 
 * inputs at VCM through 1 kOhm, offset and noise on the P side
 * The noise is a seeded draw of the comparator's .noise estimate, one a
 * conversion, changed in the track phase.
-voff   inp_o vcm_s {@VIN_UV@*1e-6}
+voff   inp_o vcm_s 0
 vnoise inp_s inp_o $NOISE_PWL
 rinp   inp_s inp   1k
 rinn   vcm_s inn   1k
 
-* trim pins
-vt5    trim5 0     {@T5@*vdd}
-vt4    trim4 0     {@T4@*vdd}
-vt3    trim3 0     {@T3@*vdd}
-vt2    trim2 0     {@T2@*vdd}
-vt1    trim1 0     {@T1@*vdd}
-vt0    trim0 0     {@T0@*vdd}
-
-.control
-set num_threads=1
-save xadc.ready xadc.dec vdda
-let count = @COUNT@
-let tstop = 1.3u + count*0.6u
-tran 20n $&tstop
-let half = vecmax(v(vdda))/2
-let i = 1
-while i le count
-  let tk = 1.2u + (i - 1)*0.6u
-  let tf = -1
-  meas tran tf when v(xadc.ready)=$&half fall=1 td=$&tk
-  let d = -1
-  if (tf gt 0) and (tf lt tk + 0.4u)
-    let tread = tf - 1n
-    meas tran vd find v(xadc.dec) at=$&tread
-    let d = vd gt half
-  end
-  echo "dec_$&i = $&d"
-  let i = i + 1
-end
-.endc
+* trim pins from register outputs
+vt5    t5_s  0     0
+vt4    t4_s  0     0
+vt3    t3_s  0     0
+vt2    t2_s  0     0
+vt1    t1_s  0     0
+vt0    t0_s  0     0
+rt5    t5_s  trim5 10k
+rt4    t4_s  trim4 10k
+rt3    t3_s  trim3 10k
+rt2    t2_s  trim2 10k
+rt1    t1_s  trim1 10k
+rt0    t0_s  trim0 10k

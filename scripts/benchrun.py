@@ -93,15 +93,23 @@ RETRY_OPTIONS = (".option reltol=5e-5", ".option reltol=2e-4 maxord=2", ".option
 retries = 0
 
 
+def deck_text(name, text, header, netlist):
+    """A whole deck without .end: title, header, cells, body, corner parameters.
+
+    The corner parameters come again at the end, so that a deck's own
+    defaults lose.
+    """
+    with open(header) as handle:
+        params = "".join(line for line in handle if line.lower().startswith(".param"))
+    return f"* {name}\n.include {header}\n.include {netlist}\n{text}{params}"
+
+
 def run(name, text, folder, header, netlist):
     """Runs one deck in batch mode and returns its output."""
     global retries
     deck = os.path.join(folder, name + ".sp")
     log = os.path.join(folder, name + ".log")
-    # Corner parameters again at the end, so that a deck's own defaults lose.
-    with open(header) as handle:
-        params = "".join(line for line in handle if line.lower().startswith(".param"))
-    base = f"* {name}\n.include {header}\n.include {netlist}\n{text}{params}"
+    base = deck_text(name, text, header, netlist)
     with open(deck, "w") as handle:
         handle.write(base + ".end\n")
     result = subprocess.run(["ngspice", "-b", deck], cwd=folder,

@@ -3,13 +3,13 @@
 #  trim.py   production comparator offset trim
 # =============================================================================
 
-import argparse
 import math
 import os
 import re
+import select
 import subprocess
 import sys
-import tempfile
+import time
 
 BITS        = 6
 MIDDLE      = 32
@@ -46,6 +46,11 @@ def majority(decisions):
     return 1 if ones > zeros else 0
 
 
+def decided(decisions, count):
+    """True once one answer holds more than half of count, whatever follows."""
+    return max(decisions.count(1), decisions.count(0)) > count // 2
+
+
 class Voter:
     """Majority votes on decide(), cached, with a count of timeouts."""
 
@@ -66,9 +71,11 @@ class Voter:
 
         decisions = list(self.decide(code, vin_uv, self.count))
         self.calls += 1
-        if len(decisions) != self.count:
+        early = len(decisions) < self.count and decided(decisions, self.count) \
+            and not decided(decisions[:-1], self.count)
+        if len(decisions) != self.count and not early:
             raise TrimError(f"code {code}, {vin_uv:g} uV: {len(decisions)} decisions, "
-                            f"expected {self.count}")
+                            f"expected {self.count} or a majority reached at the last")
         for d in decisions:
             if d not in (0, 1, None) or isinstance(d, bool):
                 raise TrimError(f"code {code}, {vin_uv:g} uV: decision {d!r} is not 0, 1 or None")
@@ -174,141 +181,242 @@ def trim(decide, count=COUNT, polarity=POLARITY, resolution=RESOLUTION, span=SPA
         "runs":                voter.calls,
     }
 
-
 # =============================================================================
-#  ngspice backend
+#  ngspice session
 # =============================================================================
 
-PLACEHOLDER = re.compile(r"@[A-Z][A-Z0-9_]*@")
-DECISION    = re.compile(r"^\s*dec_(\d+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+MARKER = "@@ trim session"
+
+# A session that stops on a too-small timestep starts again with a tighter
+# tolerance, at most twice. Its votes so far stand, since they were taken on
+# the same circuit and draw; every restart is counted as a retry.
+RETRY_OPTIONS = (".option reltol=5e-5", ".option reltol=3e-5")
 
 
-def fill(template, code, vin_uv, count):
-    if not 0 <= code <= TOP:
-        raise TrimError(f"trim code {code} is outside 0 to {TOP}")
-    values = {"@CODE@": str(code), "@VIN_UV@": f"{vin_uv:.6g}", "@COUNT@": str(count)}
-    for bit in range(BITS):
-        values[f"@T{bit}@"] = str((code >> bit) & 1)
-    body = PLACEHOLDER.sub(lambda m: values.get(m.group(0), m.group(0)), template)
-    unknown = sorted(set(PLACEHOLDER.findall(body)))
-    if unknown:
-        raise TrimError(f"template holds unknown placeholders: {' '.join(unknown)}")
-    return body
+class TimestepStop(TrimError):
+    pass
 
 
-def check_template(template):
-    names = set(PLACEHOLDER.findall(template))
-    bits = {f"@T{bit}@" for bit in range(BITS)}
-    missing = {"@VIN_UV@", "@COUNT@"} - names
-    if "@CODE@" not in names and not bits <= names:
-        missing |= bits - names
-    if missing:
-        raise TrimError(f"template lacks {' '.join(sorted(missing))}")
-    fill(template, 0, 0.0, 1)
+class ReadyReader:
+    """DEC just before the first fall of READY in a window, as the SAR control stores it."""
+
+    def __init__(self, ready, dec, after, within, threshold):
+        self.nodes = (ready, dec)
+        self.ready, self.dec = ready, dec
+        self.after, self.within, self.threshold = after, within, threshold
+
+    def __call__(self, session, slot_start):
+        begin = slot_start + self.after
+        fall = session.measure(f"when v({self.ready})={self.threshold:.6g} fall=1 td={begin:.9g}")
+        if fall is None or fall > begin + self.within:
+            return None
+        level = session.measure(f"find v({self.dec}) at={fall - 1e-9:.9g}", required=True)
+        return 1 if level > self.threshold else 0
 
 
-def deck(template, header, netlist, code, vin_uv, count):
-    body = fill(template, code, vin_uv, count).rstrip("\n")
-    lines = [f"* cassar trim, code {code}, input {vin_uv:.6g} uV, {count} decisions",
-             f'.include "{header}"',
-             f'.include "{netlist}"',
-             body]
-    if body.split("\n")[-1].strip().lower() != ".end":
-        lines.append(".end")
-    return "\n".join(lines) + "\n"
+class ClockedReader:
+    """DEC at a fixed time of each evaluation; both raw outputs low there is a hang."""
+
+    def __init__(self, outp, outn, dec, at, threshold):
+        self.nodes = (outp, outn, dec)
+        self.outp, self.outn, self.dec = outp, outn, dec
+        self.at, self.threshold = at, threshold
+
+    def __call__(self, session, slot_start):
+        when = slot_start + self.at
+        levels = [session.measure(f"find v({node}) at={when:.9g}", required=True)
+                  for node in (self.outp, self.outn, self.dec)]
+        if max(levels[0], levels[1]) < self.threshold:
+            return None
+        return 1 if levels[2] > self.threshold else 0
 
 
-def parse(text, count):
-    """Decisions dec_1 ... dec_COUNT as 1, 0 or None (timeout)."""
-    found = {}
-    for line in text.splitlines():
-        if not line.lstrip().lower().startswith("dec_"):
-            continue
-        match = DECISION.match(line)
-        if not match:
-            raise TrimError(f"garbled decision line: {line.strip()!r}")
-        index = int(match.group(1))
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise TrimError(f"garbled decision line: {line.strip()!r}") from None
-        if value not in (-1.0, 0.0, 1.0):
-            raise TrimError(f"decision is not 0, 1 or -1: {line.strip()!r}")
-        if not 1 <= index <= count:
-            raise TrimError(f"decision dec_{index} outside 1 to {count}")
-        if index in found:
-            raise TrimError(f"decision dec_{index} printed twice")
-        found[index] = None if value < 0 else int(value)
+class Session:
+    """decide() on one interactive ngspice, which keeps its circuit and mismatch draw.
 
-    missing = [i for i in range(1, count + 1) if i not in found]
-    if missing:
-        raise TrimError(f"{len(missing)} of {count} decisions missing, first dec_{missing[0]}")
-    return [found[i] for i in range(1, count + 1)]
+    Every decision takes one slot of the deck's own timing. The trim and input
+    sources are altered where a slot starts, the transient resumes to its end,
+    and the reader takes the decision from that slot's waveforms. A vote ends
+    as soon as its majority is decided.
+    """
 
-
-def run_ngspice(path, folder, timeout=600):
-    try:
-        done = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True,
-                              text=True, timeout=timeout)
-    except FileNotFoundError:
-        raise TrimError("ngspice not found") from None
-    except subprocess.TimeoutExpired:
-        raise TrimError(f"ngspice ran past {timeout} s on {path}") from None
-    return done.returncode, done.stdout + done.stderr
-
-
-# A run that stops on a too-small timestep is run again with another
-# tolerance, at most three times. The kit's MOS and MIM models stop now and then
-# at a comparator edge, and the retried run simulates the same circuit, so
-# its decisions count; every retry is counted in the report.
-RETRY_OPTIONS = (".option reltol=5e-5", ".option reltol=2e-4 maxord=2", ".option reltol=3e-5")
-
-
-class Ngspice:
-    """decide() that writes and runs one deck a call."""
-
-    def __init__(self, template, header, netlist, folder, runner=run_ngspice):
-        check_template(template)
-        for name, path in (("header", header), ("netlist", netlist)):
-            if not path or not os.path.isfile(path):
-                raise TrimError(f"{name} file not found: {path!r}")
-        self.template = template
-        self.header = os.path.abspath(header)
-        self.netlist = os.path.abspath(netlist)
+    def __init__(self, deck, folder, start, period, slots, step, reader, trim_sources,
+                 input_source, high, executable="ngspice", timeout=900.0):
+        if len(trim_sources) != BITS:
+            raise TrimError(f"{BITS} trim sources needed, got {len(trim_sources)}")
+        if period <= 0 or slots < 1:
+            raise TrimError("a session needs a positive slot period and at least one slot")
+        self.deck = deck
         self.folder = folder
-        self.runner = runner
-        self.runs = 0
+        self.start, self.period, self.slots, self.step = start, period, slots, step
+        self.reader = reader
+        self.trim_sources = trim_sources
+        self.input_source = input_source
+        self.high = high
+        self.executable = executable
+        self.timeout = timeout
+        self.process = None
+        self.pending = b""
         self.retries = 0
+        self.slot = 0
+        self.decisions = 0
+        self.log = None
+
+    # -------------------------------------------------------------------------
+    #  Process
+    # -------------------------------------------------------------------------
+
+    def open(self, option=""):
+        self.close()
+        path = os.path.join(self.folder, "trim_session.sp")
+        with open(path, "w") as handle:
+            body = self.deck.rstrip()
+            if body.lower().endswith(".end"):
+                body = body[:-4].rstrip()
+            handle.write(body + ("\n" + option if option else "") + "\n.end\n")
+        self.log = open(os.path.join(self.folder, "trim_session.log"), "a")
+        try:
+            self.process = subprocess.Popen([self.executable, "-p", path], cwd=self.folder,
+                                            stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                            stderr=subprocess.STDOUT)
+        except FileNotFoundError:
+            self.close()
+            raise TrimError(f"{self.executable} not found") from None
+        self.pending = b""
+        self.slot = 0
+        self.command("set noaskquit")
+        self.command("set num_threads=1")
+        self.command("save " + " ".join(self.reader.nodes))
+        self.command(f"stop when time > {self.start:.9g}")
+        self.simulate(f"tran {self.step:.6g} {self.start + (self.slots + 1) * self.period:.9g}")
+
+    def close(self):
+        if self.process is not None:
+            try:
+                self.process.stdin.write(b"quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=10)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+            self.process = None
+        if self.log is not None:
+            self.log.close()
+            self.log = None
+
+    def command(self, text):
+        """Output of one command, read up to the marker echoed after it."""
+        if self.process is None or self.process.poll() is not None:
+            raise TrimError("ngspice is not running")
+        self.log.write(f"> {text}\n")
+        try:
+            self.process.stdin.write(f"{text}\necho {MARKER}\n".encode())
+            self.process.stdin.flush()
+        except OSError:
+            raise TrimError(f"ngspice closed its input at '{text}'") from None
+
+        lines = []
+        deadline = time.monotonic() + self.timeout
+        while True:
+            line = self.readline(deadline, text)
+            self.log.write(line)
+            if line.strip() == MARKER:
+                return lines
+            lines.append(line)
+
+    def readline(self, deadline, text):
+        # Raw reads, because a buffered reader can hold lines that select() no longer sees
+        stream = self.process.stdout.fileno()
+        while b"\n" not in self.pending:
+            ready, _, _ = select.select([stream], [], [], max(0.0, deadline - time.monotonic()))
+            if not ready:
+                self.process.kill()
+                raise TrimError(f"ngspice gave no answer within {self.timeout:g} s to '{text}'")
+            chunk = os.read(stream, 65536)
+            if not chunk:
+                raise TrimError(f"ngspice ended during '{text}'")
+            self.pending += chunk
+        line, _, self.pending = self.pending.partition(b"\n")
+        return line.decode(errors="replace") + "\n"
+
+    def simulate(self, text):
+        output = self.command(text)
+        for line in output:
+            lower = line.lower()
+            if "timestep too small" in lower:
+                raise TimestepStop(line.strip())
+            if re.search(r"\berror\b|singular matrix|failed to load|cannot open", lower):
+                raise TrimError(f"ngspice reported '{line.strip()}' at '{text}'")
+        return output
+
+    def now(self):
+        self.command("let trim_now = time[length(time) - 1]")
+        return self.value("trim_now", self.command("print trim_now"))
+
+    def value(self, name, output):
+        found = [match.group(1) for line in output
+                 for match in [re.match(rf"^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", line)] if match]
+        if len(found) != 1:
+            return None
+        return float(found[0])
+
+    def measure(self, condition, required=False):
+        """One .meas on the waveforms so far; None where it fails, unless required."""
+        output = self.command(f"meas tran trim_meas {condition}")
+        result = self.value("trim_meas", output)
+        if result is None and required:
+            raise TrimError(f"measure '{condition}' failed")
+        return result
+
+    # -------------------------------------------------------------------------
+    #  Decisions
+    # -------------------------------------------------------------------------
 
     def __call__(self, code, vin_uv, count):
-        self.runs += 1
-        path = os.path.join(self.folder, f"trim_{self.runs:03d}.sp")
-        text = deck(self.template, self.header, self.netlist, code, vin_uv, count)
-        with open(path, "w") as handle:
-            handle.write(text)
+        if not 0 <= code <= TOP:
+            raise TrimError(f"trim code {code} is outside 0 to {TOP}")
+        for attempt in range(len(RETRY_OPTIONS) + 1):
+            try:
+                if self.process is None:
+                    self.open(RETRY_OPTIONS[attempt - 1] if attempt else "")
+                return self.take(code, vin_uv, count)
+            except TimestepStop as stop:
+                self.log.write(f"stopped: {stop}\n")
+                self.close()
+                if attempt == len(RETRY_OPTIONS):
+                    raise TrimError(f"stopped on a too-small timestep {attempt + 1} times: {stop}")
+                self.retries += 1
+            except TrimError:
+                self.close()
+                raise
 
-        status, output = self.runner(path, self.folder)
-        for attempt, option in enumerate(RETRY_OPTIONS, 1):
-            if status == 0 or "timestep too small" not in output.lower():
-                break
-            with open(path[:-3] + f".stop{attempt}.log", "w") as handle:
-                handle.write(output)
-            self.retries += 1
-            with open(path, "w") as handle:
-                handle.write(text.rstrip().removesuffix(".end").rstrip() + f"\n{option}\n.end\n")
-            status, output = self.runner(path, self.folder)
-        with open(path[:-3] + ".log", "w") as handle:
-            handle.write(output)
-        if status != 0:
-            raise TrimError(f"ngspice exited with {status} on {path}")
-        try:
-            return parse(output, count)
-        except TrimError as error:
-            raise TrimError(f"{path}: {error}") from None
+    def take(self, code, vin_uv, count):
+        for bit, source in enumerate(reversed(self.trim_sources)):
+            level = self.high if (code >> bit) & 1 else 0.0
+            self.command(f"alter {source} dc={level:.6g}")
+        self.command(f"alter {self.input_source} dc={vin_uv * 1e-6:.9g}")
+
+        decisions = []
+        while len(decisions) < count and not decided(decisions, count):
+            if self.slot >= self.slots:
+                raise TrimError(f"the session has used all {self.slots} slots of its deck")
+            begin = self.start + self.slot * self.period
+            end = begin + self.period
+            self.command("delete all")
+            self.command(f"stop when time > {end:.9g}")
+            self.simulate("resume")
+            reached = self.now()
+            if reached is None or reached < end * (1 - 1e-9):
+                raise TrimError(f"the transient stopped at {reached} s, short of {end:.9g} s")
+            decisions.append(self.reader(self, begin))
+            self.slot += 1
+            self.decisions += 1
+        return decisions
 
 
 # =============================================================================
-#  Command line
+#  Report
 # =============================================================================
 
 def report(result, stream=sys.stdout):
@@ -316,56 +424,20 @@ def report(result, stream=sys.stdout):
     print(f"trim_code = {result['trim_code']}", file=stream)
     print(f"residual_mv = {result['residual_mv']:.4f}", file=stream)
     print(f"timeouts = {result['timeouts']}", file=stream)
-    if "sim_retries" in result:
-        print(f"sim_retries = {result['sim_retries']}", file=stream)
+    if "decisions" in result:
+        print(f"decisions = {result['decisions']}", file=stream)
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(description="Comparator offset trim on ngspice decks.")
-    parser.add_argument("template", help="deck body with @CODE@, @T5@ .. @T0@, @VIN_UV@, @COUNT@")
-    parser.add_argument("--count", type=int, default=COUNT, help="decisions a run, odd")
-    parser.add_argument("--polarity", type=int, choices=(1, -1), default=POLARITY,
-                        help="+1 if a higher code lowers the positive side")
-    parser.add_argument("--resolution-uv", type=float, default=RESOLUTION)
-    parser.add_argument("--span-uv", type=float, default=SPAN)
-    parser.add_argument("--run-timeout", type=float, default=600.0, help="seconds a run")
-    parser.add_argument("--verbose", action="store_true", help="each vote on stderr")
-    arguments = parser.parse_args(argv)
-
-    def log(message):
-        print(message, file=sys.stderr)
-
+def run(session, count=3, polarity=POLARITY, resolution=RESOLUTION, span=SPAN, stream=sys.stdout):
+    """The whole trim on a session, reported; an error or a code out of range fails."""
     try:
-        try:
-            with open(arguments.template) as handle:
-                template = handle.read()
-        except OSError as error:
-            raise TrimError(f"template: {error}") from None
-        header = os.environ.get("SIGNOFF_HEADER")
-        netlist = os.environ.get("SIGNOFF_NETLIST")
-        if not header or not netlist:
-            raise TrimError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-
-        def runner(path, folder):
-            return run_ngspice(path, folder, arguments.run_timeout)
-
-        folder = os.environ.get("SIGNOFF_DIR")
-        with tempfile.TemporaryDirectory(prefix="trim_") as scratch:
-            decide = Ngspice(template, header, netlist, os.path.abspath(folder or scratch), runner)
-            result = trim(decide, arguments.count, arguments.polarity, arguments.resolution_uv,
-                          arguments.span_uv, log if arguments.verbose else None)
-            result["sim_retries"] = decide.retries
-    except TrimError as error:
-        print(f"trim.py: {error}", file=sys.stderr)
-        return 1
-
-    report(result)
+        result = trim(session, count, polarity, resolution, span)
+    finally:
+        session.close()
+    result["decisions"] = session.decisions
+    result["sim_retries"] = session.retries
+    report(result, stream)
     if not result["in_range"]:
-        print(f"trim.py: trim code {result['trim_code']} is out of range: the untrimmed offset "
-              f"of {result['offset_untrimmed_mv']:.3f} mV is beyond the trim bank", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+        raise TrimError(f"trim code {result['trim_code']} is out of range: the untrimmed offset "
+                        f"of {result['offset_untrimmed_mv']:.3f} mV is beyond the trim bank")
+    return result

@@ -246,240 +246,175 @@ class NoiseTest(unittest.TestCase):
             trim.Voter(Comparator(1.0), count=14)
 
 
-# =============================================================================
-#  ngspice output parser
-# =============================================================================
+class EarlyVoteTest(unittest.TestCase):
 
-class ParseTest(unittest.TestCase):
+    def vote(self, pattern, count=3):
+        return trim.Voter(lambda code, vin_uv, n: list(pattern), count=count).vote(32, 0.0)
 
-    def test_good(self):
-        decisions = trim.parse(read("output_good.txt"), 15)
-        self.assertEqual(decisions, [1, 0, 1, 1, None, 0, 1, 1, 0, 1, 1, 0, 1, 0, 1])
+    def test_decided_majority_ends_a_vote(self):
+        self.assertEqual(self.vote([1, 1]), 1)
+        self.assertEqual(self.vote([0, 0]), 0)
+        self.assertEqual(self.vote([0, 1, 1]), 1)
+        self.assertEqual(self.vote([None, 0, 0, 0], count=5), 0)
 
-    def test_garbled(self):
-        with self.assertRaisesRegex(trim.TrimError, "garbled"):
-            trim.parse(read("output_garbled.txt"), 15)
+    def test_undecided_short_vote_fails(self):
+        for pattern in ([1], [1, 0], [None, 1], []):
+            with self.assertRaises(trim.TrimError, msg=str(pattern)):
+                self.vote(pattern)
 
-    def test_missing(self):
-        with self.assertRaisesRegex(trim.TrimError, "dec_11"):
-            trim.parse(read("output_missing.txt"), 15)
-
-    def test_duplicated(self):
-        with self.assertRaisesRegex(trim.TrimError, "dec_5 printed twice"):
-            trim.parse(read("output_duplicated.txt"), 15)
-
-    def test_not_a_decision(self):
-        with self.assertRaisesRegex(trim.TrimError, "not 0, 1 or -1"):
-            trim.parse(read("output_half.txt"), 15)
-
-    def test_beyond_count(self):
-        with self.assertRaisesRegex(trim.TrimError, "dec_16"):
-            trim.parse(read("output_extra.txt"), 15)
-
-    def test_empty(self):
-        with self.assertRaisesRegex(trim.TrimError, "15 of 15"):
-            trim.parse("", 15)
+    def test_vote_past_its_majority_fails(self):
+        with self.assertRaises(trim.TrimError):
+            self.vote([1, 1, 1, 1], count=5)
 
 
 # =============================================================================
-#  ngspice backend with a fake runner
+#  ngspice session on a behavioural comparator
 # =============================================================================
 
-def fake_runner(comparator, calls=None, status=0):
-    """Reads code and input back from the deck, as ngspice would see them."""
-
-    def run(path, folder):
-        with open(path) as handle:
-            text = handle.read()
-        line = next(line for line in text.splitlines() if line.startswith(".param code="))
-        fields = dict(field.split("=") for field in line.split()[1:])
-        bits = [int(line.split("{")[1].split("*")[0]) for line in text.splitlines()
-                if line.startswith("vt")]
-        code = int(fields["code"])
-        assert code == int("".join(map(str, bits)), 2)
-        decisions = comparator(code, float(fields["vin_uv"]), int(fields["decisions"]))
-        if calls is not None:
-            calls.append((code, float(fields["vin_uv"]), folder))
-        output = "".join(f"dec_{i} = {-1 if d is None else d}\n"
-                         for i, d in enumerate(decisions, 1))
-        return status, output
-
-    return run
+TRIM_SOURCES = ["vt5", "vt4", "vt3", "vt2", "vt1", "vt0"]
 
 
-class NgspiceTest(unittest.TestCase):
+def session(folder, deck=None, reader=None, slots=400, executable="ngspice", **changes):
+    text = deck if deck is not None else read("session.sp")
+    for name, value in changes.items():
+        text, count = __import__("re").subn(rf"\b{name}=\S+", f"{name}={value}", text, count=1)
+        assert count == 1, name
+    reader = reader or trim.ClockedReader("outp", "outn", "dec", 45e-9, 0.6)
+    return trim.Session(text, folder, 50e-9, 100e-9, slots, 1e-9, reader, TRIM_SOURCES, "voff", 1.2,
+                        executable=executable, timeout=120)
+
+
+class SessionTest(unittest.TestCase):
 
     def setUp(self):
-        self.scratch = tempfile.TemporaryDirectory(prefix="trim_test_")
+        self.scratch = tempfile.TemporaryDirectory(prefix="trim_session_")
         self.folder = self.scratch.name
-        self.header = os.path.join(CASES, "header.spice")
-        self.netlist = os.path.join(CASES, "netlist.spice")
 
     def tearDown(self):
         self.scratch.cleanup()
 
-    def backend(self, runner, template="template.sp"):
-        return trim.Ngspice(read(template), self.header, self.netlist, self.folder, runner)
+    def run_trim(self, decide, count=3):
+        output = io.StringIO()
+        return trim.run(decide, count=count, stream=output), output.getvalue()
 
-    def test_deck(self):
-        text = trim.deck(read("template.sp"), "/h/header.spice", "/n/net.spice", 37, -20480.0, 15)
-        lines = text.splitlines()
-        self.assertTrue(lines[0].startswith("*"))
-        self.assertEqual(lines[1:3], ['.include "/h/header.spice"', '.include "/n/net.spice"'])
-        self.assertIn(".param code=37 vin_uv=-20480 decisions=15", lines)
-        self.assertEqual([line.split()[3] for line in lines if line.startswith("vt")],
-                         ["{1*vdd}", "{0*vdd}", "{0*vdd}", "{1*vdd}", "{0*vdd}", "{1*vdd}"])
-        self.assertEqual(lines.count(".end"), 1)
-        self.assertNotIn("@", text)
+    def test_positive_offset(self):
+        # Code 39 leaves +0.457 mV, code 40 leaves -0.193 mV
+        result, output = self.run_trim(session(self.folder))
+        self.assertEqual(result["trim_code"], 40)
+        self.assertAlmostEqual(result["offset_untrimmed_mv"], 5.007, delta=0.011)
+        self.assertAlmostEqual(result["residual_mv"], -0.193, delta=0.011)
+        self.assertEqual(result["timeouts"], 0)
+        self.assertEqual(result["sim_retries"], 0)
+        self.assertLess(result["decisions"], 3 * result["runs"])
+        self.assertGreaterEqual(result["decisions"], 2 * result["runs"])
+        self.assertIn("trim_code = 40\n", output)
+        self.assertTrue(os.path.isfile(os.path.join(self.folder, "trim_session.log")))
 
-    def test_trim_through_decks(self):
-        comparator = Comparator(-3.0)
-        calls = []
-        result = trim.trim(self.backend(fake_runner(comparator, calls)))
+    def test_negative_offset(self):
+        # Code 27 leaves +0.247 mV, code 28 leaves -0.403 mV
+        result, _ = self.run_trim(session(self.folder, offset="-3.003m"))
         self.assertEqual(result["trim_code"], 27)
-        self.assertEqual(len(calls), result["runs"])
-        self.assertTrue(os.path.isfile(os.path.join(self.folder, "trim_001.sp")))
-        self.assertTrue(os.path.isfile(os.path.join(self.folder, "trim_001.log")))
+        self.assertAlmostEqual(result["offset_untrimmed_mv"], -3.003, delta=0.011)
+        self.assertAlmostEqual(result["residual_mv"], 0.247, delta=0.011)
 
-    def test_retry_after_timestep_stop(self):
-        good = fake_runner(Comparator(-3.0), [])
-        stops = []
+    def test_out_of_range_fails(self):
+        with self.assertRaisesRegex(trim.TrimError, "out of range"):
+            self.run_trim(session(self.folder, offset="-21.337m"))
 
-        def runner(path, folder):
-            if len(stops) < 1:
-                stops.append(path)
-                return 1, "doAnalyses: TRAN:  Timestep too small; time = 4e-07\n"
-            with open(path) as handle:
-                self.assertIn(trim.RETRY_OPTIONS[0], handle.read())
-            return good(path, folder)
+    def test_hang_is_a_timeout(self):
+        decide = session(self.folder, hang="0.5m")
+        self.assertEqual(decide(32, -5007.0, 3), [None, None, None])
+        self.assertEqual(decide(32, 0.0, 3), [1, 1])
+        decide.close()
 
-        decide = self.backend(runner)
-        self.assertEqual(len(decide(32, 0.0, 5)), 5)
-        self.assertEqual(decide.retries, 1)
-        self.assertTrue(os.path.isfile(os.path.join(self.folder, "trim_001.stop1.log")))
+    def test_slots_run_out(self):
+        decide = session(self.folder, slots=3)
+        decide(32, 0.0, 3)
+        with self.assertRaisesRegex(trim.TrimError, "all 3 slots"):
+            decide(32, -5007.0, 3)
+        decide.close()
 
-    def test_retries_run_out(self):
-        def runner(path, folder):
-            return 1, "doAnalyses: TRAN:  Timestep too small; time = 4e-07\n"
-
-        decide = self.backend(runner)
+    def test_broken_deck_fails(self):
+        deck = read("session.sp").replace("bdec", "xdec dec 0 nokit_cell\n*")
         with self.assertRaises(trim.TrimError):
-            decide(32, 0.0, 5)
-        self.assertEqual(decide.retries, len(trim.RETRY_OPTIONS))
+            session(self.folder, deck=deck)(32, 0.0, 3)
 
-    def test_other_failure_not_retried(self):
-        calls = []
+    def test_unknown_node_fails(self):
+        reader = trim.ClockedReader("outp", "outn", "nonet", 45e-9, 0.6)
+        decide = session(self.folder, reader=reader)
+        with self.assertRaisesRegex(trim.TrimError, "nonet|failed|error"):
+            decide(32, 0.0, 3)
+        decide.close()
 
-        def runner(path, folder):
-            calls.append(path)
-            return 1, "Error: unknown subckt\n"
+    def test_missing_simulator_fails(self):
+        with self.assertRaisesRegex(trim.TrimError, "not found"):
+            session(self.folder, executable=os.path.join(self.folder, "nokit-ngspice"))(32, 0.0, 3)
 
-        decide = self.backend(runner)
+    def test_bad_code_fails(self):
         with self.assertRaises(trim.TrimError):
-            decide(32, 0.0, 5)
-        self.assertEqual(len(calls), 1)
-
-    def test_ngspice_failure(self):
-        decide = self.backend(fake_runner(Comparator(1.0), status=1))
-        with self.assertRaisesRegex(trim.TrimError, "exited with 1"):
-            decide(32, 0.0, 15)
-
-    def test_short_output(self):
-        decide = self.backend(lambda path, folder: (0, read("output_missing.txt")))
-        with self.assertRaises(trim.TrimError):
-            decide(32, 0.0, 15)
-
-    def test_template_without_input(self):
-        with self.assertRaisesRegex(trim.TrimError, "@VIN_UV@"):
-            self.backend(fake_runner(Comparator(1.0)), "template_no_vin.sp")
-
-    def test_template_unknown_placeholder(self):
-        with self.assertRaisesRegex(trim.TrimError, "@SEED@"):
-            self.backend(fake_runner(Comparator(1.0)), "template_unknown.sp")
-
-    def test_missing_header(self):
-        with self.assertRaises(trim.TrimError):
-            trim.Ngspice(read("template.sp"), os.path.join(CASES, "absent.spice"), self.netlist,
-                         self.folder, fake_runner(Comparator(1.0)))
+            session(self.folder)(64, 0.0, 3)
 
 
 # =============================================================================
-#  Command line, with a stand-in ngspice on the path
+#  Restart after a stopped transient, with a stand-in ngspice
 # =============================================================================
 
 STAND_IN = """#!{python}
-import re, sys
-text = open(sys.argv[-1]).read()
-code = int(re.search(r"code=(\\d+)", text).group(1))
-vin = float(re.search(r"vin_uv=(\\S+)", text).group(1))
-count = int(re.search(r"decisions=(\\d+)", text).group(1))
-level = vin / 1000.0 + {offset} - 0.65 * (code - 32)
-for i in range(1, count + 1):
-    print(f"dec_{{i}} = {{1 if level > 0 else 0}}")
+# Answers the session's commands as an ideal comparator with an offset of
+# 2 mV would, and stops its first run on a too-small timestep.
+import os, re, sys
+marker = os.path.join(os.path.dirname(os.path.abspath(__file__)), "stopped")
+deck = sys.argv[-1]
+code, vin, now, stop = 0, 0.0, 0.0, 0.0
+for line in sys.stdin:
+    words = line.split()
+    if not words:
+        continue
+    if words[0] == "echo":
+        print(" ".join(words[1:]), flush=True)
+    elif words[0] == "quit":
+        break
+    elif words[0] == "stop":
+        stop = float(words[-1])
+    elif words[0] in ("tran", "resume"):
+        if words[0] == "resume" and not os.path.exists(marker):
+            open(marker, "w").close()
+            print("doAnalyses: TRAN:  Timestep too small; time = 1e-07", flush=True)
+            continue
+        now = stop
+    elif words[0] == "alter":
+        value = float(words[2].split("=")[1])
+        if words[1] == "voff":
+            vin = value
+        else:
+            bit = 5 - ["vt5", "vt4", "vt3", "vt2", "vt1", "vt0"].index(words[1])
+            code = code | (1 << bit) if value > 0.6 else code & ~(1 << bit)
+    elif words[:2] == ["print", "trim_now"]:
+        print(f"trim_now = {{now:.9e}}", flush=True)
+    elif words[0] == "meas":
+        high = vin + 2e-3 - 0.65e-3 * (code - 32) > 0
+        node = re.search(r"v\\((\\w+)\\)", line).group(1)
+        level = {{"outp": high, "outn": not high, "dec": high}}[node]
+        print(f"trim_meas = {{1.2 if level else 0.0}}", flush=True)
 """
 
 
-class CommandTest(unittest.TestCase):
+class RestartTest(unittest.TestCase):
 
-    def run_trim(self, offset_mv, extra=()):
-        with tempfile.TemporaryDirectory(prefix="trim_cli_") as folder:
-            tools = os.path.join(folder, "bin")
-            work = os.path.join(folder, "work")
-            os.mkdir(tools)
-            os.mkdir(work)
-            stand_in = os.path.join(tools, "ngspice")
+    def test_stop_restarts_tighter(self):
+        with tempfile.TemporaryDirectory(prefix="trim_restart_") as folder:
+            stand_in = os.path.join(folder, "ngspice")
             with open(stand_in, "w") as handle:
-                handle.write(STAND_IN.format(python=sys.executable, offset=offset_mv))
+                handle.write(STAND_IN.format(python=sys.executable))
             os.chmod(stand_in, 0o755)
-            environment = dict(os.environ,
-                               PATH=tools + os.pathsep + os.environ.get("PATH", ""),
-                               SIGNOFF_HEADER=os.path.join(CASES, "header.spice"),
-                               SIGNOFF_NETLIST=os.path.join(CASES, "netlist.spice"),
-                               SIGNOFF_DIR=work)
-            done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "trim.py"),
-                                   os.path.join(CASES, "template.sp"), *extra],
-                                  env=environment, capture_output=True, text=True)
-            decks = len([name for name in os.listdir(work) if name.endswith(".sp")])
-        return done, decks
-
-    def test_in_range(self):
-        done, decks = self.run_trim(5.0)
-        self.assertEqual(done.returncode, 0, done.stderr)
-        figures = dict(line.split(" = ") for line in done.stdout.splitlines())
-        self.assertEqual(list(figures), ["offset_untrimmed_mv", "trim_code", "residual_mv",
-                                         "timeouts", "sim_retries"])
-        self.assertEqual(figures["sim_retries"], "0")
-        self.assertAlmostEqual(float(figures["offset_untrimmed_mv"]), 5.0, delta=0.011)
-        self.assertEqual(figures["trim_code"], "40")
-        self.assertAlmostEqual(float(figures["residual_mv"]), -0.2, delta=0.011)
-        self.assertEqual(figures["timeouts"], "0")
-        self.assertGreater(decks, 6)
-
-    def test_out_of_range(self):
-        done, _ = self.run_trim(-21.0)
-        self.assertEqual(done.returncode, 1)
-        self.assertIn("trim_code = 0", done.stdout)
-        self.assertIn("out of range", done.stderr)
-
-    def test_no_environment(self):
-        environment = {key: value for key, value in os.environ.items()
-                       if not key.startswith("SIGNOFF_")}
-        done = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "trim.py"),
-                               os.path.join(CASES, "template.sp")],
-                              env=environment, capture_output=True, text=True)
-        self.assertEqual(done.returncode, 1)
-        self.assertIn("SIGNOFF_HEADER", done.stderr)
-        self.assertEqual(done.stdout, "")
-
-    def test_missing_template(self):
-        output = io.StringIO()
-        sys.stderr, saved = output, sys.stderr
-        try:
-            status = trim.main([os.path.join(CASES, "absent.sp")])
-        finally:
-            sys.stderr = saved
-        self.assertEqual(status, 1)
-        self.assertIn("template", output.getvalue())
+            decide = session(folder, executable=stand_in)
+            result = trim.run(decide, stream=io.StringIO())
+            with open(os.path.join(folder, "trim_session.sp")) as handle:
+                deck = handle.read()
+        self.assertEqual(result["sim_retries"], 1)
+        self.assertIn(trim.RETRY_OPTIONS[0], deck)
+        self.assertEqual(result["trim_code"], 35)
+        self.assertAlmostEqual(result["offset_untrimmed_mv"], 2.0, delta=0.011)
 
 
 if __name__ == "__main__":

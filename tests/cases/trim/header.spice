@@ -1,2 +1,0 @@
-* stand-in header for trim tests
-.param vdd=1.2
