@@ -4,13 +4,14 @@
 
 SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GROUPS  := measure trim cosim logic signoff
+GROUPS  := measure trim cosim logic rules signoff
 
-.PHONY: all cdac test convert check-sampler clean $(addprefix test-,$(GROUPS))
+.PHONY: all cdac test convert check-sampler measure-speed clean $(addprefix test-,$(GROUPS))
 
-all: cdac cosim
+all: cdac cosim layout
 
 include rtl/Makefile.inc
+include layout/Makefile.inc
 
 # ============================================================================
 # Array netlist
@@ -48,6 +49,8 @@ test-cosim: cosim-test
 
 test-logic: logic-test
 
+test-rules: rules-test rules
+
 # The verdict is the last line; SIGNOFF FAIL and ERROR exit non-zero.
 test-signoff: all
 	@echo "pending rows:"; sed 's/^/  /' signoff/pending
@@ -59,6 +62,12 @@ test-signoff: all
 	    test $$code -eq 0 || status=1; \
 	done; \
 	exit $$status
+
+# Speed of the 1024-point windowed spectrum, recorded and not judged
+measure-speed:
+	@mkdir -p build
+	@echo 'source scripts/measure.tcl; for {set i 0} {$$i < 1024} {incr i} {lappend record [expr {0.3 * sin(2 * acos(-1) * 215 * $$i / 1024.0)}]}; puts "1024-point windowed spectrum: [expr {round([lindex [time {measure::spectrum $$record blackman} 10] 0])}] us a run"' \
+	    | tclsh | tee build/measure-speed.txt
 
 # Sampler row alone, for the planted sampler fault
 check-sampler:

@@ -85,11 +85,11 @@ def noise_pwl(sigma_uv, period, start, count, seed, ramp=2e-9):
     return "pwl(" + "\n+ ".join(lines) + ")"
 
 
-# A run that stops on a too-small timestep is run again with another
-# tolerance, at most three times. The kit's MOS and MIM models stop now and
-# then at a comparator edge; the retried run simulates the same circuit.
-# Retries are counted and printed as sim_retries.
-RETRY_OPTIONS = (".option reltol=5e-5", ".option reltol=2e-4 maxord=2", ".option reltol=3e-5")
+# A run that stops on a too-small timestep is run again with a tighter
+# tolerance, at most twice, and never a looser one, so a figure never comes
+# from a weaker simulation than its deck states. Retries are counted and
+# printed as sim_retries.
+RETRY_OPTIONS = (".option reltol=5e-5", ".option reltol=3e-5")
 retries = 0
 
 

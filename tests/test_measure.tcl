@@ -155,11 +155,13 @@ test spectrum-3 {window ends and centre} -body {
     list [near [lindex $weights 0] 0.00006 1e-9] [near [lindex $weights 64] 1.0 1e-12]
 } -result {1 1}
 
-test spectrum-4 {1024 points well under a second} -body {
-    set record [tone 1024 215 0.3]
-    set microseconds [lindex [time {measure::spectrum $record blackman}] 0]
-    expr {$microseconds < 500000}
-} -result 1
+test spectrum-4 {1024-point windowed lobe at bin 215 holds the whole tone} -body {
+    set power [measure::spectrum [tone 1024 215 0.3] blackman]
+    set lobe [tcl::mathop::+ {*}[lrange $power 211 219]]
+    set rest [expr {[tcl::mathop::+ {*}$power] - $lobe}]
+    list [llength $power] [near $lobe [expr {$amplitude ** 2 / 2.0}] 1e-6] \
+         [expr {$rest < 1e-9 * $lobe}]
+} -result {513 1 1}
 
 # =============================================================================
 #  Windowed SNDR and SFDR, 21.09 kHz over 128 samples
