@@ -137,3 +137,136 @@ A second reading of the plan against the specification gave the case below.
        distortion. The window stays for the two non-coherent records.
      - measurement test: a coherent record with a -50 dBc fifth harmonic
        reads at most 50 dB; sine bench uses the coherent mode.
+
+3 Findings on the first landing
+===============================
+
+The first cut of the whole converter was run from a clean clone, its
+netlists and benches were read and one conversion deck was profiled. The
+table below gives each fault shown there and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - The clean-clone CI run took 73.6 min on 8 cores and 316 CPU-min,
+       with every convert run cut at its time-out. A trim decision deck
+       cost 30 to 40 CPU-s and a trim about 27 such decks.
+     - high
+     - Every bench is budgeted as decisions or conversions times timepoints
+       times CPU a timepoint. Each trim runs in one ngspice session with no
+       start-up per vote, and a vote ends once two decisions agree. The
+       comparator-alone trim is clocked from a kit buffer, and the
+       converter trim keeps the 3 us track phase and ends each conversion
+       soon after D1.
+     - budget table in doc/notes/simulation-budget.md; trim bench over ten
+       seeds in about 1.2 CPU-min a seed; convert bench at tt by hand. Open:
+       the convert bench still runs past its CI time-out, and the whole CI
+       job pinned to two cores is not timed yet.
+   * - R12
+     - No deck converts two samples in a row, so no row shows the array's
+       return to VCM or the loop's recovery between conversions.
+     - high
+     - The sine record in decks of at least 8 conversions, the convert
+       levels alternating between the ends of the range, and a timing case
+       of full scale followed by a near-edge level at slow_cold.
+     - not built yet. The trim sessions take up to 150 conversions in a row
+       at the product's track phase, but read D1 alone.
+   * - R13
+     - The VCM switch reads 129 kOhm near VCM at slow_cold and needs about
+       1.4 us of the 3 us track phase to return the 128-unit group.
+     - medium
+     - Show the return in a driver bench figure and in the consecutive
+       decks, and resize the switch if it does not settle to 0.1 LSB in
+       half the track phase.
+     - not built yet.
+   * - R14
+     - About 120 of the comparator's 150 devices are trim, 96 of them
+       switch at every decision, and each binary weight shares one mismatch
+       draw through m=.
+     - medium
+     - Each binary weight becomes one device of 2^k fingers. A design note
+       weighs the kick lines against a static capacitive trim, and the
+       cell's devices and ports are frozen before the bank is drawn.
+     - trimmed_offset; the design note on the trim bank. The m= copies stand
+       on the pending list (trim_bank_m_copies) until the bank is redrawn.
+   * - R15
+     - A stopped run was retried with a looser tolerance (reltol 2e-4,
+       maxord 2) than its deck states.
+     - medium
+     - Retries are tighter only (reltol 5e-5, then 3e-5) and counted as
+       sim_retries in every converter bench and trim session.
+     - sim_retries printed by every converter bench. Open: the cause of the
+       stops is not found, so the long decks of R12 wait for it.
+   * - R16
+     - The top-plate parasitic is 6 to 8 % of Ctot against a budget of 5 %,
+       so the code gain is 1.062 (slow_cold) to 1.082 (fast_hot) and the
+       ±90 % levels sit 13 codes from the ends at fast_hot.
+     - high
+     - Bring the parasitic within its budget before the comparator is
+       frozen, and print the gain and clipping level at each corner.
+     - not built yet. The convert run at tt by hand reads codes 47 to 976
+       for levels of ±433.5 LSB, a code gain of 1.072.
+   * - R17
+     - A measurement test held the 1024-point spectrum to 0.5 s of wall
+       time, which a loaded CI machine can miss.
+     - low
+     - The test checks the spectrum alone, and `make measure-speed` records
+       its time.
+     - measurement test spectrum-4.
+
+4 Findings on the plan of the next work
+=======================================
+
+A further reading of the plan for the corners and the drawn comparator gave
+the cases below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - On the first cut's figures the trims alone came to about 260 CPU-min,
+       beyond the whole CI budget.
+     - high
+     - As R11, with the whole CI job held to 85 min on two cores.
+     - budget table; the two-core timing is not made yet.
+   * - P2
+     - Decks of 8 conversions would stop about 40 % of the time at the first
+       cut's rate of stops.
+     - high
+     - The cause of the stops is found before long decks replace single
+       ones (R15).
+     - open.
+   * - P3
+     - A CI target set for each configuration, before the model's share,
+       breaks the 120 min limit.
+     - medium
+     - One target for the whole CI job.
+     - the run times recorded in the README.
+   * - P4
+     - The comparator would be drawn while its trim bank is redesigned, and
+       its ideal wire-load capacitors fail LVS.
+     - medium
+     - The layout starts with the input quad, integrating capacitors and
+       latch. The trim bank is drawn once frozen, and the wire loads leave
+       the schematic in the change that gives the cell its layout key.
+     - layout/comparator.py draws the cell without its trim bank, clean in
+       the kit's DRC and matching the drawn part in LVS (27 devices).
+   * - P5
+     - The findings on the first landing were cited before they were
+       written.
+     - medium
+     - They are written as section 3 above.
+     - this table.

@@ -77,7 +77,7 @@ CHANNEL_GAP = 2300     # gate bar and two input tracks between a row and its dum
 U_VSS       = 6820     # ground spine beside the quad
 U_INPUT     = 7800     # input gate riser
 U_NODE      = 10000    # fp riser, clear of the NMOS row under xrxa and xrfp
-CAP         = 5000
+CAP         = 4200
 U_CAP       = 11550    # inner MIM edge
 U_CAP_TIE   = 14000    # bottom plate stack onto the bottom rail
 
@@ -355,13 +355,15 @@ def build(path):
             drawing.connect(key, half.x(U_NODE))
 
         # capacitor: top plate to the node riser, bottom plate to the bottom rail
-        cap = drawing.variant("cmim", w="5u", l="5u")
+        cap = drawing.variant("cmim", w="4.2u", l="4.2u")
         y_cap = (row1 + row2 + ROW) // 2 - CAP // 2
         half.place(cap, U_CAP + CAP, y_cap)
         stack_top = drawing.variant("via_stack", b_layer="Metal1", t_layer="TopMetal1")
         stack_bottom = drawing.variant("via_stack", b_layer="Metal1", t_layer="Metal5")
         drawing.place(stack_top, db.Trans(half.x(U_NODE), y_cap + CAP // 2))
-        half.box("top1", U_NODE - 820, y_cap - 20, U_CAP, y_cap + CAP + 20)
+        # The PCell insets its TopMetal1 from the MIM edge below 5 um, so the
+        # strap covers the whole MIM, 20 nm past its edge as a 5 um one does.
+        half.box("top1", U_NODE - 820, y_cap - 20, U_CAP + CAP + 20, y_cap + CAP + 20)
         drawing.place(stack_bottom, db.Trans(half.x(U_CAP_TIE), y_bottom_rail + RAIL // 2))
         half.box("metal5", U_CAP_TIE - 350, y_bottom_rail + RAIL // 2, U_CAP_TIE + 350, y_cap)
 

@@ -39,26 +39,39 @@ are not met, or not built, stand in signoff/pending, which CI prints.
 | sine_tt | at least 56 dB | SNDR 60.9 dB, SFDR 62.0 dB, two decks retried | schematic, `signoff sim signoff/cassar.toml sine --corner tt` (32 single-conversion decks) |
 | decision_margin | at least 1 us | 4.78 us at slow_cold, every code equal to the ideal one | schematic, `signoff sim signoff/cassar.toml timing --corner slow_cold` |
 | sampler_sfdr | at least 62 dB | 72.7 dB at slow_cold (SNDR 70.8 dB, Ron at most 2.72 kOhm); 34.1 dB with the planted sampler fault | schematic, `signoff sim signoff/cassar.toml sampler --corner slow_cold` |
-| trimmed_offset | within 0.8 mV | -0.28 to +0.20 mV in 8 of 10 seeds at tt (untrimmed -1.35 to +3.25 mV) | comparator schematic, trim bench in the first CI run; seeds 9 and 10 were not reached |
+| trimmed_offset | within 0.8 mV | -0.20 to +0.36 mV over 10 seeds at tt (untrimmed -3.85 to +4.75 mV, codes 26 to 39), no decision timed out | comparator schematic, `signoff sim signoff/cassar.toml trim --corner tt` |
 | logic_reset | 0 | 0 unknown outputs | RTL in Icarus, `signoff sim signoff/cassar.toml logic` |
-| dc_linearity | at most 3 LSB | not measured, the bench times out | pending |
+| dc_linearity | at most 3 LSB | 0.42 and 0.69 LSB at tt, seeds 1 and 2, trimmed in the converter's own session (codes 35 and 38, residuals -0.24 and +0.24 mV); slow_cold and fast_hot not run yet | schematic, `signoff sim signoff/cassar.toml convert --corner tt` by hand; in CI the bench runs past its time-out (pending) |
 | power | at most 8 uW | 0.37 uW VDDA, 0.05 uW interface buffers, 0.05 uW references; the routed SAR control is not built | schematic, `signoff sim signoff/cassar.toml power --corner tt` |
 | model_agreement, model_sndr, model_sfdr | | the model is not built | pending |
 | logic_bench, flow rows | | not built | pending |
 
-The comparator alone reads, from its own benches on the schematic at tt,
-slow_cold and fast_hot: decision time at 0.5 LSB of 10.5, 16.0 and 8.8 ns,
-settle delay of 103, 199 and 56 ns, 178, 165 and 234 fJ a decision, and an
-input noise of 185, 162 and 222 uV rms (a .noise estimate, since ngspice has
-no periodic noise analysis). Its trim step is 0.65, 0.37 and 1.18 mV, with a
-range of +-21, +-12 and +-39 mV (comparator, cmpnoise and trimchar benches).
+The comparator trims its offset with a static bank of MOS gate capacitors
+on its integrating nodes, one device of 2^k fingers a bit and side, set by
+the static trim pins. The comparator alone reads, from its own benches on
+the schematic at tt, slow_cold and fast_hot: decision time at 0.5 LSB of
+10.4, 15.4 and 9.0 ns, settle delay of 103, 199 and 56 ns, 154, 143 and
+210 fJ a decision at code 32, and an input noise of 186, 164 and 222 uV rms
+(a .noise estimate, since ngspice has no periodic noise analysis). Its trim
+step is 0.74, 0.61 and 0.88 mV a code near code 32, with a range of -27.0
+to +26.1, -20.8 to +20.1 and -33.8 to +32.6 mV (comparator, cmpnoise and
+trimchar benches, run through a copy of the configuration before the bank
+replaced the kick-line bank, as doc/notes/comparator-trim-bank.md records;
+the settle delay is the ready detector's, from the first cut).
 
-The converter decks run Gear integration with a tight tolerance. The kit's
-MOS and MIM models still stop now and then on a too-small timestep at a
-comparator edge, so a stopped run is run again with another tolerance, at
-most three times, and every bench prints the number of such retries
-(sim_retries). The notes in doc/notes/ give the failures met and their
-fixes.
+The converter decks run Gear integration with reltol 1e-4. The kit's MOS
+and MIM models still stop now and then on a too-small timestep at a
+comparator edge. A stopped deck or trim session is run again with a tighter
+tolerance (reltol 5e-5, then 3e-5), never a looser one, and every bench
+prints the number of such retries (sim_retries). The notes in doc/notes/
+give the failures met and their fixes.
+
+The production trim (scripts/trim.py) drives one interactive ngspice
+session a run, so the circuit and its mismatch draw load once. It alters
+the trim and offset sources between decisions, and a vote of three ends as
+soon as two agree. The trim bench clocks the comparator alone from a kit
+buffer. The convert bench trims the whole converter in a session that keeps
+the 3 us track phase and ends each conversion shortly after D1.
 
 ## 2 Use
 
@@ -69,15 +82,15 @@ control).
 | Command | What it does |
 |---|---|
 | `make convert` | runs the whole converter on transistors at typical on the 32-sample sine record and prints its codes, SNDR and SFDR |
-| `make test` | runs the measurement, trim, d_cosim and logic tests, then `signoff run` on each configuration in signoff/, and closes with a line `N passed, N failed` |
+| `make test` | runs the measurement, trim, d_cosim, logic and layout rule tests and the rule measurement on the comparator layout, then `signoff run` on each configuration in signoff/, and closes with a line `N passed, N failed` |
 
 The project needs the `signoff` command, which is installed on the
 project's machines and is its sign-off. Only a last line of `SIGNOFF PASS`
 from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing
 item stands in signoff/pending, which `make test` prints. The tools used
 besides it are ngspice 45 with d_cosim, Verilator, Icarus Verilog,
-tclsh with tcllib and Python 3, all from the machine image or Debian's
-packages.
+tclsh with tcllib, Python 3 and KLayout's Python module (in $PYTHON_EXE),
+all from the machine image or Debian's packages.
 
 ## 3 Files
 
@@ -89,9 +102,10 @@ The tree below shows where each part lives.
 | rtl/ | SAR control, its d_cosim wrapper, build and test rules |
 | benches/ | ngspice decks, trim templates and command benches |
 | scripts/ | spectrum and line-fit measurements (Tcl), production trim and deck runner (Python) |
-| signoff/ | configuration, locked limits copy, pending list |
+| layout/ | comparator layout script (trim bank not drawn yet), own LU.b and wide-metal rule measurement, layout plot |
+| signoff/ | configuration, locked limits copies, pending list |
 | tests/ | measurement and trim tests, d_cosim and logic tests, planted faults, cases/ written here |
-| doc/ | design review table, design notes |
+| doc/ | design review table, design notes, layout plot |
 
 ## 4 Run time
 

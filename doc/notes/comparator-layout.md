@@ -27,3 +27,13 @@ The well now reaches 1.3 um past every ntap1 on all sides, so each tap's
 nBuLay lies inside the derived one and merges with it. The ntap1 stays 1 um
 wide, as NBL.a needs. Every Metal2 track is drawn at least 0.6 um long. The
 deck then reports no violation, and LVS matches 27 devices and 8 ports.
+
+## 4 Smaller integrating capacitors
+
+When the integrating capacitors went from 5 x 5 um to 4.2 x 4.2 um with the
+static trim bank, the kit's deck reported MIM.e and TM1.b beside each MIM.
+Below 5 um the cmim PCell draws its TopMetal1 0.21 um inside the MIM
+instead of 0.02 um outside it, so the strap from the node riser ended in a
+notch at the MIM edge. The strap now covers the whole MIM and 20 nm beyond
+it, as the 5 um PCell's own TopMetal1 did, and DRC and LVS of the drawn part
+pass again.

@@ -1,26 +1,47 @@
 # Convert bench past its time-out
 
-## Symptom
+## 1 Symptom
 
-In the CI run the six convert runs (three corners, two seeds) had not
+In the first CI run the six convert runs (three corners, two seeds) had not
 finished their production trim after 13 minutes, with 5 of about 26 trim
-decks done each, and the slowest were heading for 70 minutes a run. The
-plan budgets 5 minutes of CPU for a convert run.
+decks done each, and the slowest were heading for 70 minutes a run.
 
-## Cause
+## 2 Cause
 
-Each trim decision set is a whole-converter transient of 3.1 us (supply ramp,
-reset, three D1 conversions) under Gear with reltol 1e-4, which is about
-35 s of CPU alone and two to four times that with the other benches on the
-same cores. The bisections of the untrimmed offset and of codes c and c+1
-take most of the decks.
+Each vote of the trim was a deck of its own: a whole-converter transient of
+3.1 us with supply ramp, reset and three D1 conversions of 0.6 us. One such
+deck took 142 CPU-s at tt (4,803 accepted and 1,965 rejected timepoints,
+27,160 iterations, 88 % of the time in device evaluation), so a vote cost
+about 47 CPU-s a decision and a trim of 26 votes about an hour. Most of a
+conversion window went to D2 to D4, which the trim never reads.
 
-## Fix
+## 3 Fix
 
-Not mended yet. The bench is held to its 5-minute budget (10 minutes with
-the configuration's patience), so it times out in CI rather than holding
-cores for an hour, and dc_linearity stays on the pending list. The next step
-is to
-take several D1 decisions at different input offsets in one deck, so that a
-bisection step costs no new supply ramp and reset, and to shorten the
-linearity decks the same way.
+The trim now drives one interactive ngspice session a run (scripts/trim.py,
+class Session). The circuit, its state and its mismatch draw load once, the
+trim and offset sources are altered early in each track phase, and a vote
+ends as soon as two of its three decisions agree. The session keeps the
+product's 3 us track phase, so the 128-unit groups return to VCM as in
+operation, and ends each conversion 40 ns after D1. That window comes from
+one calibration conversion at the run's corner, because D1 falls 189 ns
+after sampling at tt and much later at slow_cold.
+
+A pulse source altered in a stopped transient was tried first, to end each
+conversion at READY. ngspice took the new edges without breakpoints and
+stepped across them, so the clock stays a fixed pulse.
+
+## 4 Result
+
+A run of `signoff sim signoff/cassar.toml convert --corner tt` (schematic,
+two seeds side by side, other work on the machine) took 28 minutes a seed.
+The trim took 46 and 47 decisions and 19 minutes, at about 950 accepted
+timepoints and 17 to 24 CPU-s a decision. One session stopped once on a
+too-small timestep and was restarted at reltol 5e-5. The eight level decks
+took 7 minutes, four at a time. The trim found codes 35 and 38 from
+untrimmed offsets of 1.5 and 4.1 mV, with residuals of -0.24 and 0.24 mV,
+and the levels lay within 0.42 and 0.69 LSB of their best-fit line.
+
+The bench is still held to 10 minutes in CI, because a longer time-out
+would run past CI's limit on two cores, where the tool runs two benches at a
+time. The row dc_linearity therefore stays pending until a conversion costs
+less.

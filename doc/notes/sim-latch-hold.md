@@ -24,3 +24,8 @@ that must resolve residues of tens of uV (timing and the converter trim) run
 Gear with reltol 1e-4, which passed residues of 0.05 LSB at slow_cold. The
 sine deck runs trapezoidal with a 5 ns ceiling. A decision that still hangs
 is ended by the SAR control at the window end, which costs at most 1 LSB.
+
+The comparator trim session (trim bench, tt, ten seeds) was run once with a
+2 ns ceiling in place of 0.5 ns. It saved a sixth of the CPU time but gave 2
+to 10 timed-out decisions a seed and one stopped session, against none with
+0.5 ns, so the ceiling stays.

@@ -1,0 +1,54 @@
+# Simulation budget of the benches
+
+## 1 Method
+
+A bench costs its decisions or conversions, times the accepted and rejected
+timepoints of each, times the CPU of a timepoint. The profiles below come
+from ngspice's `rusage all` after a transient, run alone on the machine of
+8 cores unless a line says otherwise. In every converter profile more than
+85 % of the time goes to loading the matrix, which is almost all the
+evaluation of the kit's PSP devices, so the CPU of a timepoint follows the
+device count and the Newton iterations.
+
+## 2 Profiles
+
+The profiles measured here are listed below. All are schematic runs at tt
+with mismatch seed 1.
+
+| Deck | Accepted / rejected points | Iterations | CPU | CPU an iteration |
+|---|---|---|---|---|
+| converter trim deck of the first cut, start-up and three D1 conversions of 0.6 us (3.1 us) | 4,803 / 1,965 | 27,160 | 142 s | 5.1 ms |
+| converter trim session, start-up and two slots (7.85 us), machine loaded | 2,366 / 833 | 11,482 | 63 s | 5.5 ms |
+| comparator trim session, kick-line bank, 53 slots of 60 ns | 12,036 / 2,334 | 53,771 | 65 s | 1.2 ms |
+| comparator trim session, static bank, 53 slots of 60 ns, machine loaded | 10,863 / 1,508 | 45,121 | 43 s | 1.0 ms |
+
+A converter trim slot holds about 950 accepted points: 165 at the sampling
+instant, 405 around D1, 184 where the clock rises after D1 and the SAR
+control clears, and 150 over the 3 us track phase. A decision of the
+converter therefore costs 17 to 24 CPU-s, against 1.2 CPU-s for the
+comparator alone.
+
+## 3 Budget
+
+The table below gives each bench of `signoff run` with its runs in CI and
+the CPU of one run. Where no profile of this change exists, the figure of
+the first landing is given and marked so.
+
+| Bench | Runs in CI | Count a run | CPU a run |
+|---|---|---|---|
+| trim | 10 seeds at tt | 53 to 58 decisions | about 0.8 CPU-min with the static bank |
+| convert, trim | 3 corners x 2 seeds | 46 to 47 decisions and one calibration conversion | about 19 CPU-min |
+| convert, levels | 3 corners x 2 seeds | 8 conversions | 11 to 19 CPU-min (first landing: 85 to 145 CPU-s a conversion) |
+| sine | tt | 32 conversions | 45 CPU-min (first landing) |
+| timing | slow_cold | 6 conversions | 8.7 CPU-min (first landing) |
+| power | tt | 3 periods | 6.6 CPU-min (first landing) |
+| sampler | slow_cold | 1 deck | 1.9 CPU-min (first landing) |
+
+The convert bench alone comes to about 200 CPU-min over its six runs, more
+than the 170 CPU-min that the whole CI job may take on two cores. Its cost
+is the converter's decision, about 950 points at about 20 ms, and the
+levels' conversions. The static trim bank takes 88 MOS devices out of each
+comparator, about a fifth of the converter's transistors. The other
+factors are the timepoints of each decision and the number of decisions,
+which the plan's consecutive decks and a cheaper offset measurement in the
+converter trim can cut further.
