@@ -194,8 +194,9 @@ table below gives each fault shown there and where it stands.
      - Each binary weight becomes one device of 2^k fingers. A design note
        weighs the kick lines against a static capacitive trim, and the
        cell's devices and ports are frozen before the bank is drawn.
-     - trimmed_offset; the design note on the trim bank. The m= copies stand
-       on the pending list (trim_bank_m_copies) until the bank is redrawn.
+     - trimmed_offset; doc/notes/comparator-trim-bank.md. The kick lines
+       gave way to a static bank of MOS gate capacitors, 63 MOS devices in
+       the cell against 151, each weight one device of 2^k fingers.
    * - R15
      - A stopped run was retried with a looser tolerance (reltol 2e-4,
        maxord 2) than its deck states.
