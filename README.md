@@ -36,13 +36,13 @@ are not met, or not built, stand in signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| sine_tt | at least 56 dB | SNDR 60.9 dB, SFDR 62.0 dB, two decks retried | schematic, `signoff sim signoff/cassar.toml sine --corner tt` (32 single-conversion decks) |
+| sine_tt | at least 56 dB | SNDR 61.0 dB, SFDR 63.3 dB, one deck retried at a tighter tolerance | schematic, `signoff sim signoff/cassar.toml sine --corner tt` (32 single-conversion decks) |
 | decision_margin | at least 1 us | 4.78 us at slow_cold, every code equal to the ideal one | schematic, `signoff sim signoff/cassar.toml timing --corner slow_cold` |
-| sampler_sfdr | at least 62 dB | 72.7 dB at slow_cold (SNDR 70.8 dB, Ron at most 2.72 kOhm); 34.1 dB with the planted sampler fault | schematic, `signoff sim signoff/cassar.toml sampler --corner slow_cold` |
-| trimmed_offset | within 0.8 mV | -0.20 to +0.36 mV over 10 seeds at tt (untrimmed -3.85 to +4.75 mV, codes 26 to 39), no decision timed out | comparator schematic, `signoff sim signoff/cassar.toml trim --corner tt` |
+| sampler_sfdr | at least 62 dB | 72.6 dB at slow_cold (SNDR 70.4 dB, Ron at most 2.72 kOhm); 34.1 dB with the planted sampler fault (first cut) | schematic, `signoff sim signoff/cassar.toml sampler --corner slow_cold` |
+| trimmed_offset | within 0.8 mV | -0.28 to +0.44 mV over 10 seeds at tt (untrimmed -3.85 to +4.75 mV, codes 27 to 38), no decision timed out | comparator schematic, `signoff sim signoff/cassar.toml trim --corner tt` |
 | logic_reset | 0 | 0 unknown outputs | RTL in Icarus, `signoff sim signoff/cassar.toml logic` |
 | dc_linearity | at most 3 LSB | 0.42 and 0.69 LSB at tt, seeds 1 and 2, trimmed in the converter's own session (codes 35 and 38, residuals -0.24 and +0.24 mV); slow_cold and fast_hot not run yet | schematic, `signoff sim signoff/cassar.toml convert --corner tt` by hand; in CI the bench runs past its time-out (pending) |
-| power | at most 8 uW | 0.37 uW VDDA, 0.05 uW interface buffers, 0.05 uW references; the routed SAR control is not built | schematic, `signoff sim signoff/cassar.toml power --corner tt` |
+| power | at most 8 uW | 0.35 uW VDDA, 0.05 uW interface buffers, 0.05 uW references; the routed SAR control is not built | schematic, `signoff sim signoff/cassar.toml power --corner tt` |
 | model_agreement, model_sndr, model_sfdr | | the model is not built | pending |
 | logic_bench, flow rows | | not built | pending |
 
