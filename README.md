@@ -41,7 +41,7 @@ are not met, or not built, stand in signoff/pending, which CI prints.
 | sampler_sfdr | at least 62 dB | 72.6 dB at slow_cold (SNDR 70.4 dB, Ron at most 2.72 kOhm); 34.1 dB with the planted sampler fault (first cut) | schematic, `signoff sim signoff/cassar.toml sampler --corner slow_cold` |
 | trimmed_offset | within 0.8 mV | -0.28 to +0.44 mV over 10 seeds at tt (untrimmed -3.85 to +4.75 mV, codes 27 to 38), no decision timed out | comparator schematic, `signoff sim signoff/cassar.toml trim --corner tt` |
 | logic_reset | 0 | 0 unknown outputs | RTL in Icarus, `signoff sim signoff/cassar.toml logic` |
-| dc_linearity | at most 3 LSB | 0.42 and 0.69 LSB at tt, seeds 1 and 2, trimmed in the converter's own session (codes 35 and 38, residuals -0.24 and +0.24 mV); slow_cold and fast_hot not run yet | schematic, `signoff sim signoff/cassar.toml convert --corner tt` by hand; in CI the bench runs past its time-out (pending) |
+| dc_linearity | at most 3 LSB | 0.42 and 0.69 LSB at tt, seeds 1 and 2, trimmed in the converter's own session (untrimmed 1.9 and 4.5 mV, codes 34 and 37, residuals +0.08 and +0.40 mV, 51 and 49 decisions); codes 47 to 976 for levels of -433.5 to +433.5 LSB, a code gain of 1.072; slow_cold and fast_hot not run yet | schematic, `signoff sim` of the convert bench at tt by hand with its time-out raised to 20 minutes (32 minutes a run on a loaded machine); in CI the bench runs past its 10-minute time-out (pending) |
 | power | at most 8 uW | 0.35 uW VDDA, 0.05 uW interface buffers, 0.05 uW references; the routed SAR control is not built | schematic, `signoff sim signoff/cassar.toml power --corner tt` |
 | model_agreement, model_sndr, model_sfdr | | the model is not built | pending |
 | logic_bench, flow rows | | not built | pending |

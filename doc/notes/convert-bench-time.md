@@ -41,6 +41,13 @@ took 7 minutes, four at a time. The trim found codes 35 and 38 from
 untrimmed offsets of 1.5 and 4.1 mV, with residuals of -0.24 and 0.24 mV,
 and the levels lay within 0.42 and 0.69 LSB of their best-fit line.
 
+The same run with the static trim bank (a copy of the configuration with
+the bench's time-out raised to 20 minutes, the machine loaded by other
+runs) took 32 minutes a seed, 17 of them for 51 and 49 decisions. It found
+codes 34 and 37 from untrimmed offsets of 1.9 and 4.5 mV, with residuals of
+0.08 and 0.40 mV, and the levels again lay within 0.42 and 0.69 LSB of
+their best-fit line.
+
 The bench is still held to 10 minutes in CI, because a longer time-out
 would run past CI's limit on two cores, where the tool runs two benches at a
 time. The row dc_linearity therefore stays pending until a conversion costs
