@@ -109,27 +109,33 @@ The tree below shows where each part lives.
 
 ## 4 Run time
 
-The CPU time of each bench, as measured here on the machine of 8 cores, is
-given below. The converter benches run Gear with reltol 1e-4 and split their
-records into decks of one conversion, which run four at a time.
+The wall time of each bench, from the runs of `signoff sim` made for the
+figures above, is given below. Those runs shared the machine of 8 cores
+with each other and with other simulations, so the times are upper
+bounds. The converter decks run Gear with reltol 1e-4, and doc/notes/simulation-budget.md
+breaks their cost into decisions, timepoints and CPU a timepoint.
 
 | Bench | Corner | Wall time | Note |
 |---|---|---|---|
-| sampler | slow_cold | 1.9 min | one deck |
-| timing | slow_cold | 5.0 min | 6 decks, 8.7 CPU-min |
-| power | tt | 6.6 min | one deck, averaged over three periods |
-| sine | tt | 13.1 min | 32 decks, 45 CPU-min |
-| trim | tt | 10 to 20 min a seed | about 27 comparator decks a seed |
-| convert | every corner | past its 10-minute time-out | about 26 converter trim decks and 8 level decks a run |
+| trim | tt | 2.5 min | 10 seeds side by side, one session each, about 0.8 CPU-min a seed |
+| timing | slow_cold | 7 min | 6 single-conversion decks, four at a time |
+| power | tt | 14.5 min | one deck, averaged over three periods |
+| sine | tt | 25 min | 32 single-conversion decks, four at a time |
+| sampler | slow_cold | 2 min | one deck |
+| convert | tt | 32 min a run | trim session of about 50 decisions, then 8 level decks four at a time; cut at 6 minutes in CI, where it times out |
 | logic | none | 2 s | Icarus |
 
-No whole `signoff run` finished in this session. The first one on a fresh
-clone was stopped after 25 minutes, once its sine bench had failed on three
-stopped retries of one long deck, and the benches were then split into the
-single-conversion decks above. A second run on a fresh clone passed the
-build, the measurement, trim, d_cosim and logic tests and the lock check,
-and had finished the timing bench (4.78 us, every code ideal) when this
-record was written. With the convert bench held to its time-out,
-a whole run is projected at about 45 minutes on 8 cores and over 2 hours on
-2 cores, which is past CI's limit there. The plan's target of 25 minutes on
-8 cores is not met.
+The whole CI job (`.ci/run` in a fresh clone with an empty HOME) was timed
+on 2026-12-25 with the command `taskset -c 2-7 bash .ci/run`, on six cores
+of the machine while a second clone ran the same job on the other two. It
+passed (6 groups passed, SIGNOFF OPEN with every failing row pending) in
+47.1 minutes and 164 CPU-min, of which about 60 went to the six convert
+runs that timed out. The second clone, pinned with `taskset -c 0,1`,
+failed after 95.5 minutes: its sine bench had not finished within its
+60-minute time-out, so the met row sine_tt read no value and the verdict
+was SIGNOFF FAIL. The sine bench now has 90 minutes and the convert bench,
+which cannot finish in CI yet, is cut at 6 minutes instead of 10. The job
+has not been timed on two cores since that change.
+The targets of 30 minutes on 8 cores and 85 minutes on 2 cores are not met
+yet, and the convert bench needs about 30 CPU-min a run before it can run
+to its end in CI.

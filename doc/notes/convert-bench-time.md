@@ -48,7 +48,8 @@ codes 34 and 37 from untrimmed offsets of 1.9 and 4.5 mV, with residuals of
 0.08 and 0.40 mV, and the levels again lay within 0.42 and 0.69 LSB of
 their best-fit line.
 
-The bench is still held to 10 minutes in CI, because a longer time-out
-would run past CI's limit on two cores, where the tool runs two benches at a
-time. The row dc_linearity therefore stays pending until a conversion costs
+The bench cannot finish in CI yet. A whole CI job pinned to two cores,
+where the tool runs two benches at a time, took 95.5 minutes with the six
+convert runs cut at 10 minutes, and its sine bench ran past its own
+time-out. The convert bench is therefore cut at 6 minutes in CI. The row dc_linearity therefore stays pending until a conversion costs
 less.
