@@ -51,5 +51,5 @@ their best-fit line.
 The bench cannot finish in CI yet. A whole CI job pinned to two cores,
 where the tool runs two benches at a time, took 95.5 minutes with the six
 convert runs cut at 10 minutes, and its sine bench ran past its own
-time-out. The convert bench is therefore cut at 6 minutes in CI. The row dc_linearity therefore stays pending until a conversion costs
-less.
+time-out. The convert bench is now cut at 6 minutes in CI, and the row
+dc_linearity stays pending until a conversion costs less.
