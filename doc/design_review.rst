@@ -166,9 +166,11 @@ table below gives each fault shown there and where it stands.
        converter trim keeps the 3 us track phase and ends each conversion
        soon after D1.
      - budget table in doc/notes/simulation-budget.md; trim bench over ten
-       seeds in about 1.2 CPU-min a seed; convert bench at tt by hand. Open:
-       the convert bench still runs past its CI time-out, and the whole CI
-       job pinned to two cores is not timed yet.
+       seeds in under a CPU-minute a seed; convert bench at tt by hand. Open:
+       the convert bench still runs past its CI time-out, and a whole CI job
+       pinned to two cores failed after 95.5 min when the sine bench ran
+       past its time-out. The time-outs were changed after that run, which
+       has not been repeated.
    * - R12
      - No deck converts two samples in a row, so no row shows the array's
        return to VCM or the loop's recovery between conversions.
@@ -242,7 +244,7 @@ the cases below.
        beyond the whole CI budget.
      - high
      - As R11, with the whole CI job held to 85 min on two cores.
-     - budget table; the two-core timing is not made yet.
+     - budget table; the two-core run recorded in the README, not met.
    * - P2
      - Decks of 8 conversions would stop about 40 % of the time at the first
        cut's rate of stops.
