@@ -134,8 +134,11 @@ runs that timed out. The second clone, pinned with `taskset -c 0,1`,
 failed after 95.5 minutes: its sine bench had not finished within its
 60-minute time-out, so the met row sine_tt read no value and the verdict
 was SIGNOFF FAIL. The sine bench now has 90 minutes and the convert bench,
-which cannot finish in CI yet, is cut at 6 minutes instead of 10. The job
-has not been timed on two cores since that change.
-The targets of 30 minutes on 8 cores and 85 minutes on 2 cores are not met
-yet, and the convert bench needs about 30 CPU-min a run before it can run
+which cannot finish in CI yet, is cut at 6 minutes instead of 10. With
+those time-outs the job, run alone on all 8 cores (`bash .ci/run`), passed
+in 23.7 minutes and 111 CPU-min. It has not been timed on two cores since
+the change. Half its CPU time would be 56 minutes, but the sine bench's own
+decks set a longer path there.
+The target of 30 minutes on 8 cores is met, and the 85 minutes on 2 cores
+is not shown yet. The convert bench needs about 30 CPU-min a run before it can run
 to its end in CI.
