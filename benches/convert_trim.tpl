@@ -7,7 +7,10 @@
 * return to VCM as in operation, and the conversion is cut short after D1.
 * Gear with a tight reltol resolves residues of tens of uV, where a free
 * step holds the latch at its balance point.
-.option num_threads=1 method=gear reltol=1e-4
+* Every node gets 1 TOhm to ground (rshunt). The floating top plates and
+* the readydet's dynamic nodes otherwise stop Newton on a too-small
+* timestep now and then, and 1 TOhm leaks under 1 pA.
+.option num_threads=1 method=gear reltol=1e-4 rshunt=1e12
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $CIRCUIT/cassar.spice
 .param clk_high=$TRACK clk_period=$PERIOD

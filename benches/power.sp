@@ -1,7 +1,10 @@
 * power.sp  whole converter at 100 kS/s, supply and reference power
 * Gear with a tight reltol, as in every converter deck, because trapezoidal
 * integration stopped on a too-small timestep at comparator edges.
-.option num_threads=1 method=gear reltol=1e-4
+* Every node gets 1 TOhm to ground (rshunt). The floating top plates and
+* the readydet's dynamic nodes otherwise stop Newton on a too-small
+* timestep now and then, and 1 TOhm leaks under 1 pA.
+.option num_threads=1 method=gear reltol=1e-4 rshunt=1e12
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $CIRCUIT/cassar.spice
 * track 3 us, convert 7 us
