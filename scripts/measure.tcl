@@ -414,6 +414,11 @@ proc measure::main {arguments} {
             }
             set result [linefit [read_pairs $path]]
             puts [format "fit_error_lsb = %.4f" [dict get $result error_lsb]]
+
+            # end-to-end gain and offset, the ideal code being the level plus 511.5
+            set slope [dict get $result slope]
+            puts [format "fit_gain = %.5f" $slope]
+            puts [format "fit_offset_lsb = %.3f" [expr {([dict get $result offset] - 511.5) / $slope}]]
         }
         default {
             error "unknown command \"$command\"\n[usage]"

@@ -1,0 +1,57 @@
+# Too-small-timestep stops of the converter decks
+
+## 1 Symptom
+
+Converter decks at reltol 1e-4 stopped now and then with "Timestep too
+small" at a step of 1.25e-19 s, which no tighter retry can follow. The
+stops of the last landing were one sine deck and two convert decks at tt
+(ngspice named node vrt) and two timing decks at slow_cold (no node named).
+Each stop repeats exactly when its deck is run again, and it moves to
+another time when any device of the circuit changes.
+
+## 2 Cause
+
+Each stop was reproduced in a copy of its deck with every node saved. It
+always falls while the ready detector's settle delay runs, either where the
+delay node starts to charge or where the dynamic stage trips. In that phase
+the top plates, the delay node, the precharged node db and the internal
+nodes of the array's units are floating: they connect only to capacitors,
+gates and reverse-biased junctions. With no conductance from them to
+ground, the Jacobian at a tiny step is as badly conditioned as the
+capacitance ratio allows, and Newton fails at that point whatever the step.
+
+Two trials showed that the floating nodes, not one device, are the cause.
+Replacing the 35 um long PMOS of the settle delay by seven 5 um devices in
+series removed the stops of two timing decks, but the sine deck then
+stopped earlier. A shunt of 1 TOhm from every node to ground (ngspice's
+rshunt option) removed every stop that was tried: the sine deck, the
+convert deck and both timing decks, with the original circuit and with the
+series delay.
+
+## 3 Fix
+
+Every converter deck runs with `.option rshunt=1e12`. A shunt of 1 TOhm
+leaks 0.6 pA from a top plate at VCM, which moves it by 2.5 nV in a 7 us
+conversion, well below the kit's own junction leakage. The timing bench at
+slow_cold gave the same codes before and after the change (512, 511, 513,
+510, 514 and 511 on its six levels) with no retry, where it needed three
+before. Retries stay as they were, tighter only and counted.
+
+## 4 The XSPICE time-step tolerance
+
+ngspice sets trtol to 1 in any circuit with an XSPICE device, against 7
+without one, and prints "Reducing trtol to 1 for xspice 'A' devices". Every
+converter deck has the SAR control's d_cosim and bridges, so its time step
+is bound seven times tighter than a comparator deck's. The control variable
+xtrtol sets it back. On one conversion at tt with mismatch seed 1:
+
+| trtol | Accepted / rejected points | CPU | Result |
+|---|---|---|---|
+| 1 | 4,547 / 1,900 | 71 s | code 47 |
+| 2 | 3,361 / 1,385 | 55 s | code 47 |
+| 3 | 3,018 points | 72 s, machine loaded | code 47, the next deck stopped |
+| 7 | 2,196 points | 52 s | code 48, settle delays off by up to 30 % |
+
+At 7 the settle delays of one conversion spread from 84 to 108 ns where
+trtol 1 gives 109 to 115 ns, and the deck stopped again even with the shunt.
+The decks therefore keep the XSPICE default of 1.
