@@ -3,6 +3,7 @@
 #  trim_bench.py   production trim of the comparator with its load
 # =============================================================================
 
+import argparse
 import os
 import sys
 
@@ -18,15 +19,27 @@ EDGE   = 2e-9
 PERIOD = LOW + HIGH + 2 * EDGE
 SLOTS  = 240
 
+# ready detector in the noise deck, and its stand-in without one
+READY_DETECTOR = "xrdy   outp outn vdda clkr ready vdda 0 cassar_readydet"
+READY_LOAD     = "xldp   outpl outp  vdda  0 sg13g2_inv_1\nxldn   outnl outn  vdda  0 sg13g2_inv_1"
+
 
 def main():
+    parser = argparse.ArgumentParser(description="production trim of the comparator")
+    parser.add_argument("--alone", action="store_true",
+                        help="no ready detector: kit inverters load the comparator outputs in the noise deck too")
+    options = parser.parse_args()
     header, netlist, folder = benchrun.environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     vdd = float(os.environ.get("SIGNOFF_VDD") or 1.2)
 
     # noise estimate
-    noise_text = benchrun.run("cmpnoise", benchrun.body(os.path.join(benchrun.ROOT, "benches/cmpnoise.sp"), {}),
-                              folder, header, netlist)
+    noise_deck = benchrun.body(os.path.join(benchrun.ROOT, "benches/cmpnoise.sp"), {})
+    if options.alone:
+        if noise_deck.count(READY_DETECTOR) != 1:
+            raise benchrun.BenchError("cmpnoise.sp: the ready detector line to replace is not there once")
+        noise_deck = noise_deck.replace(READY_DETECTOR, READY_LOAD)
+    noise_text = benchrun.run("cmpnoise", noise_deck, folder, header, netlist)
     noise_uv = benchrun.figure(noise_text, "noise_uv_rms")
     print(f"noise_uv_rms = {noise_uv:.6g}")
 

@@ -114,30 +114,4 @@ xcn2   tn2   fn    tn2   VSSA  sg13_lv_nmos w=0.60u l=0.45u ng=4  $ as xcp2
 xcn1   tn1   fn    tn1   VSSA  sg13_lv_nmos w=0.30u l=0.45u ng=2  $ as xcp1
 xcn0   tn0   fn    tn0   VSSA  sg13_lv_nmos w=0.15u l=0.45u ng=1  $ as xcp0
 xcnd   VSSA  fn    VSSA  VSSA  sg13_lv_nmos w=0.15u l=0.45u ng=1  $ always on, centres the trim on code 32
-
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-cwtail tail  VSSA  1f
-cwfp   fp    VSSA  2f
-cwfn   fn    VSSA  2f
-cwxa   xa    VSSA  1.5f
-cwxb   xb    VSSA  1.5f
-cwoutp OUTP  VSSA  1f
-cwoutn OUTN  VSSA  1f
-cwq    q     VSSA  0.5f
-cwqb   qb    VSSA  0.5f
-cwdec  DEC   VSSA  2f
-cwtp5  tp5   VSSA  0.5f
-cwtn5  tn5   VSSA  0.5f
-cwtp4  tp4   VSSA  0.5f
-cwtn4  tn4   VSSA  0.5f
-cwtp3  tp3   VSSA  0.5f
-cwtn3  tn3   VSSA  0.5f
-cwtp2  tp2   VSSA  0.5f
-cwtn2  tn2   VSSA  0.5f
-cwtp1  tp1   VSSA  0.5f
-cwtn1  tn1   VSSA  0.5f
-cwtp0  tp0   VSSA  0.5f
-cwtn0  tn0   VSSA  0.5f
 .ends cassar_comparator

@@ -265,8 +265,9 @@ the cases below.
      - The layout starts with the input quad, integrating capacitors and
        latch. The trim bank is drawn once frozen, and the wire loads leave
        the schematic in the change that gives the cell its layout key.
-     - layout/comparator.py draws the cell without its trim bank, clean in
-       the kit's DRC and matching the drawn part in LVS (27 devices).
+     - layout/comparator.py draws the whole cell with its trim bank, and
+       signoff/comparator.toml holds it to the kit's DRC and LVS (65
+       devices) and trims the extracted netlist.
    * - P5
      - The findings on the first landing were cited before they were
        written.

@@ -21,7 +21,7 @@ $(COMPARATOR_LAYOUT): layout/comparator.py
 
 layout-png: $(COMPARATOR_LAYOUT) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $(COMPARATOR_LAYOUT) doc/comparator_layout.png \
-	    "cassar_comparator without its trim bank: \$$PYTHON_EXE layout/comparator.py, then layout/plot.py"
+	    "cassar_comparator with its trim bank: \$$PYTHON_EXE layout/comparator.py, then layout/plot.py"
 
 # ============================================================================
 # Rule measurement

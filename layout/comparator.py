@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-#  comparator.py   StrongARM comparator layout, trim bank excluded
+#  comparator.py   StrongARM comparator layout with its trim bank
 # ============================================================================
 
 import os
@@ -19,13 +19,14 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 LAYERS = {
     "activ":  (1, 0),   "poly":   (5, 0),   "cont":   (6, 0),
     "metal1": (8, 0),   "via1":   (19, 0),  "metal2": (10, 0),
-    "nwell":  (31, 0),  "psd":    (14, 0),  "metal5": (67, 0),
-    "top1":   (126, 0), "text1":  (8, 25),  "text2":  (10, 25),
+    "via2":   (29, 0),  "metal3": (30, 0),  "nwell":  (31, 0),
+    "psd":    (14, 0),  "metal5": (67, 0),  "top1":   (126, 0),
+    "text1":  (8, 25),  "text2":  (10, 25),
 }
 
 STUB    = 200    # metal1 from a diffusion strip or gate contact
 RISER   = 280    # long metal1 verticals
-PAD     = 290    # metal1 and metal2 around a via1
+PAD     = 290    # metal around a via1 or via2
 TRACK   = 300    # metal2 track width
 PITCH   = 600    # metal2 track pitch
 RAIL    = 800    # supply rail height
@@ -35,10 +36,20 @@ GATE    = 450    # gate contact centre beyond the active edge
 # Channel tracks, top to bottom. A stub from the PMOS row and one from the
 # NMOS row share an x in three places, so each pair is ordered here: the
 # PMOS net lies above the NMOS net (xb over fp, qb1 over qb and q).
-CHANNEL = ["qb1", "q1", "xa", "xb", "CLKC", "OUTP", "OUTN", "q", "qb", "DEC", "fp", "fn"]
+# Most tracks run the width of the cell, so each net of a mirrored pair has
+# mirrored neighbours, and CLKC and the integrating nodes lie between static
+# trim lines. TRIMk runs on the left only and tnk on the right only, so each
+# pair shares a track.
+BITS    = range(5, -1, -1)
+CHANNEL = ["q1", "OUTP", "xa", "xb", "OUTN", "qb1", "tp5", "CLKC", "tp4", "q", "qb",
+           "tp3", "fp", "fn", "tp2", "DEC", "tp1", "tp0"] + [f"tn{k}" for k in BITS]
+SHARED  = {f"TRIM{k}": f"tn{k}" for k in BITS}
 
 SWAP = {"xa": "xb", "fp": "fn", "OUTP": "OUTN", "qb": "q", "qb1": "q1", "INP": "INN"}
+SWAP.update({f"tp{k}": f"tn{k}" for k in BITS})
 SWAP.update({value: key for key, value in SWAP.items()})
+# The right inverter of a bit takes the left one's output.
+SWAP.update({f"TRIM{k}": f"tp{k}" for k in BITS})
 
 # ============================================================================
 #  Logic columns (left half; the right half mirrors them with nets swapped)
@@ -56,6 +67,8 @@ COLUMNS = [
     (("xrfp",  0.5,  "VDDA", "fp",   "CLKC", "strip"), None),
     (("xdecp", 0.45, "VDDA", "DEC",  "qb",   "strip"), ("xdecn", 0.3,  "VSSA", "DEC",  "qb",   "strip")),
 ]
+COLUMNS += [((f"xtp{k}p", 0.15, "VDDA", f"tp{k}", f"TRIM{k}", "strip"),
+             (f"xtp{k}n", 0.15, "VSSA", f"tp{k}", f"TRIM{k}", "strip")) for k in BITS]
 LEFT_ONLY    = {"xdecp", "xdecn"}
 COLUMN_START = 2400
 COLUMN_PITCH = 1710
@@ -80,6 +93,24 @@ U_NODE      = 10000    # fp riser, clear of the NMOS row under xrxa and xrfp
 CAP         = 4200
 U_CAP       = 11550    # inner MIM edge
 U_CAP_TIE   = 14000    # bottom plate stack onto the bottom rail
+
+# ============================================================================
+#  Trim bank (left half, fp; the right half mirrors it on fn)
+# ============================================================================
+
+# Two rows of NMOS gates below the bottom rail, each unit one PCell with its
+# fingers, given as name, fingers and control line. The dummy's line is VDDA
+# on fp and VSSA on fn.
+BANK = [
+    [("xcp5", 32, "tp5"), ("xcp0", 1, "tp0")],
+    [("xcpd", 1, "dummy"), ("xcp1", 2, "tp1"), ("xcp2", 4, "tp2"), ("xcp3", 8, "tp3"), ("xcp4", 16, "tp4")],
+]
+DUMMY      = {"left": "VDDA", "right": "VSSA"}
+U_BANK     = 1200     # inner active edge of each bank row
+BANK_GAP   = 400      # active space between units
+U_GATES    = 500      # metal1 joining the gate lines of both rows
+U_DROP     = 16800    # first Metal3 drop from a control line to the bank
+BANK_TOP   = 600      # upper gate line centre below the bottom rail
 
 
 # ============================================================================
@@ -137,6 +168,21 @@ class Layout:
         self.square("metal1", x, y, PAD)
         self.square("metal2", x, y, PAD)
 
+    def via2(self, x, y):
+        self.square("via2", x, y, 190)
+        self.square("metal2", x, y, PAD)
+        self.square("metal3", x, y, PAD)
+
+    def drop(self, x, y1, y2, rail=False):
+        """Metal3 from a Metal2 track, or a Metal1 rail, down to a Metal2 track."""
+        self.via2(x, y1)
+        self.via2(x, y2)
+        self.box("metal3", x - TRACK // 2, y1, x + TRACK // 2, y2)
+        if rail:
+            # M2.d: the pad between the vias still needs 0.144 um2
+            self.via1(x, y1)
+            self.box("metal2", x - PAD // 2, y1 - 300, x + PAD // 2, y1 + 300)
+
     def poly_contact(self, x, y):
         self.square("poly", x, y, 300)
         self.square("cont", x, y, 160)
@@ -148,10 +194,11 @@ class Layout:
     def track(self, key, y):
         self.tracks.setdefault(key, [y, []])
 
-    def connect(self, key, x):
+    def connect(self, key, x, via=True):
         y, points = self.tracks[key]
         points.append(x)
-        self.via1(x, y)
+        if via:
+            self.via1(x, y)
 
     def draw_tracks(self):
         for y, points in self.tracks.values():
@@ -228,8 +275,11 @@ def build(path):
 
     for index, name in enumerate(reversed(CHANNEL)):
         drawing.track(name, y_fn_track + index * PITCH)
-    for row, base, sense in (("row1", row1, 1), ("row2", row2 + ROW, -1)):
-        for offset, name in ((350, "tail"), (1000, "fp"), (1650, "fn")):
+    for name, partner in SHARED.items():
+        drawing.track(name, drawing.tracks[partner][0])
+    # fp lies next to the tail track in one row and fn in the other
+    for row, base, sense, order in (("row1", row1, 1, ("fp", "fn")), ("row2", row2 + ROW, -1, ("fn", "fp"))):
+        for offset, name in zip((350, 1000, 1650), ("tail",) + order):
             drawing.track((row, name), base + sense * offset)
     for row, edge, sense in (("row1", row1 + ROW, 1), ("row2", row2, -1)):
         drawing.track((row, "INP"), edge + sense * 1050)
@@ -350,7 +400,7 @@ def build(path):
         drawing.text("text1", half.net("INP"), half.x(U_INPUT), (low + high) // 2)
 
         node = half.net("fp")
-        drawing.vertical(half.x(U_NODE), drawing.tracks[("row2", node)][0], drawing.tracks[node][0], RISER)
+        drawing.vertical(half.x(U_NODE), y_bottom_rail - BANK_TOP, drawing.tracks[node][0], RISER)
         for key in (("row1", node), ("row2", node), node):
             drawing.connect(key, half.x(U_NODE))
 
@@ -367,15 +417,63 @@ def build(path):
         drawing.place(stack_bottom, db.Trans(half.x(U_CAP_TIE), y_bottom_rail + RAIL // 2))
         half.box("metal5", U_CAP_TIE - 350, y_bottom_rail + RAIL // 2, U_CAP_TIE + 350, y_cap)
 
-    u_rail = U_CAP + CAP + 700
-    drawing.rail(y_bottom_rail, -u_rail, u_rail, [], ptap)
+    # ------------------------------------------------------------------------
+    # Trim bank
+    # ------------------------------------------------------------------------
+
+    # Each row hangs below a Metal1 gate line and runs every strip down to the
+    # track of its unit. The fp riser meets the upper gate line through a gap
+    # in the bottom rail, and a spine by the axis joins the lower one. Each
+    # unit's line comes down on Metal3, from the channel or from a rail.
+    plan, y_gate = [], y_bottom_rail - BANK_TOP
+    for row in BANK:
+        y_top = y_gate - GATE
+        y_track = y_top - 1100
+        plan.append((row, y_gate, y_top, y_track))
+        y_gate = y_track - (len(row) - 1) * PITCH - 900
+    rails = {"VDDA": y_vdd_rail + RAIL // 2, "VSSA": y_bottom_rail + RAIL // 2}
+
+    u_bank = 0
+    for half in halves:
+        u_drop = U_DROP
+        for index, (row, y_gate, y_top, y_track) in enumerate(plan):
+            u = U_BANK
+            for offset, (name, fingers, line) in enumerate(row):
+                net = DUMMY[half.side] if line == "dummy" else half.net(line)
+                key = (index, net)
+                drawing.track(key, y_track - offset * PITCH)
+                cell = drawing.variant("nmos", w=f"{150 * fingers / 1000:g}u", l="0.45u", ng=fingers)
+                active = drawing.shapes(cell, "activ")[0]
+                strips, gates, (bottom, top) = half.device(cell, u + active.width(), y_top - active.top)
+                for g_in, g_out in gates:
+                    half.box("poly", g_in, top, g_out, y_gate + 150)
+                    drawing.poly_contact(half.x((g_in + g_out) // 2), y_gate)
+                for strip in strips:
+                    drawing.vertical(half.x(strip), (bottom + top) // 2, drawing.tracks[key][0])
+                    drawing.connect(key, half.x(strip))
+
+                x = half.x(u_drop)
+                drawing.connect(key, x, via=False)
+                if line == "dummy":
+                    drawing.drop(x, rails[net], drawing.tracks[key][0], rail=True)
+                else:
+                    drawing.connect(half.net(line), x, via=False)
+                    drawing.drop(x, drawing.tracks[half.net(line)][0], drawing.tracks[key][0])
+                u_drop += PITCH
+                u += active.width() + BANK_GAP
+            half.box("metal1", U_GATES - RISER // 2, y_gate - 150, u - BANK_GAP, y_gate + 150)
+            u_bank = max(u_bank, u)
+        half.box("metal1", U_GATES - RISER // 2, plan[-1][1], U_GATES + RISER // 2, plan[0][1])
+
+    u_rail = max(U_CAP + CAP, u_bank) + 700
+    drawing.rail(y_bottom_rail, -u_rail, u_rail, [-U_NODE, U_NODE], ptap)
     drawing.draw_tracks()
 
     # ------------------------------------------------------------------------
     # Port labels
     # ------------------------------------------------------------------------
 
-    for name in ("CLKC", "OUTP", "OUTN", "DEC"):
+    for name in ["CLKC", "OUTP", "OUTN", "DEC"] + [f"TRIM{k}" for k in BITS]:
         y, points = drawing.tracks[name]
         drawing.text("text2", name, points[0], y)
     drawing.text("text1", "VDDA", 0, y_vdd_rail + RAIL // 2)

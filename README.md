@@ -30,16 +30,19 @@ d_cosim. Full scale is 1.6 Vpp differential, so 1 LSB is 1.5625 mV.
 ## 1 Results
 
 The table below gives each row of the specification with the figure of the
-latest run and the run that made it. Every transistor figure comes from the
-schematic with estimated wire loads, since nothing is drawn yet. Rows that
-are not met, or not built, stand in signoff/pending, which CI prints.
+latest run and the run that made it. The comparator is drawn, and every
+converter bench now simulates its extracted layout. The converter figures
+below were made before that, on the schematic with estimated wire loads,
+and have not been run again. Rows that are not met, or not built, stand in
+signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
 | sine_tt | at least 56 dB | SNDR 61.0 dB, SFDR 63.3 dB, one deck retried at a tighter tolerance | schematic, `signoff sim signoff/cassar.toml sine --corner tt` (32 single-conversion decks) |
 | decision_margin | at least 1 us | 4.78 us at slow_cold, every code equal to the ideal one | schematic, `signoff sim signoff/cassar.toml timing --corner slow_cold` |
 | sampler_sfdr | at least 62 dB | 72.6 dB at slow_cold (SNDR 70.4 dB, Ron at most 2.72 kOhm); 34.1 dB with the planted sampler fault (first cut) | schematic, `signoff sim signoff/cassar.toml sampler --corner slow_cold` |
-| trimmed_offset | within 0.8 mV | -0.28 to +0.44 mV over 10 seeds at tt (untrimmed -3.85 to +4.75 mV, codes 27 to 38), no decision timed out | comparator schematic, `signoff sim signoff/cassar.toml trim --corner tt` |
+| trimmed_offset | within 0.8 mV | -0.28 to +0.36 mV over 10 seeds at tt (untrimmed -4.85 to +4.25 mV, codes 23 to 39), no decision timed out; the schematic gave -0.28 to +0.44 mV (untrimmed -3.85 to +4.75 mV, codes 27 to 38) | extracted comparator, `signoff sim signoff/cassar.toml trim --corner tt` |
+| trimmed_offset_extracted | within 0.8 mV | -0.28 to +0.36 mV over 10 seeds at tt, as above, with kit inverters in place of the ready detector; DRC clean, LVS matching 65 devices and 14 ports, planted layout fault caught; SIGNOFF PASS | extracted comparator, `signoff run signoff/comparator.toml` |
 | logic_reset | 0 | 0 unknown outputs | RTL in Icarus, `signoff sim signoff/cassar.toml logic` |
 | dc_linearity | at most 3 LSB | 0.42 and 0.69 LSB at tt, seeds 1 and 2, trimmed in the converter's own session (untrimmed 1.9 and 4.5 mV, codes 34 and 37, residuals +0.08 and +0.40 mV, 51 and 49 decisions); codes 47 to 976 for levels of -433.5 to +433.5 LSB, a code gain of 1.072; slow_cold and fast_hot not run yet | schematic, `signoff sim` of the convert bench at tt by hand with its time-out raised to 20 minutes (32 minutes a run on a loaded machine); in CI the bench runs past its 10-minute time-out (pending) |
 | power | at most 8 uW | 0.35 uW VDDA, 0.05 uW interface buffers, 0.05 uW references; the routed SAR control is not built | schematic, `signoff sim signoff/cassar.toml power --corner tt` |
@@ -58,6 +61,16 @@ to +26.1, -20.8 to +20.1 and -33.8 to +32.6 mV (comparator, cmpnoise and
 trimchar benches, run through a copy of the configuration before the bank
 replaced the kick-line bank, as doc/notes/comparator-trim-bank.md records;
 the settle delay is the ready detector's, from the first cut).
+
+The comparator layout (layout/comparator.py, plotted in
+doc/comparator_layout.png) is drawn from the kit's KLayout device PCells.
+The input pair is a common-centroid quad with dummies, and the integrating
+capacitors, latch, control-line inverters and the two trim banks are
+mirrored about the pair's axis. Each trim weight is one PCell of 2^k
+fingers, in two rows below the core. The cell measures 66.0 x 46.2 um
+(3048 um2), passes the kit's DRC with no violation and matches its
+schematic in LVS (65 devices, 14 ports). The project's own rule script
+counts no LU.b and no wide-metal spacing violation on it.
 
 The converter decks run Gear integration with reltol 1e-4. The kit's MOS
 and MIM models still stop now and then on a too-small timestep at a
@@ -102,7 +115,7 @@ The tree below shows where each part lives.
 | rtl/ | SAR control, its d_cosim wrapper, build and test rules |
 | benches/ | ngspice decks, trim templates and command benches |
 | scripts/ | spectrum and line-fit measurements (Tcl), production trim and deck runner (Python) |
-| layout/ | comparator layout script (trim bank not drawn yet), own LU.b and wide-metal rule measurement, layout plot |
+| layout/ | comparator layout script, own LU.b and wide-metal rule measurement, layout plot |
 | signoff/ | configuration, locked limits copies, pending list |
 | tests/ | measurement and trim tests, d_cosim and logic tests, planted faults, cases/ written here |
 | doc/ | design review table, design notes, layout plot |
@@ -117,7 +130,8 @@ breaks their cost into decisions, timepoints and CPU a timepoint.
 
 | Bench | Corner | Wall time | Note |
 |---|---|---|---|
-| trim | tt | 2.5 min | 10 seeds side by side, one session each, about 0.8 CPU-min a seed |
+| trim | tt | 6 min | extracted comparator, 10 seeds two at a time, one session each, about 1.2 CPU-min a seed (2.5 min on the schematic with all seeds side by side) |
+| signoff/comparator.toml | tt | 6 min | `signoff run`, whole: DRC, LVS, extraction, the 10-seed trim two at a time, and the layout fault |
 | timing | slow_cold | 7 min | 6 single-conversion decks, four at a time |
 | power | tt | 14.5 min | one deck, averaged over three periods |
 | sine | tt | 25 min | 32 single-conversion decks, four at a time |
