@@ -20,10 +20,11 @@ xswt   BOT    pg    VRT    VDDA sg13_lv_pmos w=4u    l=0.13u ng=2
 xswb   BOT    DN    VRB    VSSA sg13_lv_nmos w=2u    l=0.13u
 
 * VCM switch
-* The plate only needs VCM back within the 3 us track phase, so one narrow
-* NMOS does. Its tens of kOhm keep the few tens of ps of overlap with
-* a reference switch below 1 fC, so no break-before-make decode is needed.
-xswc   BOT    sel   VCM    VSSA sg13_lv_nmos w=0.3u  l=0.5u
+* One NMOS returns the plate within the track phase. Near VCM its gate drive
+* is only about 0.48 V at ss, 1.08 V, 0 C, so it runs near threshold there.
+* The overlap with a reference switch and its channel charge put at most
+* 2.1 fC a move into the VCM rail, so no break-before-make decode is needed.
+xswc   BOT    sel   VCM    VSSA sg13_lv_nmos w=1.2u  l=0.5u  $ 4x the 0.3 um first cut, which needed 1.47 us of the 1.5 us half track at slow_cold
 
 * wire loads
 cwpg   pg     VSSA  1f
