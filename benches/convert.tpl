@@ -11,8 +11,8 @@
 .include $ROOT/benches/frame.inc
 
 * levels at code centres, one a deck
-* gain is the step attenuation (Ctot + Cp)/Ctot with about 100 fF of
-* top-plate parasitic, so the levels land near code centres
+* gain is the converter's code gain, 1.051 to 1.065 over the corners, so
+* the levels land near code centres
 .param lsb=1.5625m gain=1.06
 .param x0=-459.5 x1=-328.5 x2=-197.5 x3=-65.5 x4=66.5 x5=197.5 x6=328.5 x7=459.5
 .param level=$FIRST

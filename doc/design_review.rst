@@ -187,7 +187,11 @@ table below gives each fault shown there and where it stands.
      - Show the return in a driver bench figure and in the consecutive
        decks, and resize the switch if it does not settle to 0.1 LSB in
        half the track phase.
-     - not built yet.
+     - driver bench (vcm_return_* figures), schematic. The 0.3/0.5 um
+       switch needed 1.47 us at slow_cold and, with mismatch, 1.51 us on
+       one of three seeds. At 1.2/0.5 um it needs 0.32 us (0.30 to 0.32 us
+       over the seeds), for 3.3 fJ more a move at tt (note "Driver return
+       to VCM"). The consecutive decks are not built yet.
    * - R14
      - About 120 of the comparator's 150 devices are trim, 96 of them
        switch at every decision, and each binary weight shares one mismatch
@@ -214,8 +218,12 @@ table below gives each fault shown there and where it stands.
      - high
      - Bring the parasitic within its budget before the comparator is
        frozen, and print the gain and clipping level at each corner.
-     - not built yet. The convert run at tt by hand reads codes 47 to 976
-       for levels of ±433.5 LSB, a code gain of 1.072.
+     - parasitic bench, schematic (note "Top-plate parasitic and code
+       gain"). The halved sampler brings the parasitic to 84 fF a side at
+       the sampling instant and 90 fF with the comparator at integration,
+       and the code gain to 1.051 (slow_cold) to 1.065 (fast_hot), 50
+       codes from the ends. Open: the rest over 80 fF lies in the 60 fF of
+       wire estimates, which wait for the drawn array and top level.
    * - R17
      - A measurement test held the 1024-point spectrum to 0.5 s of wall
        time, which a loaded CI machine can miss.
