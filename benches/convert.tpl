@@ -14,10 +14,10 @@
 .include $ROOT/benches/frame.inc
 
 * levels at code centres, converted in one deck
-* gain is the step attenuation (Ctot + Cp)/Ctot with about 100 fF of
-* top-plate parasitic, so the levels land near code centres. The order
-* alternates between the ends of the range, so each level follows a distant
-* one and the array must come back to VCM within the track phase.
+* gain is the converter's code gain, 1.051 to 1.065 over the corners, so
+* the levels land near code centres. The order alternates between the ends
+* of the range, so each level follows a distant one and the array must come
+* back to VCM within the track phase.
 .param lsb=1.5625m gain=1.06
 .param x0=-459.5 x1=-328.5 x2=-197.5 x3=-65.5 x4=66.5 x5=197.5 x6=328.5 x7=459.5
 .param s={lsb/gain}
