@@ -40,14 +40,9 @@ signoff/pending, which CI prints.
 |---|---|---|---|
 | sine_tt | at least 56 dB | SNDR 61.0 dB, SFDR 63.3 dB, one deck retried at a tighter tolerance | schematic, `signoff sim signoff/cassar.toml sine --corner tt` (32 single-conversion decks) |
 | decision_margin | at least 1 us | 4.78 us at slow_cold, every code equal to the ideal one | schematic, `signoff sim signoff/cassar.toml timing --corner slow_cold` |
-<<<<<<< HEAD
-| sampler_sfdr | at least 62 dB | 72.6 dB at slow_cold (SNDR 70.4 dB, Ron at most 2.72 kOhm); 34.1 dB with the planted sampler fault (first cut) | schematic, `signoff sim signoff/cassar.toml sampler --corner slow_cold` |
+| sampler_sfdr | at least 62 dB | 71.8 dB at slow_cold (SNDR 68.8 dB, Ron at most 5.45 kOhm) with the halved switches; 33.8 dB with the planted sampler fault | schematic, `signoff sim signoff/cassar.toml sampler --corner slow_cold` |
 | trimmed_offset | within 0.8 mV | -0.28 to +0.36 mV over 10 seeds at tt (untrimmed -4.85 to +4.25 mV, codes 23 to 39), no decision timed out; the schematic gave -0.28 to +0.44 mV (untrimmed -3.85 to +4.75 mV, codes 27 to 38) | extracted comparator, `signoff sim signoff/cassar.toml trim --corner tt` |
 | trimmed_offset_extracted | within 0.8 mV | -0.28 to +0.36 mV over 10 seeds at tt, as above, with kit inverters in place of the ready detector; DRC clean, LVS matching 65 devices and 14 ports, planted layout fault caught; SIGNOFF PASS | extracted comparator, `signoff run signoff/comparator.toml` |
-=======
-| sampler_sfdr | at least 62 dB | 71.8 dB at slow_cold (SNDR 68.8 dB, Ron at most 5.45 kOhm) with the halved switches; 33.8 dB with the planted sampler fault | schematic, `signoff sim signoff/cassar.toml sampler --corner slow_cold` |
-| trimmed_offset | within 0.8 mV | -0.28 to +0.44 mV over 10 seeds at tt (untrimmed -3.85 to +4.75 mV, codes 27 to 38), no decision timed out | comparator schematic, `signoff sim signoff/cassar.toml trim --corner tt` |
->>>>>>> wt-driver
 | logic_reset | 0 | 0 unknown outputs | RTL in Icarus, `signoff sim signoff/cassar.toml logic` |
 | dc_linearity | at most 3 LSB | 0.42 and 0.69 LSB at tt with the first-cut sampler and driver, seeds 1 and 2, trimmed in the converter's own session (untrimmed 1.9 and 4.5 mV, codes 34 and 37, residuals +0.08 and +0.40 mV, 51 and 49 decisions); codes 47 to 976 for levels of -433.5 to +433.5 LSB, a code gain of 1.072; slow_cold and fast_hot not run yet. With the halved sampler two level decks at trim code 32 read a code gain of 1.051, 1.058 and 1.065 at slow_cold, tt and fast_hot | schematic, `signoff sim` of the convert bench at tt by hand with its time-out raised to 20 minutes (32 minutes a run on a loaded machine); in CI the bench runs past its 10-minute time-out (pending) |
 | power | at most 8 uW | 0.35 uW VDDA, 0.05 uW interface buffers, 0.05 uW references; the routed SAR control is not built | schematic, `signoff sim signoff/cassar.toml power --corner tt` |
