@@ -4,9 +4,9 @@
 
 SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GROUPS  := measure trim cosim logic rules signoff
+GROUPS  := measure trim cosim logic rules crossings signoff
 
-.PHONY: all cdac test convert check-sampler measure-speed clean $(addprefix test-,$(GROUPS))
+.PHONY: all cdac test convert crossings check-sampler measure-speed clean $(addprefix test-,$(GROUPS))
 
 all: cdac cosim layout
 
@@ -45,6 +45,9 @@ test-measure:
 test-trim:
 	python3 tests/test_trim.py
 
+test-crossings:
+	tclsh tests/test_crossings.tcl
+
 test-cosim: cosim-test
 
 test-logic: logic-test
@@ -81,6 +84,14 @@ check-sampler:
 convert: all
 	signoff sim signoff/cassar.toml sine --corner tt
 	@echo "codes:"; tr '\n' ' ' < build/signoff/cassar.sim.sine/spec/sine/tt/codes.txt; echo
+
+# ============================================================================
+# Block benches at the corner crossings
+# ============================================================================
+
+# Not part of test or CI: about 11 CPU-min, two simulations at a time
+crossings: cdac
+	tclsh scripts/crossings.tcl
 
 clean:
 	rm -rf build

@@ -59,6 +59,11 @@ trimchar benches, run through a copy of the configuration before the bank
 replaced the kick-line bank, as doc/notes/comparator-trim-bank.md records;
 the settle delay is the ready detector's, from the first cut).
 
+The block benches were also run at four crossings outside the lock's
+corners (slow MOS with fast passives, fast MOS with slow passives, and fast
+and hot at 1.08 V, besides slow and cold). Their generated record,
+doc/crossings.md, lists every figure and each miss.
+
 The converter decks run Gear integration with reltol 1e-4. The kit's MOS
 and MIM models still stop now and then on a too-small timestep at a
 comparator edge. A stopped deck or trim session is run again with a tighter
@@ -75,14 +80,15 @@ the 3 us track phase and ends each conversion shortly after D1.
 
 ## 2 Use
 
-Two commands cover the work. Both build what they need from source first
+Three commands cover the work. Each builds what it needs from source first
 (the array netlist from circuit/cdac.tcl and the d_cosim library of the SAR
 control).
 
 | Command | What it does |
 |---|---|
 | `make convert` | runs the whole converter on transistors at typical on the 32-sample sine record and prints its codes, SNDR and SFDR |
-| `make test` | runs the measurement, trim, d_cosim, logic and layout rule tests and the rule measurement on the comparator layout, then `signoff run` on each configuration in signoff/, and closes with a line `N passed, N failed` |
+| `make test` | runs the measurement, trim, crossings record, d_cosim, logic and layout rule tests and the rule measurement on the comparator layout, then `signoff run` on each configuration in signoff/, and closes with a line `N passed, N failed` |
+| `make crossings` | runs the block benches once at four crossings of process, supply, temperature and passives outside the lock's corners, and writes the record doc/crossings.md (about 11 CPU-min, not part of `make test` or CI) |
 
 The project needs the `signoff` command, which is installed on the
 project's machines and is its sign-off. Only a last line of `SIGNOFF PASS`
@@ -101,10 +107,10 @@ The tree below shows where each part lives.
 | circuit/ | one block a file, the top level (cassar.spice), the array generator (cdac.tcl) and its output |
 | rtl/ | SAR control, its d_cosim wrapper, build and test rules |
 | benches/ | ngspice decks, trim templates and command benches |
-| scripts/ | spectrum and line-fit measurements (Tcl), production trim and deck runner (Python) |
+| scripts/ | spectrum and line-fit measurements and the crossings record (Tcl), production trim and deck runner (Python) |
 | layout/ | comparator layout script (trim bank not drawn yet), own LU.b and wide-metal rule measurement, layout plot |
 | signoff/ | configuration, locked limits copies, pending list |
-| tests/ | measurement and trim tests, d_cosim and logic tests, planted faults, cases/ written here |
+| tests/ | measurement, trim and crossings-record tests, d_cosim and logic tests, planted faults, cases/ written here |
 | doc/ | design review table, design notes, layout plot |
 
 ## 4 Run time
