@@ -44,14 +44,16 @@ set num_threads=1
 set scratch = $curplot
 
 * integration time
-* From the clock edge until the latch nodes have fallen by a tenth of the
-* supply, which is where regeneration takes over from the input pair.
-save v(clkc) v(xdut.xa) v(half)
+* From the clock edge until the first latch node has fallen by a tenth of
+* the supply, which is where regeneration takes over from the input pair.
+* A mismatched pair can send either node down first.
+save v(clkc) v(xdut.xa) v(xdut.xb) v(half)
 tran 0.05n 20n
 let h = v(half)[0]
 let xstart = 1.8*h
+let xlow = (v(xdut.xa) + v(xdut.xb) - abs(v(xdut.xa) - v(xdut.xb)))/2
 meas tran tclk when v(clkc)=$&h rise=1
-meas tran tlatch when v(xdut.xa)=$&xstart fall=1
+meas tran tlatch when xlow=$&xstart fall=1
 let tint = tlatch - tclk
 let vfull = 2*h
 set tintval = "$&tint"
