@@ -67,5 +67,7 @@ nominal 5.7 ns.
 
 ### Fix
 
-Not made. Timing the integration from whichever latch node falls first
-would serve both decisions.
+The cmpnoise deck now times the integration to the first latch node that
+falls by a tenth of the supply, whichever it is. At tt it reads 10.2 ns and
+165 uV rms on the extracted comparator (`signoff sim signoff/cassar.toml
+cmpnoise --corner tt`). The crossing has not been run again since.
