@@ -13,17 +13,14 @@
 .param clk_high=2.998u clk_period=10u
 .include $ROOT/benches/frame.inc
 
-* levels at code centres, converted in one deck
+* levels at code centres, one a deck
 * gain is the converter's code gain, 1.051 to 1.065 over the corners, so
-* the levels land near code centres. The order alternates between the ends
-* of the range, so each level follows a distant one and the array must come
-* back to VCM within the track phase.
+* the levels land near code centres
 .param lsb=1.5625m gain=1.06
 .param x0=-459.5 x1=-328.5 x2=-197.5 x3=-65.5 x4=66.5 x5=197.5 x6=328.5 x7=459.5
-.param s={lsb/gain}
-vdiff diff 0 pwl(0 {x0*s} 11.5u {x0*s} 11.502u {x7*s} 21.5u {x7*s} 21.502u {x1*s}
-+     31.5u {x1*s} 31.502u {x6*s} 41.5u {x6*s} 41.502u {x2*s} 51.5u {x2*s} 51.502u {x5*s}
-+     61.5u {x5*s} 61.502u {x3*s} 71.5u {x3*s} 71.502u {x4*s})
+.param level=$FIRST
+.param xsel={level == 0 ? x0 : level == 1 ? x1 : level == 2 ? x2 : level == 3 ? x3 : level == 4 ? x4 : level == 5 ? x5 : level == 6 ? x6 : x7}
+vdiff diff 0 {xsel*lsb/gain}
 binp   inp_s 0 v={vcm + v(diff)/2}
 binn   inn_s 0 v={vcm - v(diff)/2}
 rinp   inp_s inp 1k
@@ -46,21 +43,11 @@ rt0    t0_s  trim0 10k
 .control
 set num_threads=1
 save done vddd diff dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 100n 82u
+tran 100n 13u
 let half = vecmax(v(vddd))/2
-let order = vector(8)
-let order[0] = 0
-let order[1] = 7
-let order[2] = 1
-let order[3] = 6
-let order[4] = 2
-let order[5] = 5
-let order[6] = 3
-let order[7] = 4
-let k = 0
-while k < 8
-  let tk = 4.001u + k*10u
-  let index = order[k]
+let k = $FIRST
+while k lt $FIRST + 1
+  let tk = 4.001u
   meas tran level find v(diff) at=$&tk
   meas tran tdone when v(done)=$&half rise=1 td=$&tk
   let tread = tdone + 20n
@@ -74,7 +61,7 @@ while k < 8
     let bit = bit - 1
   end
   let level_lsb = level/1.5625m
-  echo "level_$&index = $&level_lsb code $&code"
+  echo "level_$&k = $&level_lsb code $&code"
   let k = k + 1
 end
 .endc

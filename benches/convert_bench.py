@@ -84,9 +84,9 @@ def main():
     # levels with the chosen code
     bits = {f"T{bit}": (code >> bit) & 1 for bit in range(6)}
     bits["CIRCUIT"] = circuit
-    output = benchrun.run("convert", benchrun.body(os.path.join(ROOT, "benches/convert.tpl"), bits),
-                          folder, header, netlist)
-    pairs = re.findall(r"^level_(\d) = (\S+) code (\d+)\s*$", output, re.MULTILINE)
+    outputs = benchrun.run_segments("convert", os.path.join(ROOT, "benches/convert.tpl"), bits, 8,
+                                    folder, header, netlist)
+    pairs = re.findall(r"^level_(\d) = (\S+) code (\d+)\s*$", "\n".join(outputs), re.MULTILINE)
     if len(pairs) != 8 or sorted(int(index) for index, _, _ in pairs) != list(range(8)):
         raise benchrun.BenchError(f"expected 8 level lines, found {len(pairs)}")
     levels = os.path.join(folder, "levels.txt")
