@@ -28,7 +28,7 @@ rshunt option) removed every stop that was tried: the sine deck, the
 convert deck and both timing decks, with the original circuit and with the
 series delay.
 
-## 3 Fix
+## 3 Fix, and what it leaves
 
 Every converter deck runs with `.option rshunt=1e12`. A shunt of 1 TOhm
 leaks 0.6 pA from a top plate at VCM, which moves it by 2.5 nV in a 7 us
@@ -36,6 +36,25 @@ conversion, well below the kit's own junction leakage. The timing bench at
 slow_cold gave the same codes before and after the change (512, 511, 513,
 510, 514 and 511 on its six levels) with no retry, where it needed three
 before. Retries stay as they were, tighter only and counted.
+
+The shunt does not remove every stop. Decks of 8 consecutive conversions,
+run with the extracted comparator, the halved sampler and the shunt,
+stopped in 3 of 4 sine decks at tt and in 1 of 2 timing decks at slow_cold,
+each within the first two conversions. Every stop examined falls where the
+dynamic stage of the ready detector trips: node db falls by 0.24 V in one
+step of 7 to 10 ns, and Newton then fails at every smaller step. The charge
+of db and of the other small nodes is a few fC, below ngspice's charge
+tolerance chgtol of 10 fC, so the truncation error never bounds their step
+and a slow ramp is crossed in long steps until the stage regenerates.
+A chgtol of 1e-15 carried the stopped timing deck through with no stop, but
+doubled its timepoints, and a conversion at tt with it had not finished
+after four times its usual CPU. A conversion at tt with chgtol 1e-15 and the
+XSPICE tolerance at 7 stopped again.
+
+The consecutive decks therefore wait, and the benches keep their
+single-conversion decks with the shunt. The remaining fix lies in the
+dynamic stage itself, whose trip should not depend on a node below the
+charge tolerance, or in a tolerance that bounds its step at a bearable cost.
 
 ## 4 The XSPICE time-step tolerance
 
