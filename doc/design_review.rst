@@ -178,8 +178,13 @@ table below gives each fault shown there and where it stands.
      - The sine record in decks of at least 8 conversions, the convert
        levels alternating between the ends of the range, and a timing case
        of full scale followed by a near-edge level at slow_cold.
-     - not built yet. The trim sessions take up to 150 conversions in a row
-       at the product's track phase, but read D1 alone.
+     - open. Decks of 8 conversions (sine), of full scale and three
+       near-edge levels (timing) and of the 8 levels in alternating order
+       (convert) were written and run. They stopped on a too-small timestep
+       in 3 of 4 sine decks at tt and 1 of 2 timing decks at slow_cold, so
+       the benches keep single-conversion decks (R15). The trim sessions
+       take up to 150 conversions in a row at the product's track phase,
+       but read D1 alone.
    * - R13
      - The VCM switch reads 129 kOhm near VCM at slow_cold and needs about
        1.4 us of the 3 us track phase to return the 128-unit group.
@@ -209,8 +214,13 @@ table below gives each fault shown there and where it stands.
      - medium
      - Retries are tighter only (reltol 5e-5, then 3e-5) and counted as
        sim_retries in every converter bench and trim session.
-     - sim_retries printed by every converter bench. Open: the cause of the
-       stops is not found, so the long decks of R12 wait for it.
+     - sim_retries printed by every converter bench. Every converter deck
+       now shunts each node with 1 TOhm, which removed the stops of the
+       sine, convert and timing decks that had stopped, with the same codes
+       on the timing levels and no retry. Open: the stops left fall where
+       the ready detector's dynamic stage trips, on nodes whose charge is
+       below ngspice's charge tolerance (note "Too-small-timestep stops"),
+       and the long decks of R12 still stop.
    * - R16
      - The top-plate parasitic is 6 to 8 % of Ctot against a budget of 5 %,
        so the code gain is 1.062 (slow_cold) to 1.082 (fast_hot) and the
@@ -259,7 +269,8 @@ the cases below.
      - high
      - The cause of the stops is found before long decks replace single
        ones (R15).
-     - open.
+     - open. The long decks were tried and stopped, so they have not
+       replaced the single ones.
    * - P3
      - A CI target set for each configuration, before the model's share,
        breaks the 120 min limit.
