@@ -21,6 +21,19 @@ with mismatch seed 1.
 | converter trim session, start-up and two slots (7.85 us), machine loaded | 2,366 / 833 | 11,482 | 63 s | 5.5 ms |
 | comparator trim session, kick-line bank, 53 slots of 60 ns | 12,036 / 2,334 | 53,771 | 65 s | 1.2 ms |
 | comparator trim session, static bank, 53 slots of 60 ns, machine loaded | 10,863 / 1,508 | 45,121 | 43 s | 1.0 ms |
+| one conversion at -433.5 LSB, start-up and 13 us, no shunt, beside five other runs | 4,569 / 1,920 | 26,433 | 138 s | 5.2 ms |
+| the same conversion with the 1 TOhm shunt of every node, beside two other runs | 4,547 / 1,900 | 26,141 | 71 s | 2.7 ms |
+
+The two conversions took almost the same timepoints and iterations, so
+most of the difference in CPU is the load of the machine. CPU figures
+taken on a loaded machine can be twice a quiet one's.
+
+ngspice holds trtol at 1 in any circuit with an XSPICE device, so every
+converter deck steps seven times finer than the kit's default would. A
+trtol of 2 cut a conversion by a quarter, and one of 7 by more than half,
+but a trtol of 2, 3 or 7 each stopped at least one deck that passes at 1,
+and at 7 the settle delays went astray (note "Too-small-timestep stops").
+The decks therefore keep it at 1.
 
 A converter trim slot holds about 950 accepted points: 165 at the sampling
 instant, 405 around D1, 184 where the clock rises after D1 and the SAR
