@@ -3,7 +3,7 @@ comparator and ready detector in closed loop
 * comparator.sp  decision time, settle delay and energy of the loop
 * ----------------------------------------------------------------------------
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option num_threads=1 method=gear reltol=1e-4
+.option num_threads=1 method=gear reltol=1e-4 rshunt=1e12
 .param vdd=1.2 vdiff=0.78125m qstart=0
 
 * supplies
