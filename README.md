@@ -77,12 +77,18 @@ corners (slow MOS with fast passives, fast MOS with slow passives, and fast
 and hot at 1.08 V, besides slow and cold). Their generated record,
 doc/crossings.md, lists every figure and each miss.
 
-The converter decks run Gear integration with reltol 1e-4. The kit's MOS
-and MIM models still stop now and then on a too-small timestep at a
-comparator edge. A stopped deck or trim session is run again with a tighter
-tolerance (reltol 5e-5, then 3e-5), never a looser one, and every bench
-prints the number of such retries (sim_retries). The notes in doc/notes/
-give the failures met and their fixes.
+The converter decks run Gear integration with reltol 1e-4 and a shunt of
+1 TOhm from every node to ground, which leaks under 1 pA. Without the shunt
+the floating top plates and the ready detector's dynamic nodes stopped
+decks on a too-small timestep. With it the stops are rarer but not gone:
+they fall where the dynamic stage of the ready detector trips, on nodes
+whose charge lies below the simulator's charge tolerance (note
+doc/notes/timestep-stops.md). A stopped deck or trim session is run again
+with a tighter tolerance (reltol 5e-5, then 3e-5), never a looser one, and
+every bench prints the number of such retries (sim_retries). For the same
+reason each converter deck still converts one sample, and decks of
+consecutive conversions wait. The notes in doc/notes/ give the failures met
+and their fixes.
 
 The production trim (scripts/trim.py) drives one interactive ngspice
 session a run, so the circuit and its mismatch draw load once. It alters
