@@ -82,8 +82,8 @@ The converter decks run Gear integration with reltol 1e-4 and a shunt of
 the floating top plates and the ready detector's dynamic nodes stopped
 decks on a too-small timestep. With it the stops are rarer but not gone:
 they fall where the dynamic stage of the ready detector trips, on nodes
-whose charge lies below the simulator's charge tolerance (note
-doc/notes/timestep-stops.md). A stopped deck or trim session is run again
+whose charge lies below the simulator's charge tolerance (design note
+"Too-small-timestep stops of the converter decks"). A stopped deck or trim session is run again
 with a tighter tolerance (reltol 5e-5, then 3e-5), never a looser one, and
 every bench prints the number of such retries (sim_retries). For the same
 reason each converter deck still converts one sample, and decks of
