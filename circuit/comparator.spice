@@ -47,14 +47,14 @@ xonp   OUTN  xb    VDDA  VDDA  sg13_lv_pmos w=0.15u l=0.13u ng=1  $ matches xopp
 * decision latch
 * NOR set-reset on the raw outputs, which are both low in reset, so DEC holds
 * through the reset without a glitch.
-xq1n   q     OUTN  VSSA  VSSA  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum, drives two gates
-xq2n   q     qb    VSSA  VSSA  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ minimum
-xq1p   q1    OUTN  VDDA  VDDA  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ twice minimum for the series pair
-xq2p   q     qb    q1    VDDA  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ as xq1p
-xqb1n  qb    OUTP  VSSA  VSSA  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ as xq1n
-xqb2n  qb    q     VSSA  VSSA  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ as xq2n
-xqb1p  qb1   OUTP  VDDA  VDDA  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ as xq1p
-xqb2p  qb    q     qb1   VDDA  sg13_lv_pmos w=0.3u  l=0.13u ng=1  $ as xq2p
+xq1n   q     OUTN  VSSA  VSSA  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ flips 18 fF of drawn latch wiring within the raw pulse at ff
+xq2n   q     qb    VSSA  VSSA  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ as xq1n
+xq1p   q1    OUTN  VDDA  VDDA  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice xq1n for the series pair
+xq2p   q     qb    q1    VDDA  sg13_lv_pmos w=1u    l=0.13u ng=1  $ as xq1p
+xqb1n  qb    OUTP  VSSA  VSSA  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ as xq1n
+xqb2n  qb    q     VSSA  VSSA  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ as xq2n
+xqb1p  qb1   OUTP  VDDA  VDDA  sg13_lv_pmos w=1u    l=0.13u ng=1  $ as xq1p
+xqb2p  qb    q     qb1   VDDA  sg13_lv_pmos w=1u    l=0.13u ng=1  $ as xq2p
 
 * decision output
 xdecn  DEC   qb    VSSA  VSSA  sg13_lv_nmos w=0.3u  l=0.13u ng=1  $ drives one kit gate and its wire

@@ -61,8 +61,8 @@ SWAP.update({f"TRIM{k}": f"tp{k}" for k in BITS})
 COLUMNS = [
     (("xlpp",  1.0,  "VDDA", "xa",   "xb",   "strip"), ("xlnp",  1.0,  "fp",   "xa",   "xb",   "lane")),
     (("xopp",  0.15, "VDDA", "OUTP", "xa",   "strip"), ("xopn",  0.5,  "VSSA", "OUTP", "xa",   "strip")),
-    (("xqb1p", 0.3,  "VDDA", "qb1",  "OUTP", "strip"), ("xqb1n", 0.15, "VSSA", "qb",   "OUTP", "strip")),
-    (("xqb2p", 0.3,  "qb1",  "qb",   "q",    "lane"),  ("xqb2n", 0.15, "VSSA", "qb",   "q",    "strip")),
+    (("xqb1p", 1.0,  "VDDA", "qb1",  "OUTP", "strip"), ("xqb1n", 0.5,  "VSSA", "qb",   "OUTP", "strip")),
+    (("xqb2p", 1.0,  "qb1",  "qb",   "q",    "lane"),  ("xqb2n", 0.5,  "VSSA", "qb",   "q",    "strip")),
     (("xrxa",  0.5,  "VDDA", "xa",   "CLKC", "strip"), None),
     (("xrfp",  0.5,  "VDDA", "fp",   "CLKC", "strip"), None),
     (("xdecp", 0.45, "VDDA", "DEC",  "qb",   "strip"), ("xdecn", 0.3,  "VSSA", "DEC",  "qb",   "strip")),

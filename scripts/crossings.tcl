@@ -35,7 +35,7 @@ namespace eval crossings {
         {sampler    ron_max_ohm         figure   {}              Ohm {}}
         {driver     settle_up_ns        budget   {max 250}       ns  "settle delay of the decision cycle"}
         {driver     settle_dn_ns        budget   {max 250}       ns  "settle delay of the decision cycle"}
-        {driver     back_err_mv         figure   {}              mV  {}}
+        {driver     vcm_return_sum_lsb  budget   {max 0.1}       {}  "return to VCM within half the track phase"}
         {comparator tdec_ns             budget   {max 60}        ns  "decision at 0.5 LSB"}
         {comparator tsettle_ns          budget   {max 250}       ns  "settle delay"}
         {comparator tcycle_ns           budget   {max 500}       ns  "decision cycle"}
