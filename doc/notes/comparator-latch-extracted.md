@@ -1,0 +1,29 @@
+# Decision latch too weak for its drawn wiring
+
+## 1 Symptom
+
+Once every converter bench simulated the extracted comparator, two runs
+showed DEC that did not follow the decision.
+
+| Run | What was seen |
+|---|---|
+| convert bench at tt, mismatch seed 2 | D1 read high at code 32 for every trim input, and for a P input 50 mV below and 25 mV above the N input in a deck of its own |
+| comparator bench at ff, 1.08 V, 70 C (`make crossings`, crossing ff_hot_low) | DEC kept its starting level for both +0.5 and -0.5 LSB, and rose for 0.1 ns before falling back |
+| convert bench at tt, seed 1 | DEC read between 0.83 and 1.14 V 1 ns before READY fell, still on its way up |
+
+## 2 Cause
+
+The NOR latch that turns the raw outputs into DEC was drawn at minimum size
+(0.15 um NMOS, 0.3 um series PMOS), sized against estimated wire loads of
+0.5 fF on q and qb. The extracted layout gives q 13.6 fF and qb 18.2 fF,
+with 1.7 fF from OUTN to q and 1.6 fF from OUTP to qb. A raw output stays
+high only until the ready detector has clocked the comparator back into
+reset, a few ns at ff, and the latch could not flip inside that pulse.
+
+## 3 Fix
+
+The latch devices are now 0.5 um NMOS and 1 um series PMOS. The extracted
+netlist of the ff_hot_low run, with only those eight widths changed, gave
+DEC 1.08 V for +0.5 LSB and 0 V for -0.5 LSB at READY's fall. The layout
+script draws the new widths, and the kit's DRC and LVS pass on the redrawn
+cell (`signoff run signoff/comparator.toml`).
