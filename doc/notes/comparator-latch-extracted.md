@@ -27,3 +27,21 @@ netlist of the ff_hot_low run, with only those eight widths changed, gave
 DEC 1.08 V for +0.5 LSB and 0 V for -0.5 LSB at READY's fall. The layout
 script draws the new widths, and the kit's DRC and LVS pass on the redrawn
 cell (`signoff run signoff/comparator.toml`).
+
+## 4 What the resize leaves
+
+At fast_hot the comparator bench still fails on its negative input, with
+the resized latch and also with the raw-output inverters doubled. The
+waveforms show why. Node xb regenerates slowly at 0.5 LSB and OUTN has
+reached only 0.7 V when the ready detector's input inverter trips. READY
+rises at once, and the clock request then takes CLKC low about 0.2 ns
+later, so the comparator is back in reset while q has fallen only to
+0.47 V. The latch then returns to its old state and DEC stays high. The
+same race stopped the production trim of the converter at fast_hot with
+mismatch seed 2: after its third decision DEC read high for every input.
+
+The comparator must not be reset before DEC has settled. The clock request
+in the ready detector acts on READY's rising edge with no delay, while only
+READY's falling edge is held back. The fix belongs there, with the raw
+outputs' swing and the latch's trip point designed together, and is not
+made yet.
