@@ -44,11 +44,13 @@ xrdp1  READY readyb VDDA VDDA  sg13_lv_pmos w=0.3u  l=0.13u ng=1 $ as xrdn1
 xrdp2  READY rdd   VDDA  VDDA  sg13_lv_pmos w=0.3u  l=0.13u ng=1 $ as xrdn1
 
 * clock request, low while enabled and idle
-xabn1  ab    EN    n3    VSSA  sg13_lv_nmos w=0.3u  l=0.13u ng=1 $ series of three, twice minimum
-xabn2  n3    readyb n6   VSSA  sg13_lv_nmos w=0.3u  l=0.13u ng=1 $ as xabn1
+* The request follows the held ready rdd and not readyb, so the comparator
+* stays in evaluation for the hold chain's delay after READY rises. Reset
+* at once let a slow decision at ff drop its raw output before the decision
+* latch had flipped.
+xabn1  ab    EN    n6    VSSA  sg13_lv_nmos w=0.3u  l=0.13u ng=1 $ series of two, twice minimum
 xabn3  n6    rdd   VSSA  VSSA  sg13_lv_nmos w=0.3u  l=0.13u ng=1 $ as xabn1
 xabp1  ab    EN    VDDA  VDDA  sg13_lv_pmos w=0.3u  l=0.13u ng=1 $ twice minimum
-xabp2  ab    readyb VDDA VDDA  sg13_lv_pmos w=0.3u  l=0.13u ng=1 $ as xabp1
 xabp3  ab    rdd   VDDA  VDDA  sg13_lv_pmos w=0.3u  l=0.13u ng=1 $ as xabp1
 xan    a     ab    VSSA  VSSA  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
 xap    a     ab    VDDA  VDDA  sg13_lv_pmos w=0.3u  l=0.13u ng=1 $ twice minimum

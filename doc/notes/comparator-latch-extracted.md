@@ -28,7 +28,7 @@ DEC 1.08 V for +0.5 LSB and 0 V for -0.5 LSB at READY's fall. The layout
 script draws the new widths, and the kit's DRC and LVS pass on the redrawn
 cell (`signoff run signoff/comparator.toml`).
 
-## 4 What the resize leaves
+## 4 The reset race
 
 At fast_hot the comparator bench still fails on its negative input, with
 the resized latch and also with the raw-output inverters doubled. The
@@ -41,7 +41,19 @@ same race stopped the production trim of the converter at fast_hot with
 mismatch seed 2: after its third decision DEC read high for every input.
 
 The comparator must not be reset before DEC has settled. The clock request
-in the ready detector acts on READY's rising edge with no delay, while only
-READY's falling edge is held back. The fix belongs there, with the raw
-outputs' swing and the latch's trip point designed together, and is not
-made yet.
+in the ready detector acted on READY's rising edge with no delay, while only
+READY's falling edge was held back. It now follows the held ready (rdd)
+alone, so the comparator stays in evaluation for the hold chain's delay
+after READY rises. With that change and the resized latch, the comparator
+bench on the extracted comparator gives DEC right for both signs at every
+corner, with DEC settled this long before READY falls:
+
+| Corner | +0.5 LSB | -0.5 LSB | Cycle |
+|---|---|---|---|
+| tt | 1.48 ns | 1.24 ns | 120 ns |
+| slow_cold | 2.49 ns | 2.13 ns | 225 ns |
+| fast_hot | 1.06 ns | 0.84 ns | 70 ns |
+| ff, 1.08 V, 70 C (crossing ff_hot_low) | 1.52 ns | 1.28 ns | 97 ns |
+
+Runs: `signoff sim signoff/cassar.toml comparator --corner C` and the same
+bench on the crossings configuration.
