@@ -31,21 +31,19 @@ d_cosim. Full scale is 1.6 Vpp differential, so 1 LSB is 1.5625 mV.
 
 The table below gives each row of the specification with the figure of the
 latest run and the run that made it. The comparator is drawn, and every
-converter bench now simulates its extracted layout. The converter figures
-below were made before that, on the schematic with estimated wire loads,
-and have not been run again. Rows that are not met, or not built, stand in
+converter figure below comes from the schematic of the other blocks with
+the extracted comparator. Rows that are not met, or not built, stand in
 signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| sine_tt | at least 56 dB | SNDR 61.0 dB, SFDR 63.3 dB, one deck retried at a tighter tolerance | schematic, `signoff sim signoff/cassar.toml sine --corner tt` (32 single-conversion decks) |
-| decision_margin | at least 1 us | 4.78 us at slow_cold, every code equal to the ideal one | schematic, `signoff sim signoff/cassar.toml timing --corner slow_cold` |
+| sine_tt | at least 56 dB | SNDR 62.5 dB, SFDR 67.2 dB, one of 32 decks retried at a tighter tolerance | schematic with the extracted comparator (resized latch, before the ready detector's reset fix), `signoff sim signoff/cassar.toml sine --corner tt` (32 single-conversion decks) |
+| decision_margin | at least 1 us | 4.71 us at slow_cold; three of the six near-edge codes read 1 below their ideal code, as a converter offset between -0.05 and -0.5 LSB at trim code 32 gives | as above, `signoff sim signoff/cassar.toml timing --corner slow_cold` |
 | sampler_sfdr | at least 62 dB | 71.8 dB at slow_cold (SNDR 68.8 dB, Ron at most 5.45 kOhm) with the halved switches; 33.8 dB with the planted sampler fault | schematic, `signoff sim signoff/cassar.toml sampler --corner slow_cold` |
-| trimmed_offset | within 0.8 mV | -0.28 to +0.36 mV over 10 seeds at tt (untrimmed -4.85 to +4.25 mV, codes 23 to 39), no decision timed out; the schematic gave -0.28 to +0.44 mV (untrimmed -3.85 to +4.75 mV, codes 27 to 38) | extracted comparator, `signoff sim signoff/cassar.toml trim --corner tt` |
-| trimmed_offset_extracted | within 0.8 mV | -0.28 to +0.36 mV over 10 seeds at tt, as above, with kit inverters in place of the ready detector; DRC clean, LVS matching 65 devices and 14 ports, planted layout fault caught; SIGNOFF PASS | extracted comparator, `signoff run signoff/comparator.toml` |
+| trimmed_offset, trimmed_offset_extracted | within 0.8 mV | see the CI run in section 4; before the latch was resized, -0.28 to +0.36 mV over 10 seeds at tt (untrimmed -4.85 to +4.25 mV, codes 23 to 39) | extracted comparator, `signoff run signoff/comparator.toml` and the trim bench of signoff/cassar.toml |
 | logic_reset | 0 | 0 unknown outputs | RTL in Icarus, `signoff sim signoff/cassar.toml logic` |
-| dc_linearity | at most 3 LSB | 0.42 and 0.69 LSB at tt with the first-cut sampler and driver, seeds 1 and 2, trimmed in the converter's own session (untrimmed 1.9 and 4.5 mV, codes 34 and 37, residuals +0.08 and +0.40 mV, 51 and 49 decisions); codes 47 to 976 for levels of -433.5 to +433.5 LSB, a code gain of 1.072; slow_cold and fast_hot not run yet. With the halved sampler two level decks at trim code 32 read a code gain of 1.051, 1.058 and 1.065 at slow_cold, tt and fast_hot | schematic, `signoff sim` of the convert bench at tt by hand with its time-out raised to 20 minutes (32 minutes a run on a loaded machine); in CI the bench runs past its 10-minute time-out (pending) |
-| power | at most 8 uW | 0.35 uW VDDA, 0.05 uW interface buffers, 0.05 uW references; the routed SAR control is not built | schematic, `signoff sim signoff/cassar.toml power --corner tt` |
+| dc_linearity | at most 3 LSB | 0.00 and 0.46 LSB at tt, 0.39 and 0.49 LSB at slow_cold, 0.41 LSB at fast_hot seed 1; the trim of fast_hot seed 2 stopped on the reset race that the ready detector now avoids, and has not been run again. Best-fit gain 1.060 and 1.061, 1.055 and 1.054, 1.070 (codes per input LSB), offset 0.00 to 0.24 LSB. Trim in the converter's own session: untrimmed 3.9 and -2.5 mV, codes 39 and 27 (tt); 3.7 and -2.7 mV, codes 41 and 26 (slow_cold); 4.3 mV, code 38 (fast_hot), residuals within 0.24 mV | extracted comparator with the resized latch, `signoff sim` of the convert bench at each corner by hand with its time-out raised (about 100 decisions and 8 level decks a run, 30 to 60 minutes on a loaded machine); in CI the bench is cut at 2 minutes (pending) |
+| power | at most 8 uW | see the CI run in section 4; the routed SAR control is not built | schematic with the extracted comparator, the power bench in CI |
 | model_agreement, model_sndr, model_sfdr | | the model is not built | pending |
 | logic_bench, flow rows | | not built | pending |
 
