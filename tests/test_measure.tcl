@@ -420,9 +420,10 @@ test cli-sndr {coherent record on the command line} -body {
     cli sndr [file join $cases coherent_7of32.txt] -n 32 -fs 100e3 -fin 21.875e3 -mode coherent
 } -result [list 0 "sndr_db = 62.945\nsfdr_db = 67.041" {}]
 
-test cli-linefit {line error in volts and codes} -body {
+# 512 + 640 x with +2.5 at x = -0.3: slope 640 - 0.75/1.68, offset 512 + 2.5/8
+test cli-linefit {line error, gain and offset in volts and codes} -body {
     cli linefit [file join $cases linefit_bump.txt]
-} -result [list 0 "fit_error_lsb = 2.0536" {}]
+} -result [list 0 "fit_error_lsb = 2.0536\nfit_gain = 639.55357\nfit_offset_lsb = 0.001" {}]
 
 test cli-short {127 samples for -n 128 exit non-zero} -body {
     lrange [cli sndr [file join $cases sine_127.txt] -n 128 -fs 100e3 -fin 21.09e3 -mode window] 0 1
