@@ -37,13 +37,14 @@ signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| sine_tt | at least 56 dB | SNDR 62.5 dB, SFDR 67.2 dB, one of 32 decks retried at a tighter tolerance | schematic with the extracted comparator (resized latch, before the ready detector's reset fix), `signoff sim signoff/cassar.toml sine --corner tt` (32 single-conversion decks) |
-| decision_margin | at least 1 us | 4.71 us at slow_cold; three of the six near-edge codes read 1 below their ideal code, as a converter offset between -0.05 and -0.5 LSB at trim code 32 gives | as above, `signoff sim signoff/cassar.toml timing --corner slow_cold` |
-| sampler_sfdr | at least 62 dB | 71.8 dB at slow_cold (SNDR 68.8 dB, Ron at most 5.45 kOhm) with the halved switches; 33.8 dB with the planted sampler fault | schematic, `signoff sim signoff/cassar.toml sampler --corner slow_cold` |
-| trimmed_offset, trimmed_offset_extracted | within 0.8 mV | see the CI run in section 4; before the latch was resized, -0.28 to +0.36 mV over 10 seeds at tt (untrimmed -4.85 to +4.25 mV, codes 23 to 39) | extracted comparator, `signoff run signoff/comparator.toml` and the trim bench of signoff/cassar.toml |
+| sine_tt | at least 56 dB | SNDR 62.5 dB, SFDR 67.2 dB, one of 32 decks retried at a tighter tolerance | schematic with the extracted comparator, CI run of section 4 (32 single-conversion decks) |
+| decision_margin | at least 1 us | 4.71 us at slow_cold; three of the six near-edge codes read 1 below their ideal code, as a converter offset between -0.05 and -0.5 LSB at trim code 32 gives | schematic with the extracted comparator, CI run of section 4 |
+| sampler_sfdr | at least 62 dB | 71.8 dB at slow_cold (SNDR 68.8 dB, Ron at most 5.45 kOhm) with the halved switches; 33.8 dB with the planted sampler fault | schematic, CI run of section 4 and `make check-sampler` |
+| trimmed_offset | within 0.8 mV | -0.20 to +0.36 mV over 10 seeds at tt (untrimmed -7.45 to +3.35 mV, codes 18 to 38, noise estimate 165 to 169 uV rms), no decision timed out, no retry | extracted comparator with its ready detector load, CI run of section 4 |
+| trimmed_offset_extracted | within 0.8 mV | -0.20 to +0.36 mV over 10 seeds at tt (untrimmed -7.45 to +3.35 mV, codes 18 to 38), kit inverters in place of the ready detector; kit DRC clean, LVS matching 65 devices and 14 ports, planted layout fault caught by LVS; SIGNOFF PASS | extracted comparator alone, CI run of section 4 (`signoff run signoff/comparator.toml`) |
 | logic_reset | 0 | 0 unknown outputs | RTL in Icarus, `signoff sim signoff/cassar.toml logic` |
 | dc_linearity | at most 3 LSB | 0.00 and 0.46 LSB at tt, 0.39 and 0.49 LSB at slow_cold, 0.41 LSB at fast_hot seed 1; the trim of fast_hot seed 2 stopped on the reset race that the ready detector now avoids, and has not been run again. Best-fit gain 1.060 and 1.061, 1.055 and 1.054, 1.070 (codes per input LSB), offset 0.00 to 0.24 LSB. Trim in the converter's own session: untrimmed 3.9 and -2.5 mV, codes 39 and 27 (tt); 3.7 and -2.7 mV, codes 41 and 26 (slow_cold); 4.3 mV, code 38 (fast_hot), residuals within 0.24 mV | extracted comparator with the resized latch, `signoff sim` of the convert bench at each corner by hand with its time-out raised (about 100 decisions and 8 level decks a run, 30 to 60 minutes on a loaded machine); in CI the bench is cut at 2 minutes (pending) |
-| power | at most 8 uW | see the CI run in section 4; the routed SAR control is not built | schematic with the extracted comparator, the power bench in CI |
+| power | at most 8 uW | 0.47 uW VDDA, 0.05 uW interface buffers, 0.05 uW references; the routed SAR control is not built, so no total | schematic with the extracted comparator, CI run of section 4 |
 | model_agreement, model_sndr, model_sfdr | | the model is not built | pending |
 | logic_bench, flow rows | | not built | pending |
 
@@ -132,37 +133,27 @@ The tree below shows where each part lives.
 
 ## 4 Run time
 
-The wall time of each bench, from the runs of `signoff sim` made for the
-figures above, is given below. Those runs shared the machine of 8 cores
-with each other and with other simulations, so the times are upper
-bounds. The converter decks run Gear with reltol 1e-4, and doc/notes/simulation-budget.md
-breaks their cost into decisions, timepoints and CPU a timepoint.
+The whole CI job, `.ci/run` in a fresh clone with an empty HOME, was timed
+on 2026-12-25 on the commit "Measurement test: the line fit's command
+prints gain and offset too", alone on the machine of 8 cores (`bash
+.ci/run`). It passed in 45.1 minutes of wall time and 195 CPU-min, with `make test` closing on "7 passed, 0 failed", SIGNOFF OPEN on signoff/cassar.toml (every failing row pending) and SIGNOFF PASS on signoff/comparator.toml. The target of 30 minutes on 8 cores is not met. The convert bench, which cannot finish in
+CI yet, is cut at 2 minutes (1 minute times the configuration's patience of 2) in each of its six runs.
 
-| Bench | Corner | Wall time | Note |
-|---|---|---|---|
-| trim | tt | 6 min | extracted comparator, 10 seeds two at a time, one session each, about 1.2 CPU-min a seed (2.5 min on the schematic with all seeds side by side) |
-| signoff/comparator.toml | tt | 6 min | `signoff run`, whole: DRC, LVS, extraction, the 10-seed trim two at a time, and the layout fault |
-| timing | slow_cold | 7 min | 6 single-conversion decks, four at a time |
-| power | tt | 14.5 min | one deck, averaged over three periods |
-| sine | tt | 25 min | 32 single-conversion decks, four at a time |
-| sampler | slow_cold | 2 min | one deck |
-| convert | tt | 32 min a run | trim session of about 50 decisions, then 8 level decks four at a time; cut at 6 minutes in CI, where it times out |
-| logic | none | 2 s | Icarus |
+The checks that took longest in that run are given below, with the wall
+time that `signoff run` printed for each.
 
-The whole CI job (`.ci/run` in a fresh clone with an empty HOME) was timed
-on 2026-12-25 with the command `taskset -c 2-7 bash .ci/run`, on six cores
-of the machine while a second clone ran the same job on the other two. It
-passed (6 groups passed, SIGNOFF OPEN with every failing row pending) in
-47.1 minutes and 164 CPU-min, of which about 60 went to the six convert
-runs that timed out. The second clone, pinned with `taskset -c 0,1`,
-failed after 95.5 minutes: its sine bench had not finished within its
-60-minute time-out, so the met row sine_tt read no value and the verdict
-was SIGNOFF FAIL. The sine bench now has 90 minutes and the convert bench,
-which cannot finish in CI yet, is cut at 6 minutes instead of 10. With
-those time-outs the job, run alone on all 8 cores (`bash .ci/run`), passed
-in 23.7 minutes and 111 CPU-min. It has not been timed on two cores since
-the change. Half its CPU time would be 56 minutes, but the sine bench's own
-decks set a longer path there.
-The target of 30 minutes on 8 cores is met, and the 85 minutes on 2 cores
-is not shown yet. The convert bench needs about 30 CPU-min a run before it can run
-to its end in CI.
+| Configuration | Check | Wall time |
+|---|---|---|
+| signoff/cassar.toml | spec: sine, timing, power, sampler, logic, trim (10 seeds) and the six convert runs cut at their time-out | 32.0 min |
+| signoff/cassar.toml | faults: the planted sampler fault, the sampler bench clean and patched | 7.7 min |
+| signoff/comparator.toml | spec: the 10-seed trim of the extracted comparator | 4.3 min |
+| signoff/comparator.toml | DRC, LVS, extraction and the layout fault | 0.5 min |
+
+The job has not been timed pinned to two cores (`taskset -c 0,1 bash
+.ci/run`) on this state. An attempt on an earlier commit of this session was
+spoiled: a killed earlier run in the same folder went on writing into it,
+and the tool refused the folder. The last two-core measurement, of an
+earlier state, failed after 95.5 minutes (note "Sine bench past its
+time-out on two cores"). The 85 minutes on two cores is therefore not shown.
+The converter decks run Gear with reltol 1e-4, and the simulation budget
+note breaks their cost into decisions, timepoints and CPU a timepoint.
