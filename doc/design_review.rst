@@ -166,11 +166,12 @@ table below gives each fault shown there and where it stands.
        converter trim keeps the 3 us track phase and ends each conversion
        soon after D1.
      - budget table in doc/notes/simulation-budget.md; trim bench over ten
-       seeds in under a CPU-minute a seed; convert bench at tt by hand. Open:
-       the convert bench still runs past its CI time-out, and a whole CI job
-       pinned to two cores failed after 95.5 min when the sine bench ran
-       past its time-out. The time-outs were changed after that run, which
-       has not been repeated.
+       seeds in under a CPU-minute a seed; convert bench at every corner by
+       hand. Open: the convert bench still runs past its CI time-out, a
+       conversion costs 71 to 138 CPU-s against 45, the last whole CI job
+       took 45.1 min and 195 CPU-min on 8 cores, and the job has not been
+       timed on two cores since a run of an earlier state failed there after
+       95.5 min.
    * - R12
      - No deck converts two samples in a row, so no row shows the array's
        return to VCM or the loop's recovery between conversions.
@@ -262,7 +263,8 @@ the cases below.
        beyond the whole CI budget.
      - high
      - As R11, with the whole CI job held to 85 min on two cores.
-     - budget table; the two-core run recorded in the README, not met.
+     - budget table; the CI run recorded in the README. Not met: 45.1 min
+       on 8 cores, two cores not timed on the present state.
    * - P2
      - Decks of 8 conversions would stop about 40 % of the time at the first
        cut's rate of stops.
