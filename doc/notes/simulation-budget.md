@@ -50,7 +50,7 @@ the first landing is given and marked so.
 | Bench | Runs in CI | Count a run | CPU a run |
 |---|---|---|---|
 | trim | 10 seeds at tt | 53 to 58 decisions | about 0.8 CPU-min with the static bank |
-| convert, trim | 3 corners x 2 seeds | 46 to 47 decisions on the schematic comparator; 96 to 104 on the extracted one (hand runs at every corner), and one calibration conversion | about 19 CPU-min on the schematic; the extracted runs shared a loaded machine and were not timed alone |
+| convert, trim | 3 corners x 2 seeds | 46 to 47 decisions and one calibration conversion | about 19 CPU-min |
 | convert, levels | 3 corners x 2 seeds | 8 conversions | 11 to 19 CPU-min (first landing: 85 to 145 CPU-s a conversion) |
 | sine | tt | 32 conversions | 45 CPU-min (first landing) |
 | timing | slow_cold | 6 conversions | 8.7 CPU-min (first landing) |
