@@ -43,7 +43,7 @@ signoff/pending, which CI prints.
 | trimmed_offset | within 0.8 mV | -0.20 to +0.36 mV over 10 seeds at tt (untrimmed -7.45 to +3.35 mV, codes 18 to 38, noise estimate 165 to 169 uV rms), no decision timed out, no retry | extracted comparator with its ready detector load, CI run of section 4 |
 | trimmed_offset_extracted | within 0.8 mV | -0.20 to +0.36 mV over 10 seeds at tt (untrimmed -7.45 to +3.35 mV, codes 18 to 38), kit inverters in place of the ready detector; kit DRC clean, LVS matching 65 devices and 14 ports, planted layout fault caught by LVS; SIGNOFF PASS | extracted comparator alone, CI run of section 4 (`signoff run signoff/comparator.toml`) |
 | logic_reset | 0 | 0 unknown outputs | RTL in Icarus, `signoff sim signoff/cassar.toml logic` |
-| dc_linearity | at most 3 LSB | 0.00 and 0.46 LSB at tt, 0.39 and 0.49 LSB at slow_cold, 0.41 LSB at fast_hot seed 1; the trim of fast_hot seed 2 stopped on the reset race that the ready detector now avoids, and has not been run again. Best-fit gain 1.060 and 1.061, 1.055 and 1.054, 1.070 (codes per input LSB), offset 0.00 to 0.24 LSB. Trim in the converter's own session: untrimmed 3.9 and -2.5 mV, codes 39 and 27 (tt); 3.7 and -2.7 mV, codes 41 and 26 (slow_cold); 4.3 mV, code 38 (fast_hot), residuals within 0.24 mV | extracted comparator with the resized latch, `signoff sim` of the convert bench at each corner by hand with its time-out raised (about 100 decisions and 8 level decks a run, 30 to 60 minutes on a loaded machine); in CI the bench is cut at 2 minutes (pending) |
+| dc_linearity | at most 3 LSB | 0.00 and 0.46 LSB at tt, 0.39 and 0.49 LSB at slow_cold, 0.41 LSB at fast_hot seed 1; the trim of fast_hot seed 2 stopped on the reset race that the ready detector now avoids, and has not been run again. Best-fit gain 1.060 and 1.061, 1.055 and 1.054, 1.070 (codes per input LSB), offset 0.00 to 0.24 LSB. Trim in the converter's own session: untrimmed 3.9 and -2.5 mV, codes 39 and 27 (tt); 3.7 and -2.7 mV, codes 41 and 26 (slow_cold); 4.3 mV, code 38 (fast_hot), residuals within 0.24 mV | extracted comparator with the resized latch, `signoff sim` of the convert bench at each corner by hand with its time-out raised (48 to 58 decisions and 8 level decks a run, 30 to 60 minutes on a loaded machine); in CI the bench is cut at 2 minutes (pending) |
 | power | at most 8 uW | 0.47 uW VDDA, 0.05 uW interface buffers, 0.05 uW references; the routed SAR control is not built, so no total | schematic with the extracted comparator, CI run of section 4 |
 | model_agreement, model_sndr, model_sfdr | | the model is not built | pending |
 | logic_bench, flow rows | | not built | pending |
