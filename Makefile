@@ -54,16 +54,35 @@ test-logic: logic-test
 
 test-rules: rules-test rules
 
-# The verdict is the last line; SIGNOFF FAIL and ERROR exit non-zero.
+# The verdict is the last line; SIGNOFF FAIL and ERROR exit non-zero. With
+# four cores or more the configurations run side by side, each into its
+# log, which is printed once all have ended; with fewer they run in turn.
 test-signoff: all
 	@echo "pending rows:"; sed 's/^/  /' signoff/pending
 	@status=0; \
-	for config in $(CONFIGS); do \
-	    signoff run $$config | tee build/signoff-$$(basename $$config .toml).log; \
-	    code=$${PIPESTATUS[0]}; \
-	    tail -n 1 build/signoff-$$(basename $$config .toml).log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
-	    test $$code -eq 0 || status=1; \
-	done; \
+	if [ "$$(nproc)" -ge 4 ]; then \
+	    rm -f build/signoff-*.code; \
+	    for config in $(CONFIGS); do \
+	        name=$$(basename $$config .toml); \
+	        ( signoff run $$config > build/signoff-$$name.log 2>&1; \
+	          echo $$? > build/signoff-$$name.code ) & \
+	    done; \
+	    wait; \
+	    for config in $(CONFIGS); do \
+	        name=$$(basename $$config .toml); \
+	        cat build/signoff-$$name.log; \
+	        test "$$(cat build/signoff-$$name.code 2>/dev/null)" = 0 || status=1; \
+	        tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	    done; \
+	else \
+	    for config in $(CONFIGS); do \
+	        name=$$(basename $$config .toml); \
+	        signoff run $$config | tee build/signoff-$$name.log; \
+	        code=$${PIPESTATUS[0]}; \
+	        tail -n 1 build/signoff-$$name.log | grep -q '^SIGNOFF \(PASS\|OPEN\)' || status=1; \
+	        test $$code -eq 0 || status=1; \
+	    done; \
+	fi; \
 	exit $$status
 
 # Speed of the 1024-point windowed spectrum, recorded and not judged

@@ -43,7 +43,9 @@ rt0    t0_s  trim0 10k
 .control
 set num_threads=1
 save done vddd diff dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 100n 13u
+* The run ends 0.1 us before the conversion window closes and CLK starts
+* the next track phase, which only costs timepoints here.
+tran 100n 10.9u
 let half = vecmax(v(vddd))/2
 let k = $FIRST
 while k lt $FIRST + 1

@@ -41,7 +41,8 @@ def main():
     if arguments.join:
         with open(os.path.join(folder, arguments.join + ".txt"), "w") as joined:
             for index in range(arguments.segments):
-                with open(os.path.join(folder, f"{arguments.join}_{index}.txt")) as part:
+                with open(os.path.join(benchrun.segment_folder(folder, name, index),
+                                       f"{arguments.join}_{index}.txt")) as part:
                     joined.write(part.read())
 
     if arguments.post:

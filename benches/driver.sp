@@ -6,7 +6,8 @@ bottom-plate driver moving the 128-unit group and returning it to VCM
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * supplies
-* The sampler has its own source so that vdda carries the driver alone.
+* The sampler has its own source, and vddd feeds the three gate inverters
+* alone, so driver_fj is the gate drive of the driver.
 vdda  vdda  0     {vdd}
 vdds  vdds  0     {vdd}
 vddd  vddd  0     {vddd}
@@ -23,13 +24,18 @@ cwvcm vcm   0     100f
 cwvrb vrb   0     100f
 
 * UP, then DN, each released into a 3 us track phase
+* The sources stand for the SAR control's bridges and feed kit inverters as
+* in the SAR control: PG from UP, NG from DN_N, SEL from MOVE.
 vup   up_s  0     pwl(0 0 100n 0 102n {vddd} 600n {vddd} 602n 0)
-vdn   dn_s  0     pwl(0 0 3700n 0 3702n {vddd} 4200n {vddd} 4202n 0)
-xbu   up    up_s  vddd  0     sg13g2_buf_1
-xbd   dn    dn_s  vddd  0     sg13g2_buf_1
+vdnn  dnn_s 0     pwl(0 {vddd} 3700n {vddd} 3702n 0 4200n 0 4202n {vddd})
+vmove mv_s  0     pwl(0 0 100n 0 102n {vddd} 600n {vddd} 602n 0
++                     3700n 0 3702n {vddd} 4200n {vddd} 4202n 0)
+xipg  pg    up_s  vddd  0     sg13g2_inv_1
+xing  ng    dnn_s vddd  0     sg13g2_inv_1
+xisel sel   mv_s  vddd  0     sg13g2_inv_1
 
 * device under test, its VCM current through a probe
-xdrv  up    dn    bot   vrt   vcmd  vrb   vdda  0     cassar_driver
+xdrv  pg    ng    sel   bot   vrt   vcmd  vrb   vdda  0     cassar_driver
 vpcm  vcm   vcmd  0
 
 * array, the other groups held at VCM
@@ -49,7 +55,7 @@ xsmp  in    in    top   topn  clk   vdds  0     cassar_sampler
 
 .control
 set num_threads=1
-save v(bot) v(up) v(dn) v(vcm_s) v(vdda) v(vddd) i(vdda) i(vrt) i(vpcm)
+save v(bot) v(pg) v(ng) v(vcm_s) v(vdda) v(vddd) i(vddd) i(vrt) i(vpcm)
 tran 0.5n 7.2u
 
 * reference moves
@@ -69,8 +75,8 @@ echo "settle_dn_ns = $&settle_dn_ns"
 * the array. The top-plate parasitic is left out, which overstates the
 * error by its 5 to 8 %.
 let half = v(vddd)[0]/2
-meas tran t_rel_vrt when v(up)=$&half fall=1
-meas tran t_rel_vrb when v(dn)=$&half fall=1
+meas tran t_rel_vrt when v(pg)=$&half rise=1
+meas tran t_rel_vrb when v(ng)=$&half fall=1
 let ret_lsb = abs(v(bot) - v(vcm_s))*(128/256)/1.5625m
 let t_half_vrt = t_rel_vrt + 1.5u
 let t_half_vrb = t_rel_vrb + 1.5u
@@ -92,11 +98,11 @@ print vcm_return_sum_lsb vcm_return_time_vrt_us vcm_return_time_vrb_us
 * Around each move the driver's VCM pin carries only the overlap with the
 * reference switch and the channel charge of the VCM switch.
 meas tran q_vrt integ i(vrt) from=0 to=7.2u
-meas tran q_vdda integ i(vdda) from=0 to=7.2u
+meas tran q_vddd integ i(vddd) from=0 to=7.2u
 meas tran q_cm_up integ i(vpcm) from=90n to=140n
 meas tran q_cm_dn integ i(vpcm) from=3690n to=3740n
 let q_vrt_fc = -q_vrt*1e15
-let driver_fj = -q_vdda*v(vdda)[0]*1e15
+let driver_fj = -q_vddd*v(vddd)[0]*1e15
 let overlap_up_fc = q_cm_up*1e15
 let overlap_dn_fc = q_cm_dn*1e15
 print q_vrt_fc driver_fj overlap_up_fc overlap_dn_fc

@@ -12,6 +12,9 @@ module logic_reset_tb;
   logic       EN;
   logic [8:0] UP;
   logic [8:0] DN;
+  logic [8:0] UP_N;
+  logic [8:0] DN_N;
+  logic [8:0] MOVE;
   logic [9:0] DOUT;
   logic       DONE;
 
@@ -23,9 +26,9 @@ module logic_reset_tb;
   // Each output bit is tested alone, because Icarus reports a whole
   // concatenation as unknown in $isunknown.
   task automatic count_unknown(input string moment);
-    logic [29:0] outputs;
-    outputs = {DONE, DOUT, DN, UP, EN};
-    for (int i = 0; i < 30; i++) begin
+    logic [56:0] outputs;
+    outputs = {MOVE, DN_N, UP_N, DONE, DOUT, DN, UP, EN};
+    for (int i = 0; i < 57; i++) begin
       checks++;
       if (outputs[i] !== 1'b0 && outputs[i] !== 1'b1) begin
         unknown++;

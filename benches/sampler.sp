@@ -37,23 +37,23 @@ vronm ron_s ron_top 0
 xron  ron_in ron_in ron_top ron_top2 vdda vdda 0 cassar_sampler
 
 * bottom plates held at VCM by their drivers
-xdp8 0 0 bp8 vrt vcm vrb vdda 0 cassar_driver
-xdp7 0 0 bp7 vrt vcm vrb vdda 0 cassar_driver
-xdp6 0 0 bp6 vrt vcm vrb vdda 0 cassar_driver
-xdp5 0 0 bp5 vrt vcm vrb vdda 0 cassar_driver
-xdp4 0 0 bp4 vrt vcm vrb vdda 0 cassar_driver
-xdp3 0 0 bp3 vrt vcm vrb vdda 0 cassar_driver
-xdp2 0 0 bp2 vrt vcm vrb vdda 0 cassar_driver
-xdp1 0 0 bp1 vrt vcm vrb vdda 0 cassar_driver
-xdp0 0 0 bp0 vrt vcm vrb vdda 0 cassar_driver
-xdn8 0 0 bn8 vrt vcm vrb vdda 0 cassar_driver
-xdn7 0 0 bn7 vrt vcm vrb vdda 0 cassar_driver
-xdn6 0 0 bn6 vrt vcm vrb vdda 0 cassar_driver
-xdn5 0 0 bn5 vrt vcm vrb vdda 0 cassar_driver
-xdn4 0 0 bn4 vrt vcm vrb vdda 0 cassar_driver
-xdn3 0 0 bn3 vrt vcm vrb vdda 0 cassar_driver
-xdn2 0 0 bn2 vrt vcm vrb vdda 0 cassar_driver
-xdn1 0 0 bn1 vrt vcm vrb vdda 0 cassar_driver
+xdp8 vdda 0 vdda bp8 vrt vcm vrb vdda 0 cassar_driver
+xdp7 vdda 0 vdda bp7 vrt vcm vrb vdda 0 cassar_driver
+xdp6 vdda 0 vdda bp6 vrt vcm vrb vdda 0 cassar_driver
+xdp5 vdda 0 vdda bp5 vrt vcm vrb vdda 0 cassar_driver
+xdp4 vdda 0 vdda bp4 vrt vcm vrb vdda 0 cassar_driver
+xdp3 vdda 0 vdda bp3 vrt vcm vrb vdda 0 cassar_driver
+xdp2 vdda 0 vdda bp2 vrt vcm vrb vdda 0 cassar_driver
+xdp1 vdda 0 vdda bp1 vrt vcm vrb vdda 0 cassar_driver
+xdp0 vdda 0 vdda bp0 vrt vcm vrb vdda 0 cassar_driver
+xdn8 vdda 0 vdda bn8 vrt vcm vrb vdda 0 cassar_driver
+xdn7 vdda 0 vdda bn7 vrt vcm vrb vdda 0 cassar_driver
+xdn6 vdda 0 vdda bn6 vrt vcm vrb vdda 0 cassar_driver
+xdn5 vdda 0 vdda bn5 vrt vcm vrb vdda 0 cassar_driver
+xdn4 vdda 0 vdda bn4 vrt vcm vrb vdda 0 cassar_driver
+xdn3 vdda 0 vdda bn3 vrt vcm vrb vdda 0 cassar_driver
+xdn2 vdda 0 vdda bn2 vrt vcm vrb vdda 0 cassar_driver
+xdn1 vdda 0 vdda bn1 vrt vcm vrb vdda 0 cassar_driver
 
 .control
 set num_threads=1

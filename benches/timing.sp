@@ -40,7 +40,9 @@ vt0   trim0 0 0
 .control
 set num_threads=1
 save done vddd xadc.ready dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-tran 100n 13u
+* The run ends 0.1 us before the conversion window closes and CLK starts
+* the next track phase, which only costs timepoints here.
+tran 100n 10.9u
 let half = vecmax(v(vddd))/2
 let ideal = vector(6)
 let ideal[0] = 512

@@ -19,31 +19,35 @@ xcmp  topp topn clkc outp outn dec TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VDDA VSSA
 xrdy  outp outn en clkc ready VDDA VSSA cassar_readydet
 
 * P side drivers
-xdp8  up8 dn8 bp8 VRT VCM VRB VDDA VSSA cassar_driver
-xdp7  up7 dn7 bp7 VRT VCM VRB VDDA VSSA cassar_driver
-xdp6  up6 dn6 bp6 VRT VCM VRB VDDA VSSA cassar_driver
-xdp5  up5 dn5 bp5 VRT VCM VRB VDDA VSSA cassar_driver
-xdp4  up4 dn4 bp4 VRT VCM VRB VDDA VSSA cassar_driver
-xdp3  up3 dn3 bp3 VRT VCM VRB VDDA VSSA cassar_driver
-xdp2  up2 dn2 bp2 VRT VCM VRB VDDA VSSA cassar_driver
-xdp1  up1 dn1 bp1 VRT VCM VRB VDDA VSSA cassar_driver
-xdp0  up0 dn0 bp0 VRT VCM VRB VDDA VSSA cassar_driver
+xdp8  upn8 dn8 mid8 bp8 VRT VCM VRB VDDA VSSA cassar_driver
+xdp7  upn7 dn7 mid7 bp7 VRT VCM VRB VDDA VSSA cassar_driver
+xdp6  upn6 dn6 mid6 bp6 VRT VCM VRB VDDA VSSA cassar_driver
+xdp5  upn5 dn5 mid5 bp5 VRT VCM VRB VDDA VSSA cassar_driver
+xdp4  upn4 dn4 mid4 bp4 VRT VCM VRB VDDA VSSA cassar_driver
+xdp3  upn3 dn3 mid3 bp3 VRT VCM VRB VDDA VSSA cassar_driver
+xdp2  upn2 dn2 mid2 bp2 VRT VCM VRB VDDA VSSA cassar_driver
+xdp1  upn1 dn1 mid1 bp1 VRT VCM VRB VDDA VSSA cassar_driver
+xdp0  upn0 dn0 mid0 bp0 VRT VCM VRB VDDA VSSA cassar_driver
 
 * N side drivers
-* the N side moves the other way, so UP and DN are crossed; its C0 sits at VCM
-xdn8  dn8 up8 bn8 VRT VCM VRB VDDA VSSA cassar_driver
-xdn7  dn7 up7 bn7 VRT VCM VRB VDDA VSSA cassar_driver
-xdn6  dn6 up6 bn6 VRT VCM VRB VDDA VSSA cassar_driver
-xdn5  dn5 up5 bn5 VRT VCM VRB VDDA VSSA cassar_driver
-xdn4  dn4 up4 bn4 VRT VCM VRB VDDA VSSA cassar_driver
-xdn3  dn3 up3 bn3 VRT VCM VRB VDDA VSSA cassar_driver
-xdn2  dn2 up2 bn2 VRT VCM VRB VDDA VSSA cassar_driver
-xdn1  dn1 up1 bn1 VRT VCM VRB VDDA VSSA cassar_driver
+* the N side moves the other way, so it takes DNN and UP where the P side
+* takes UPN and DN; its C0 sits at VCM
+xdn8  dnn8 up8 mid8 bn8 VRT VCM VRB VDDA VSSA cassar_driver
+xdn7  dnn7 up7 mid7 bn7 VRT VCM VRB VDDA VSSA cassar_driver
+xdn6  dnn6 up6 mid6 bn6 VRT VCM VRB VDDA VSSA cassar_driver
+xdn5  dnn5 up5 mid5 bn5 VRT VCM VRB VDDA VSSA cassar_driver
+xdn4  dnn4 up4 mid4 bn4 VRT VCM VRB VDDA VSSA cassar_driver
+xdn3  dnn3 up3 mid3 bn3 VRT VCM VRB VDDA VSSA cassar_driver
+xdn2  dnn2 up2 mid2 bn2 VRT VCM VRB VDDA VSSA cassar_driver
+xdn1  dnn1 up1 mid1 bn1 VRT VCM VRB VDDA VSSA cassar_driver
 
 * SAR control
 xsar  CLK RST_N ready dec en
 +     up8 up7 up6 up5 up4 up3 up2 up1 up0
 +     dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++     upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0
++     dnn8 dnn7 dnn6 dnn5 dnn4 dnn3 dnn2 dnn1 dnn0
++     mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
 +     DOUT9 DOUT8 DOUT7 DOUT6 DOUT5 DOUT4 DOUT3 DOUT2 DOUT1 DOUT0 DONE
 +     VDDD VSSD cassar_sar
 

@@ -69,17 +69,23 @@ xdl    d     VSSA  m     VDDA  sg13_lv_pmos w=0.15u l=35u   ng=1 $ about 0.2 uA 
 xdn    d     ab    VSSA  VSSA  sg13_lv_nmos w=0.3u  l=0.13u ng=1 $ clears the delay node within the READY pulse
 xcd    d     VSSA  cap_cmim w=5u l=5u                          $ 38 fF, with xdl sets the settle delay
 
-* regeneration
-* A dynamic stage, precharged while the clock request is low, trips once the
-* delay node passes the NMOS threshold, and its output pulls it down the rest
-* of the way. It has no keeper, because a keeper fights the slow ramp and
-* costs more than the whole delay. Leakage holds the precharge well past the
-* longest delay.
+* trip stage
+* A dynamic stage, precharged while the clock request is low, falls once the
+* delay node passes the NMOS threshold; d keeps rising to the supply, so the
+* pull-down finishes the fall alone. It has no keeper, because a keeper
+* fights the slow ramp and costs more than the whole delay, and no feedback
+* device: a weak NMOS from dd that finished the fall made the trip
+* regenerative inside a few-ns time step of the slow ramp, and the converter
+* decks stopped there on a too-small timestep (note "Too-small-timestep
+* stops"). Leakage holds the precharge well past the longest delay. db and
+* dd each carry 10 fF of MIM capacitor, so their charge lies above ngspice's
+* charge tolerance and the time step follows the trip.
 xrpc   db    a     VDDA  VDDA  sg13_lv_pmos w=0.6u  l=0.13u ng=1 $ precharges db within the short READY pulse
 xrpd   db    d     VSSA  VSSA  sg13_lv_nmos w=0.3u  l=0.13u ng=1 $ trips near the NMOS threshold of d
-xrfb   db    dd    VSSA  VSSA  sg13_lv_nmos w=0.15u l=0.5u  ng=1 $ weak, finishes the fall without beating xrpc
 xr2n   dd    db    VSSA  VSSA  sg13_lv_nmos w=0.15u l=0.5u  ng=1 $ long channel limits crowbar on the slow db edge
 xr2p   dd    db    VDDA  VDDA  sg13_lv_pmos w=0.15u l=0.5u  ng=1 $ as xr2n
+xcdb   db    VSSA  cap_cmim w=2.6u l=2.6u                      $ 10 fF holds db against leakage and coupling; 2 fF of devices and wire alone held less charge than ngspice's 10 fC chgtol
+xcdd   dd    VSSA  cap_cmim w=2.6u l=2.6u                      $ 10 fF, so the trip edge on dd is bounded by the truncation error too
 
 * clock gate
 xcbn1  cb    a     n4    VSSA  sg13_lv_nmos w=0.5u  l=0.13u ng=1 $ drives the clock driver input

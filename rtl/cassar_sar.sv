@@ -9,6 +9,9 @@ module cassar_sar (
   output logic       EN,
   output logic [8:0] UP,
   output logic [8:0] DN,
+  output logic [8:0] UP_N,
+  output logic [8:0] DN_N,
+  output logic [8:0] MOVE,
   output logic [9:0] DOUT,
   output logic       DONE
 );
@@ -105,6 +108,14 @@ module cassar_sar (
   // ==========================================================================
   // Outputs
   // ==========================================================================
+
+  // Each driver's switch gates come from here through one kit inverter a
+  // net: UP_N and DN_N drive the inverters of UP and DN, UP and DN those of
+  // UP_N and DN_N, and MOVE, high once a plate has left VCM, that of the VCM
+  // switch gate. The drivers then need no decode of their own.
+  assign UP_N = ~UP;
+  assign DN_N = ~DN;
+  assign MOVE = UP | DN;
 
   assign EN   = armed & ~CLK & ~fin;
   assign DONE = armed & (fin | CLK);

@@ -134,18 +134,34 @@ def run(name, text, folder, header, netlist):
     return result.stdout
 
 
-def run_segments(name, path, values, segments, folder, header, netlist, workers=4):
+def workers():
+    """One worker a core that this process may use, at most eight."""
+    try:
+        cores = len(os.sched_getaffinity(0))
+    except AttributeError:
+        cores = os.cpu_count() or 1
+    return max(1, min(8, cores))
+
+
+def segment_folder(folder, name, index):
+    return os.path.join(folder, f"{name}_{index}")
+
+
+def run_segments(name, path, values, segments, folder, header, netlist):
     """One deck a segment, FIRST set to the segment's index, run side by side.
 
     A whole record in one transient stopped on a too-small timestep far into
     the run, and a retry then cost the whole record again. Each conversion
     starts from the track phase, so the record splits without changing it.
+    Every segment runs in a folder of its own, NAME_INDEX, one a worker.
     """
     def one(index):
         text = body(path, dict(values, FIRST=index))
-        return run(f"{name}_{index}", text, folder, header, netlist)
+        place = segment_folder(folder, name, index)
+        os.makedirs(place, exist_ok=True)
+        return run(f"{name}_{index}", text, place, header, netlist)
 
-    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers()) as pool:
         return list(pool.map(one, range(segments)))
 
 

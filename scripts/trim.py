@@ -148,6 +148,26 @@ def needs_lower_code(offset_mv, polarity):
     return (offset_mv > 0) == (polarity < 0)
 
 
+def step_and_range(offsets, found, polarity=POLARITY):
+    """Step between the found code and the next, and the reach of the bank.
+
+    The step is measured between codes c and c+1. The reach is the offset
+    that the bank corrects from code 32 down to code 0, taken as 32 times the
+    mean step between code 32 and the farther of c and c+1, or 32 times the
+    local step where both sit at 32 or 33. It is an estimate from three
+    measured codes, not a measurement at codes 0 and 63.
+    """
+    if found + 1 not in offsets:
+        return None, None
+    step = polarity * (offsets[found] - offsets[found + 1])
+    far = max((found, found + 1), key=lambda code: abs(code - MIDDLE))
+    if far == MIDDLE or far not in offsets or abs(far - MIDDLE) < 2:
+        mean = step
+    else:
+        mean = polarity * (offsets[MIDDLE] - offsets[far]) / (far - MIDDLE)
+    return step, MIDDLE * mean
+
+
 def trim(decide, count=COUNT, polarity=POLARITY, resolution=RESOLUTION, span=SPAN, log=None):
     voter = Voter(decide, count, log)
 
@@ -172,10 +192,13 @@ def trim(decide, count=COUNT, polarity=POLARITY, resolution=RESOLUTION, span=SPA
     if found == 0 and needs_lower_code(offsets[0], polarity):
         chosen = 0
 
+    step, reach = step_and_range(offsets, found, polarity)
     return {
         "offset_untrimmed_mv": offsets[MIDDLE],
         "trim_code":           chosen,
         "residual_mv":         offsets[chosen],
+        "step_mv":             step,
+        "range_mv":            reach,
         "timeouts":            voter.timeouts,
         "in_range":            0 < chosen < TOP,
         "runs":                voter.calls,
@@ -423,6 +446,9 @@ def report(result, stream=sys.stdout):
     print(f"offset_untrimmed_mv = {result['offset_untrimmed_mv']:.4f}", file=stream)
     print(f"trim_code = {result['trim_code']}", file=stream)
     print(f"residual_mv = {result['residual_mv']:.4f}", file=stream)
+    if result.get("step_mv") is not None:
+        print(f"trim_step_mv = {result['step_mv']:.4f}", file=stream)
+        print(f"trim_range_mv = {result['range_mv']:.4f}", file=stream)
     print(f"timeouts = {result['timeouts']}", file=stream)
     if "decisions" in result:
         print(f"decisions = {result['decisions']}", file=stream)

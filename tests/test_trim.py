@@ -133,6 +133,39 @@ class SearchTest(unittest.TestCase):
 #  Range and polarity
 # =============================================================================
 
+class StepTest(unittest.TestCase):
+
+    def test_step_and_range_of_a_linear_bank(self):
+        for offset_mv, polarity in ((5.0, +1), (-7.3, +1), (4.1, -1), (0.1, +1)):
+            result = trim.trim(Comparator(offset_mv, polarity=polarity), polarity=polarity)
+            self.assertAlmostEqual(result["step_mv"], STEP, delta=0.05, msg=str(offset_mv))
+            self.assertAlmostEqual(result["range_mv"], 32 * STEP, delta=0.5, msg=str(offset_mv))
+
+    def test_range_follows_the_mean_step(self):
+        # A bank whose step grows with the distance from code 32
+        class Growing(Comparator):
+            def offset_at(self, code):
+                distance = code - trim.MIDDLE
+                return self.offset_mv - self.step * distance * (1 + 0.01 * abs(distance))
+        comparator = Growing(10.0)
+        result = trim.trim(comparator)
+        found = trim.search(trim.Voter(comparator))
+        far = max(found, found + 1, key=lambda c: abs(c - 32))
+        mean = (comparator.offset_at(32) - comparator.offset_at(far)) / (far - 32)
+        self.assertAlmostEqual(result["range_mv"], 32 * mean, delta=0.5)
+        local = comparator.offset_at(found) - comparator.offset_at(found + 1)
+        self.assertAlmostEqual(result["step_mv"], local, delta=0.05)
+
+    def test_report_prints_step_and_range(self):
+        output = io.StringIO()
+        trim.report(trim.trim(Comparator(5.0)), output)
+        self.assertRegex(output.getvalue(), r"trim_step_mv = 0\.6\d+\n")
+        self.assertRegex(output.getvalue(), r"trim_range_mv = 2\d\.\d+\n")
+
+    def test_no_step_at_the_top_code(self):
+        self.assertEqual(trim.step_and_range({32: 1.0, 63: -19.0}, 63), (None, None))
+
+
 class RangeTest(unittest.TestCase):
 
     def test_beyond_top(self):

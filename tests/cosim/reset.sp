@@ -43,6 +43,9 @@ rdec dec_s dec 1k
 * SAR control with driver-sized loads
 xsar clk rst_n ready dec en up8 up7 up6 up5 up4 up3 up2 up1 up0
 + dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0
++ dnn8 dnn7 dnn6 dnn5 dnn4 dnn3 dnn2 dnn1 dnn0
++ mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vddd vssd
 + cassar_sar
 cen  en  0 10f
@@ -71,6 +74,9 @@ save v(en) v(done) v(up8) v(up7) v(up6) v(up5) v(up4) v(up3) v(up2) v(up1)
 + v(up0) v(dn8) v(dn7) v(dn6) v(dn5) v(dn4) v(dn3) v(dn2) v(dn1) v(dn0)
 + v(dout9) v(dout8) v(dout7) v(dout6) v(dout5) v(dout4) v(dout3) v(dout2)
 + v(dout1) v(dout0)
++ v(upn8) v(upn7) v(upn6) v(upn5) v(upn4) v(upn3) v(upn2) v(upn1) v(upn0)
++ v(dnn8) v(dnn7) v(dnn6) v(dnn5) v(dnn4) v(dnn3) v(dnn2) v(dnn1) v(dnn0)
++ v(mid8) v(mid7) v(mid6) v(mid5) v(mid4) v(mid3) v(mid2) v(mid1) v(mid0)
 tran 1n 12.6u 0 5n
 
 * logic levels
@@ -86,6 +92,21 @@ let dnc  = (v(dn8) gt vth)*256 + (v(dn7) gt vth)*128 + (v(dn6) gt vth)*64
 + + (v(dn5) gt vth)*32 + (v(dn4) gt vth)*16 + (v(dn3) gt vth)*8
 + + (v(dn2) gt vth)*4 + (v(dn1) gt vth)*2 + (v(dn0) gt vth)
 let moves = upc + dnc
+
+* switch gates: UPN and DNN are the complements of UP and DN, and MID, the
+* VCM gate, is high on every plate that has not moved, so each sum is 511
+let upnc = (v(upn8) gt vth)*256 + (v(upn7) gt vth)*128 + (v(upn6) gt vth)*64
++ + (v(upn5) gt vth)*32 + (v(upn4) gt vth)*16 + (v(upn3) gt vth)*8
++ + (v(upn2) gt vth)*4 + (v(upn1) gt vth)*2 + (v(upn0) gt vth)
+let dnnc = (v(dnn8) gt vth)*256 + (v(dnn7) gt vth)*128 + (v(dnn6) gt vth)*64
++ + (v(dnn5) gt vth)*32 + (v(dnn4) gt vth)*16 + (v(dnn3) gt vth)*8
++ + (v(dnn2) gt vth)*4 + (v(dnn1) gt vth)*2 + (v(dnn0) gt vth)
+let midc = (v(mid8) gt vth)*256 + (v(mid7) gt vth)*128 + (v(mid6) gt vth)*64
++ + (v(mid5) gt vth)*32 + (v(mid4) gt vth)*16 + (v(mid3) gt vth)*8
++ + (v(mid2) gt vth)*4 + (v(mid1) gt vth)*2 + (v(mid0) gt vth)
+let upsum  = upnc + upc
+let dnsum  = dnnc + dnc
+let midsum = midc + moves
 let enl   = v(en) gt vth
 let donel = v(done) gt vth
 let nfail = 0
@@ -101,8 +122,11 @@ compose at_upc   values 0 0 0 0 128 128 128 144 152 152 154 154 154 154 154 0 0 
 compose at_dnc   values 0 0 0 256 256 320 352 352 352 356 356 357 357 357 357 0 0 0
 compose at_enl   values 0 0 1 1 1 1 1 1 1 1 1 1 1 0 0 0 0 1
 compose at_donel values 0 0 0 0 0 0 0 0 0 0 0 0 0 1 1 1 1 0
+let at_upsum  = at*0 + 511
+let at_dnsum  = at*0 + 511
+let at_midsum = at*0 + 511
 
-foreach sig code upc dnc enl donel
+foreach sig code upc dnc enl donel upsum dnsum midsum
   let want = at_$sig
   let i = 0
   while i < length(at)

@@ -48,6 +48,9 @@ rdec dec_s dec 1k
 * SAR control with driver-sized loads
 xsar clk rst_n ready dec en up8 up7 up6 up5 up4 up3 up2 up1 up0
 + dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ upn8 upn7 upn6 upn5 upn4 upn3 upn2 upn1 upn0
++ dnn8 dnn7 dnn6 dnn5 dnn4 dnn3 dnn2 dnn1 dnn0
++ mid8 mid7 mid6 mid5 mid4 mid3 mid2 mid1 mid0
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 done vddd vssd
 + cassar_sar
 cen  en  0 10f

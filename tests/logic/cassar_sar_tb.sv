@@ -17,6 +17,9 @@ module cassar_sar_tb;
   logic       EN;
   logic [8:0] UP;
   logic [8:0] DN;
+  logic [8:0] UP_N;
+  logic [8:0] DN_N;
+  logic [8:0] MOVE;
   logic [9:0] DOUT;
   logic       DONE;
 
@@ -140,6 +143,17 @@ module cassar_sar_tb;
     if ($realtime > 200.0 && (^{EN, UP, DN, DOUT, DONE} === 1'bx)) begin
       failed++;
       $display("FAIL unknown output at %0.1f ns: %b", $realtime, {EN, UP, DN, DOUT, DONE});
+    end
+
+  // The driver gate outputs follow UP and DN in the same time step
+  always @(UP, DN, UP_N, DN_N, MOVE)
+    if ($realtime > 200.0) begin
+      #0;
+      if (UP_N !== ~UP || DN_N !== ~DN || MOVE !== (UP | DN)) begin
+        failed++;
+        $display("FAIL driver gates at %0.1f ns: UP %b DN %b UP_N %b DN_N %b MOVE %b",
+                 $realtime, UP, DN, UP_N, DN_N, MOVE);
+      end
     end
 
   // ==========================================================================

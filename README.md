@@ -21,7 +21,7 @@ d_cosim. Full scale is 1.6 Vpp differential, so 1 LSB is 1.5625 mV.
       [array N]----------------+        |          v                     |
          ^ bottom plates                +-- [ready detector] <-- EN      |
          |                                         | READY               |
-  [drivers P x9, N x8] <-- UP[8:0], DN[8:0] -- [SAR control] <-----------+
+  [drivers P x9, N x8] <-- switch gates x 45 -- [SAR control] <-----------+
    VRT VCM VRB                                     ^ CLK, RST_N
                                                    |
                                             DOUT[9:0], DONE

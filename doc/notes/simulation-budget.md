@@ -23,10 +23,24 @@ with mismatch seed 1.
 | comparator trim session, static bank, 53 slots of 60 ns, machine loaded | 10,863 / 1,508 | 45,121 | 43 s | 1.0 ms |
 | one conversion at -433.5 LSB, start-up and 13 us, no shunt, beside five other runs | 4,569 / 1,920 | 26,433 | 138 s | 5.2 ms |
 | the same conversion with the 1 TOhm shunt of every node, beside two other runs | 4,547 / 1,900 | 26,141 | 71 s | 2.7 ms |
+| sine deck 5 (start-up and one conversion to 13 us), old drivers, alone | 4,651 / 1,970 | 26,630 | 114 s | 4.3 ms |
+| the same deck to 10.9 us, drivers without decode and 10 fF on db, alone | 4,374 / 1,973 | 24,025 | 86 s | 3.6 ms |
 
 The two conversions took almost the same timepoints and iterations, so
 most of the difference in CPU is the load of the machine. CPU figures
-taken on a loaded machine can be twice a quiet one's.
+taken on a loaded machine can be twice a quiet one's, and the machine's
+own speed drifts too: the sine deck of the last two rows took 114 CPU-s
+alone where the conversion above it took 71 CPU-s beside two runs.
+
+A conversion at tt spends its points as follows (sine deck 5, old drivers):
+about 500 in the start-up and first track phase, 167 at the sampling
+instant, 3,700 in the 1.3 us of decisions and 290 after DONE. Each
+decision takes about 75 points while the comparator evaluates, about 195
+in the 20 ns after CLKC falls (comparator reset, READY, the SAR control's
+update and the bottom-plate moves) and about 50 over the rest of the
+settle delay. The decks now end 0.1 us before the next track phase, and
+the drivers lost their decode (note "Converter transient too slow for its
+CPU budget", second cut), which cut the CPU of a timepoint by a fifth.
 
 ngspice holds trtol at 1 in any circuit with an XSPICE device, so every
 converter deck steps seven times finer than the kit's default would. A

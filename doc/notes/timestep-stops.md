@@ -56,7 +56,45 @@ single-conversion decks with the shunt. The remaining fix lies in the
 dynamic stage itself, whose trip should not depend on a node below the
 charge tolerance, or in a tolerance that bounds its step at a bearable cost.
 
-## 4 The XSPICE time-step tolerance
+## 4 The trip stage's feedback device
+
+When the drivers lost their decode (note "Converter transient too slow for
+its CPU budget", second cut), the same sine deck stopped at a new place,
+again where db trips. A copy of the stopped deck with every node saved
+showed db falling from 1.08 to 0.60 V over its last five points, at steps
+of 3 to 4 ns, while dd had just begun to rise. The weak NMOS xrfb, gated by
+dd, then pulls db down: the stage turns regenerative inside one step of a
+slow ramp, and Newton failed at every smaller step.
+
+Changes to the ready detector were run on the whole sine bench at tt (32
+decks), the timing bench at slow_cold (6 decks) and the power deck at tt
+(five conversions in one transient), with the new drivers:
+
+| Ready detector | Sine decks stopped | Timing decks stopped | Power deck | Sine result |
+|---|---|---|---|---|
+| 10 fF of MIM capacitor on db, so its charge lies above chgtol | 3 of 32 | 1 of 6 | not run | SNDR 62.48 dB, SFDR 67.25 dB |
+| the same, and xrfb removed | 0 of 32 | 0 of 6 | stopped at 24.32 us | SNDR 62.48 dB, SFDR 67.25 dB |
+| xrfb removed, no capacitor on db | 1 of 32 | not run | no stop | SNDR 62.48 dB, SFDR 67.25 dB |
+| xrfb removed, 10 fF on db and 10 fF on dd | 0 of 32 | 0 of 6, the same six codes, margin 4.44 us | no stop | SNDR 62.64 dB, SFDR 66.93 dB |
+
+The first three rows gave the 32 codes of the last CI run with the old
+drivers. With xrfb gone, d, which keeps rising to the supply, finishes the
+fall of db through the pull-down alone; DONE came at 5.5447 us against
+5.5448 us in the deck that had stopped, and the timing bench read the same
+six codes with and without it (511, 511, 513, 509, 514 and 511).
+
+The power deck stopped in the same way without xrfb: db fell from 1.05 to
+0.58 V in five steps of about 3 ns as dd began to rise. Its node dd, which
+switches the clock gate, held about 2 fC, below chgtol, so its edge was
+not bounded either. With 10 fF on dd as well (last row) the power deck ran
+through, as it did with neither capacitor, but that version stopped in
+one sine deck. The ready detector keeps xrfb out and both capacitors, which
+add about 0.04 uW at tt. Raising Newton's iteration limit (itl4 40 and
+100) left the power deck's stop at the same point, so the stop is not a
+Newton iteration count. A step ceiling of 1 ns carried the stopped sine
+deck through, at the cost of more timepoints, and was not taken.
+
+## 5 The XSPICE time-step tolerance
 
 ngspice sets trtol to 1 in any circuit with an XSPICE device, against 7
 without one, and prints "Reducing trtol to 1 for xspice 'A' devices". Every
