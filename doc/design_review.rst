@@ -167,11 +167,13 @@ table below gives each fault shown there and where it stands.
        soon after D1.
      - budget table in doc/notes/simulation-budget.md; trim bench over ten
        seeds in under a CPU-minute a seed; convert bench at every corner by
-       hand. Open: the convert bench still runs past its CI time-out, a
-       conversion costs 71 to 138 CPU-s against 45, the last whole CI job
-       took 45.1 min and 195 CPU-min on 8 cores, and the job has not been
-       timed on two cores since a run of an earlier state failed there after
-       95.5 min.
+       hand. The drivers lost their decode into the SAR control's gate
+       inverters (277 transistors instead of 362) and the decks end before
+       the next track phase, which cut a conversion at tt from 114 to 86
+       CPU-s. The whole CI job took 21.7 min on 8 cores and 66.7 min
+       (114 CPU-min) pinned to 2 cores (README, run time). Open: the
+       convert bench, 25 to 30 CPU-min a run, still runs past its CI
+       time-out, and a conversion costs 86 to 97 CPU-s against 45.
    * - R12
      - No deck converts two samples in a row, so no row shows the array's
        return to VCM or the loop's recovery between conversions.
@@ -183,9 +185,17 @@ table below gives each fault shown there and where it stands.
        near-edge levels (timing) and of the 8 levels in alternating order
        (convert) were written and run. They stopped on a too-small timestep
        in 3 of 4 sine decks at tt and 1 of 2 timing decks at slow_cold, so
-       the benches keep single-conversion decks (R15). The trim sessions
-       take up to 150 conversions in a row at the product's track phase,
-       but read D1 alone.
+       the benches keep single-conversion decks (R15). After the ready
+       detector's trip stage was mended (R15), the same decks were run again
+       by hand through a copy of the configuration: the 4 sine decks of 8
+       at tt with no stop and the 32 codes of the single decks (SNDR 62.6
+       dB), the 2 timing decks at slow_cold with no stop (margin 4.44 us,
+       the near-edge level after full scale read 510, its ideal code). The
+       convert deck of alternating levels was started at the three corners;
+       its result is in the README. They have not replaced the single decks
+       in CI, whose time was measured with the single decks. The trim
+       sessions take up to 150 conversions in a row at the product's track
+       phase, but read D1 alone.
    * - R13
      - The VCM switch reads 129 kOhm near VCM at slow_cold and needs about
        1.4 us of the 3 us track phase to return the 128-unit group.
@@ -218,10 +228,12 @@ table below gives each fault shown there and where it stands.
      - sim_retries printed by every converter bench. Every converter deck
        now shunts each node with 1 TOhm, which removed the stops of the
        sine, convert and timing decks that had stopped, with the same codes
-       on the timing levels and no retry. Open: the stops left fall where
-       the ready detector's dynamic stage trips, on nodes whose charge is
-       below ngspice's charge tolerance (note "Too-small-timestep stops"),
-       and the long decks of R12 still stop.
+       on the timing levels and no retry. The stops left fell where the
+       ready detector's trip stage trips inside one long step of its slow
+       ramp; with its feedback device removed and 10 fF on db and dd, the
+       sine bench (32 decks), the timing bench (6 decks, the same six codes)
+       and the power deck ran with no stop (note "Too-small-timestep
+       stops"). Open: the long decks of R12 have not been run again since.
    * - R16
      - The top-plate parasitic is 6 to 8 % of Ctot against a budget of 5 %,
        so the code gain is 1.062 (slow_cold) to 1.082 (fast_hot) and the
@@ -263,8 +275,9 @@ the cases below.
        beyond the whole CI budget.
      - high
      - As R11, with the whole CI job held to 85 min on two cores.
-     - budget table; the CI run recorded in the README. Not met: 45.1 min
-       on 8 cores, two cores not timed on the present state.
+     - budget table; the CI runs recorded in the README: 66.7 min pinned
+       to 2 cores and 21.7 min on 8, with the convert bench cut at its
+       time-out.
    * - P2
      - Decks of 8 conversions would stop about 40 % of the time at the first
        cut's rate of stops.

@@ -37,14 +37,14 @@ signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| sine_tt | at least 56 dB | SNDR 62.5 dB, SFDR 67.2 dB, one of 32 decks retried at a tighter tolerance | schematic with the extracted comparator, CI run of section 4 (32 single-conversion decks) |
-| decision_margin | at least 1 us | 4.71 us at slow_cold; three of the six near-edge codes read 1 below their ideal code, as a converter offset between -0.05 and -0.5 LSB at trim code 32 gives | schematic with the extracted comparator, CI run of section 4 |
-| sampler_sfdr | at least 62 dB | 71.8 dB at slow_cold (SNDR 68.8 dB, Ron at most 5.45 kOhm) with the halved switches; 33.8 dB with the planted sampler fault | schematic, CI run of section 4 and `make check-sampler` |
-| trimmed_offset | within 0.8 mV | -0.20 to +0.36 mV over 10 seeds at tt (untrimmed -7.45 to +3.35 mV, codes 18 to 38, noise estimate 165 to 169 uV rms), no decision timed out, no retry | extracted comparator with its ready detector load, CI run of section 4 |
+| sine_tt | at least 56 dB | SNDR 62.6 dB, SFDR 66.9 dB, no deck retried | schematic with the extracted comparator, CI run of section 4 (32 single-conversion decks) |
+| decision_margin | at least 1 us | 4.44 us at slow_cold, no deck retried; two of the six near-edge codes read 1 below their ideal code (511 for 512, 509 for 510), as a converter offset between -0.05 and -0.5 LSB at trim code 32 gives | schematic with the extracted comparator, CI run of section 4 |
+| sampler_sfdr | at least 62 dB | 71.8 dB at slow_cold (SNDR 68.8 dB, Ron at most 5.45 kOhm) with the halved switches; 33.8 dB with the planted sampler fault | schematic, CI run of section 4 (the fault through `make check-sampler`) |
+| trimmed_offset | within 0.8 mV | -0.20 to +0.36 mV over 10 seeds at tt (untrimmed -7.45 to +3.35 mV, codes 18 to 38, noise estimate 165 to 169 uV rms), 54 to 60 decisions a seed, no decision timed out, no retry. Step between the found code and the next 0.32 to 0.72 mV, read with the bisection's 100 uV resolution; range from code 32 to either end estimated at 12 to 20 mV from the mean step between code 32 and the found code | extracted comparator with its ready detector load, CI run of section 4 |
 | trimmed_offset_extracted | within 0.8 mV | -0.20 to +0.36 mV over 10 seeds at tt (untrimmed -7.45 to +3.35 mV, codes 18 to 38), kit inverters in place of the ready detector; kit DRC clean, LVS matching 65 devices and 14 ports, planted layout fault caught by LVS; SIGNOFF PASS | extracted comparator alone, CI run of section 4 (`signoff run signoff/comparator.toml`) |
 | logic_reset | 0 | 0 unknown outputs | RTL in Icarus, `signoff sim signoff/cassar.toml logic` |
-| dc_linearity | at most 3 LSB | 0.00 and 0.46 LSB at tt, 0.39 and 0.49 LSB at slow_cold, 0.41 LSB at fast_hot seed 1; the trim of fast_hot seed 2 stopped on the reset race that the ready detector now avoids, and has not been run again. Best-fit gain 1.060 and 1.061, 1.055 and 1.054, 1.070 (codes per input LSB), offset 0.00 to 0.24 LSB. Trim in the converter's own session: untrimmed 3.9 and -2.5 mV, codes 39 and 27 (tt); 3.7 and -2.7 mV, codes 41 and 26 (slow_cold); 4.3 mV, code 38 (fast_hot), residuals within 0.24 mV | extracted comparator with the resized latch, `signoff sim` of the convert bench at each corner by hand with its time-out raised (48 to 58 decisions and 8 level decks a run, 30 to 60 minutes on a loaded machine); in CI the bench is cut at 2 minutes (pending) |
-| power | at most 8 uW | 0.47 uW VDDA, 0.05 uW interface buffers, 0.05 uW references; the routed SAR control is not built, so no total | schematic with the extracted comparator, CI run of section 4 |
+| dc_linearity | at most 3 LSB | 0.58 and 0.46 LSB at tt, 0.39 and 0.49 LSB at slow_cold, 0.46 and 0.41 LSB at fast_hot (seeds 1 and 2); best-fit gain 1.061, 1.054 to 1.055 and 1.070 codes per input LSB, offset 0.00 to 0.24 LSB. Trim in the converter's own session, 47 to 51 decisions: untrimmed 4.1 and -2.7 mV, codes 39 and 27 (tt); 3.9 and -2.7 mV, codes 41 and 26 (slow_cold); 4.3 and -2.3 mV, codes 38 and 28 (fast_hot); residuals within 0.40 mV; step at the found code 0.32 to 0.80 mV, range from code 32 to either end estimated at 18.6 to 18.8, 14.2 to 14.8 and 21.5 to 21.6 mV. One level deck at slow_cold stopped on a too-small timestep (Newton, at node vcm, at the first plate move) and passed on its retry | extracted comparator, `signoff sim` of the convert bench at each corner by hand through a copy of the configuration with its time-out raised, on the commit of section 4 (about 30 minutes of two cores a corner); in CI the bench is cut at 2 minutes (pending) |
+| power | at most 8 uW | 0.49 uW VDDA, 0.07 uW interface cells (input buffers and the switch-gate inverters), 0.05 uW references; the routed SAR control is not built, so no total | schematic with the extracted comparator, CI run of section 4 |
 | model_agreement, model_sndr, model_sfdr | | the model is not built | pending |
 | logic_bench, flow rows | | not built | pending |
 
@@ -79,15 +79,17 @@ doc/crossings.md, lists every figure and each miss.
 The converter decks run Gear integration with reltol 1e-4 and a shunt of
 1 TOhm from every node to ground, which leaks under 1 pA. Without the shunt
 the floating top plates and the ready detector's dynamic nodes stopped
-decks on a too-small timestep. With it the stops are rarer but not gone:
-they fall where the dynamic stage of the ready detector trips, on nodes
-whose charge lies below the simulator's charge tolerance (design note
-"Too-small-timestep stops of the converter decks"). A stopped deck or trim session is run again
-with a tighter tolerance (reltol 5e-5, then 3e-5), never a looser one, and
-every bench prints the number of such retries (sim_retries). For the same
-reason each converter deck still converts one sample, and decks of
-consecutive conversions wait. The notes in doc/notes/ give the failures met
-and their fixes.
+decks on a too-small timestep. With it the stops were rarer but not gone:
+they fell where the ready detector's trip stage trips, inside one long
+step of its slow ramp. That stage has since lost its feedback device and
+carries 10 fF on each of its two nodes, and the sine (32 decks), timing (6
+decks) and power decks then ran with no stop (design note
+"Too-small-timestep stops of the converter decks"). A stopped deck or trim
+session is run again with a tighter tolerance (reltol 5e-5, then 3e-5),
+never a looser one, and every bench prints the number of such retries
+(sim_retries). Each converter deck still converts one sample; the decks of
+consecutive conversions that stopped before the fix have not been run
+again. The notes in doc/notes/ give the failures met and their fixes.
 
 The production trim (scripts/trim.py) drives one interactive ngspice
 session a run, so the circuit and its mismatch draw load once. It alters
@@ -134,26 +136,46 @@ The tree below shows where each part lives.
 ## 4 Run time
 
 The whole CI job, `.ci/run` in a fresh clone with an empty HOME, was timed
-on 2026-12-25 on the commit "Measurement test: the line fit's command
-prints gain and offset too", alone on the machine of 8 cores (`bash
-.ci/run`). It passed in 45.1 minutes of wall time and 195 CPU-min, with `make test` closing on "7 passed, 0 failed", SIGNOFF OPEN on signoff/cassar.toml (every failing row pending) and SIGNOFF PASS on signoff/comparator.toml. The target of 30 minutes on 8 cores is not met. The convert bench, which cannot finish in
-CI yet, is cut at 2 minutes (1 minute times the configuration's patience of 2) in each of its six runs.
+twice on 2026-12-25 on the commit "Drivers without decode, gate inverters
+in the SAR control, ready detector trip stage without feedback; decks end
+before the next track phase", each under `/usr/bin/time -v`:
 
-The checks that took longest in that run are given below, with the wall
-time that `signoff run` printed for each.
+| Command | Cores | Wall time | CPU | Result |
+|---|---|---|---|---|
+| `bash .ci/run`, alone on the machine | 8 | 21.7 min | 119.7 CPU-min | `make test` "7 passed, 0 failed"; SIGNOFF OPEN on signoff/cassar.toml (every failing row pending), SIGNOFF PASS on signoff/comparator.toml |
+| `taskset -c 0,1 bash .ci/run`, while hand runs of the convert bench used the other six cores | 2 | 66.7 min | 114.3 CPU-min | the same |
 
-| Configuration | Check | Wall time |
-|---|---|---|
-| signoff/cassar.toml | spec: sine, timing, power, sampler, logic, trim (10 seeds) and the six convert runs cut at their time-out | 32.0 min |
-| signoff/cassar.toml | faults: the planted sampler fault, the sampler bench clean and patched | 7.7 min |
-| signoff/comparator.toml | spec: the 10-seed trim of the extracted comparator | 4.3 min |
-| signoff/comparator.toml | DRC, LVS, extraction and the layout fault | 0.5 min |
+Both are within the targets of 30 minutes on 8 cores and 85 minutes on 2.
+With four cores or more `make test` runs the two configurations side by
+side; on two it runs them in turn. The convert bench, which cannot finish
+in CI yet (pending), is cut at 2 minutes (1 minute times the
+configuration's patience of 2) in each of its six runs.
 
-The job has not been timed pinned to two cores (`taskset -c 0,1 bash
-.ci/run`) on this state. An attempt on an earlier commit of this session was
-spoiled: a killed earlier run in the same folder went on writing into it,
-and the tool refused the folder. The last two-core measurement, of an
-earlier state, failed after 95.5 minutes (note "Sine bench past its
-time-out on two cores"). The 85 minutes on two cores is therefore not shown.
+The CPU of each bench in the two-core run is given below. It was read from
+/proc every 2 s for every process working in the clone; those figures add
+up to 110 of the 114 CPU-min. Processes that had ended before the sampling
+began (the build, the unit tests and the first two convert runs) and the
+fault runs, which work in a copy of the tree, are not in the table.
+
+| Configuration | Bench | Runs | CPU |
+|---|---|---|---|
+| signoff/cassar.toml | sine | 32 single-conversion decks at tt | 51.6 CPU-min |
+| signoff/cassar.toml | trim | 10 seeds at tt | 15.2 CPU-min |
+| signoff/comparator.toml | trim | 10 seeds at tt, extracted comparator alone | 15.5 CPU-min |
+| signoff/cassar.toml | timing | 6 decks at slow_cold | 10.0 CPU-min |
+| signoff/cassar.toml | power | one deck of five periods at tt | 7.8 CPU-min |
+| signoff/cassar.toml | convert | 6 runs cut at 2 minutes (4 of them sampled) | 6.5 CPU-min |
+| signoff/cassar.toml | sampler | one deck at slow_cold | 2.3 CPU-min |
+| signoff/comparator.toml | DRC, LVS, extraction | once | 0.4 CPU-min |
+
+`signoff run` printed these wall times for its checks in the two-core run:
+spec of signoff/cassar.toml 52.7 min, its faults (the sampler bench clean
+and with the planted fault) 4.5 min, spec of signoff/comparator.toml 8.8
+min and its DRC, LVS and extraction 0.4 min. In the eight-core run they
+were 17.1, 3.9, 9.6 (beside the other configuration) and 0.7 min.
+
 The converter decks run Gear with reltol 1e-4, and the simulation budget
-note breaks their cost into decisions, timepoints and CPU a timepoint.
+note breaks their cost into decisions, timepoints and CPU a timepoint. One
+conversion costs about 86 CPU-s at tt run alone and 97 CPU-s in the
+two-core job, against the budget's 45 CPU-s, and one trim about 1.5 CPU-min
+a seed in CI against 1 CPU-min.

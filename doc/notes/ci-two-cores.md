@@ -21,3 +21,14 @@ the convert bench is cut at 3 minutes (6 with patience). The job has not
 been timed on two cores since then. On all 8 cores it passed in 23.7
 minutes. The lasting fix is a cheaper conversion, which the simulation
 budget note follows.
+
+## 4 Timed again
+
+After the drivers lost their decode and the decks were cut to end before
+the next track phase, the whole job was timed pinned to two cores
+(`taskset -c 0,1 bash .ci/run` in a fresh clone with an empty HOME, the
+other six cores running hand simulations): it passed in 66.7 minutes and
+114 CPU-min, with the convert bench cut at 2 minutes. The sine bench took
+51.6 CPU-min of it. Command benches now run one worker a core that the
+process may use, so on two cores the sine bench no longer shares them
+four ways.

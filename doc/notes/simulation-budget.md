@@ -58,24 +58,23 @@ comparator alone.
 ## 3 Budget
 
 The table below gives each bench of `signoff run` with its runs in CI and
-the CPU of one run. Where no profile of this change exists, the figure of
-the first landing is given and marked so.
+their CPU in the two-core CI run of the README (section 4), read from /proc
+every 2 s.
 
-| Bench | Runs in CI | Count a run | CPU a run |
+| Bench | Runs in CI | Count a run | CPU in CI |
 |---|---|---|---|
-| trim | 10 seeds at tt | 53 to 58 decisions | about 0.8 CPU-min with the static bank |
-| convert, trim | 3 corners x 2 seeds | 46 to 47 decisions and one calibration conversion | about 19 CPU-min |
-| convert, levels | 3 corners x 2 seeds | 8 conversions | 11 to 19 CPU-min (first landing: 85 to 145 CPU-s a conversion) |
-| sine | tt | 32 conversions | 45 CPU-min (first landing) |
-| timing | slow_cold | 6 conversions | 8.7 CPU-min (first landing) |
-| power | tt | 3 periods | 6.6 CPU-min (first landing) |
-| sampler | slow_cold | 1 deck | 1.9 CPU-min (first landing) |
+| sine | 32 decks at tt | one conversion and its start-up | 51.6 CPU-min, 97 CPU-s a deck |
+| trim, both configurations | 20 seeds at tt | 54 to 60 decisions and a noise deck | 30.7 CPU-min, 1.5 CPU-min a seed |
+| timing | 6 decks at slow_cold | one conversion and its start-up | 10.0 CPU-min |
+| power | 1 deck at tt | five periods | 7.8 CPU-min |
+| convert | 3 corners x 2 seeds | cut at its 2-minute time-out | about 10 CPU-min, of which 6.5 sampled |
+| sampler | 1 deck at slow_cold, and twice more for the fault | 128 samples | 2.3 CPU-min a deck |
 
-The convert bench alone comes to about 200 CPU-min over its six runs, more
-than the 170 CPU-min that the whole CI job may take on two cores. Its cost
-is the converter's decision, about 950 points at about 20 ms, and the
-levels' conversions. The static trim bank takes 88 MOS devices out of each
-comparator, about a fifth of the converter's transistors. The other
-factors are the timepoints of each decision and the number of decisions,
-which the plan's consecutive decks and a cheaper offset measurement in the
-converter trim can cut further.
+The whole job took 114 CPU-min and 66.7 minutes on two cores, and 21.7
+minutes on eight. The convert bench run in full takes 47 to 51 decisions
+of the converter and 8 conversions a run, about 25 to 30 CPU-min, so its
+six runs alone would need some 170 CPU-min, the whole budget of the job.
+Its cost is the converter's decision, about 950 points at 14 to 20 ms, and
+the levels' conversions. The levers left are the timepoints of a decision
+(about 195 of them fall in the 20 ns after the comparator resets), a
+cheaper offset measurement in the converter trim, and fewer PSP devices.
