@@ -50,7 +50,9 @@ save v(en) v(clkc) v(ready) v(dec) v(half) i(vddc) i(vddr)
 alterparam vdiff=0.78125m
 alterparam qstart=0
 reset
-tran 0.5n 0.8u
+* three clock cycles at the slowest crossing, where a cycle takes about 250 ns;
+* the third comes near 830 ns at slow_cold
+tran 0.5n 1u
 let h = v(half)[0]
 let supply = 2*h
 meas tran te1 when v(en)=$&h rise=1
@@ -85,7 +87,7 @@ print tdec_pos_ns dec_pos dec_before_pos dec_setup_pos_ns dec_hold_pos tsettle_n
 alterparam vdiff=-0.78125m
 alterparam qstart=1
 reset
-tran 0.5n 0.8u
+tran 0.5n 1u
 let h = v(half)[0]
 let supply = 2*h
 meas tran nc2 when v(clkc)=$&h rise=2

@@ -191,9 +191,11 @@ table below gives each fault shown there and where it stands.
        at tt with no stop and the 32 codes of the single decks (SNDR 62.6
        dB), the 2 timing decks at slow_cold with no stop (margin 4.44 us,
        the near-edge level after full scale read 510, its ideal code). The
-       convert deck of alternating levels was started at the three corners;
-       its result is in the README. They have not replaced the single decks
-       in CI, whose time was measured with the single decks. The trim
+       convert deck of alternating levels gave the single decks' codes at
+       the three corners and both seeds, but stopped once at slow_cold seed
+       2 in the settle delay before its first D1, as the single deck of that
+       level does, and passed on its retry. They have not replaced the
+       single decks in CI, whose time was measured with the single decks. The trim
        sessions take up to 150 conversions in a row at the product's track
        phase, but read D1 alone.
    * - R13

@@ -43,7 +43,7 @@ signoff/pending, which CI prints.
 | trimmed_offset | within 0.8 mV | -0.20 to +0.36 mV over 10 seeds at tt (untrimmed -7.45 to +3.35 mV, codes 18 to 38, noise estimate 165 to 169 uV rms), 54 to 60 decisions a seed, no decision timed out, no retry. Step between the found code and the next 0.32 to 0.72 mV, read with the bisection's 100 uV resolution; range from code 32 to either end estimated at 12 to 20 mV from the mean step between code 32 and the found code | extracted comparator with its ready detector load, CI run of section 4 |
 | trimmed_offset_extracted | within 0.8 mV | -0.20 to +0.36 mV over 10 seeds at tt (untrimmed -7.45 to +3.35 mV, codes 18 to 38), kit inverters in place of the ready detector; kit DRC clean, LVS matching 65 devices and 14 ports, planted layout fault caught by LVS; SIGNOFF PASS | extracted comparator alone, CI run of section 4 (`signoff run signoff/comparator.toml`) |
 | logic_reset | 0 | 0 unknown outputs | RTL in Icarus, `signoff sim signoff/cassar.toml logic` |
-| dc_linearity | at most 3 LSB | 0.58 and 0.46 LSB at tt, 0.39 and 0.49 LSB at slow_cold, 0.46 and 0.41 LSB at fast_hot (seeds 1 and 2); best-fit gain 1.061, 1.054 to 1.055 and 1.070 codes per input LSB, offset 0.00 to 0.24 LSB. Trim in the converter's own session, 47 to 51 decisions: untrimmed 4.1 and -2.7 mV, codes 39 and 27 (tt); 3.9 and -2.7 mV, codes 41 and 26 (slow_cold); 4.3 and -2.3 mV, codes 38 and 28 (fast_hot); residuals within 0.40 mV; step at the found code 0.32 to 0.80 mV, range from code 32 to either end estimated at 18.6 to 18.8, 14.2 to 14.8 and 21.5 to 21.6 mV. One level deck at slow_cold stopped on a too-small timestep (Newton, at node vcm, at the first plate move) and passed on its retry | extracted comparator, `signoff sim` of the convert bench at each corner by hand through a copy of the configuration with its time-out raised, on the commit of section 4 (about 30 minutes of two cores a corner); in CI the bench is cut at 2 minutes (pending) |
+| dc_linearity | at most 3 LSB | 0.58 and 0.46 LSB at tt, 0.39 and 0.49 LSB at slow_cold, 0.46 and 0.41 LSB at fast_hot (seeds 1 and 2); best-fit gain 1.061, 1.054 to 1.055 and 1.070 codes per input LSB, offset 0.00 to 0.24 LSB. Trim in the converter's own session, 47 to 51 decisions: untrimmed 4.1 and -2.7 mV, codes 39 and 27 (tt); 3.9 and -2.7 mV, codes 41 and 26 (slow_cold); 4.3 and -2.3 mV, codes 38 and 28 (fast_hot); residuals within 0.40 mV; step at the found code 0.32 to 0.80 mV, range from code 32 to either end estimated at 18.6 to 18.8, 14.2 to 14.8 and 21.5 to 21.6 mV. One level deck at slow_cold (seed 2, its first level) stopped on a too-small timestep, ngspice naming node vcm, in the settle delay before D1, and passed on its retry. The same six runs with the 8 levels in one deck, alternating between the ends of the range, gave the same codes, with the same one stop and retry | extracted comparator, `signoff sim` of the convert bench at each corner by hand through a copy of the configuration with its time-out raised, on the commit of section 4 (about 30 minutes of two cores a corner); in CI the bench is cut at 2 minutes (pending) |
 | power | at most 8 uW | 0.49 uW VDDA, 0.07 uW interface cells (input buffers and the switch-gate inverters), 0.05 uW references; the routed SAR control is not built, so no total | schematic with the extracted comparator, CI run of section 4 |
 | model_agreement, model_sndr, model_sfdr | | the model is not built | pending |
 | logic_bench, flow rows | | not built | pending |
@@ -59,7 +59,12 @@ step is 0.74, 0.61 and 0.88 mV a code near code 32, with a range of -27.0
 to +26.1, -20.8 to +20.1 and -33.8 to +32.6 mV (comparator, cmpnoise and
 trimchar benches, run through a copy of the configuration before the bank
 replaced the kick-line bank, as doc/notes/comparator-trim-bank.md records;
-the settle delay is the ready detector's, from the first cut).
+the settle delay is the ready detector's, from the first cut). With
+the present ready detector, whose trip stage carries 10 fF on db and dd,
+the comparator bench reads a settle delay of 120, 226 and 71 ns and a
+decision cycle of 138, 251 and 85 ns at tt, slow_cold and fast_hot
+(`signoff sim` of the comparator bench by hand on the commit of section 4,
+its window lengthened to 1.2 us at tt and 1 us at the others).
 
 The comparator layout (layout/comparator.py, plotted in
 doc/comparator_layout.png) is drawn from the kit's KLayout device PCells.
@@ -74,7 +79,9 @@ counts no LU.b and no wide-metal spacing violation on it.
 The block benches were also run at four crossings outside the lock's
 corners (slow MOS with fast passives, fast MOS with slow passives, and fast
 and hot at 1.08 V, besides slow and cold). Their generated record,
-doc/crossings.md, lists every figure and each miss.
+doc/crossings.md, lists every figure and each miss; in its last run, on
+the present circuit, every figure met its limit or budget (note "Misses at
+the corner crossings").
 
 The converter decks run Gear integration with reltol 1e-4 and a shunt of
 1 TOhm from every node to ground, which leaks under 1 pA. Without the shunt
@@ -84,7 +91,9 @@ they fell where the ready detector's trip stage trips, inside one long
 step of its slow ramp. That stage has since lost its feedback device and
 carries 10 fF on each of its two nodes, and the sine (32 decks), timing (6
 decks) and power decks then ran with no stop (design note
-"Too-small-timestep stops of the converter decks"). A stopped deck or trim
+"Too-small-timestep stops of the converter decks"). One convert level deck
+at slow_cold still stops, where the time step has grown to 74 ns over the
+settle delay's ramp, and passes on its retry. A stopped deck or trim
 session is run again with a tighter tolerance (reltol 5e-5, then 3e-5),
 never a looser one, and every bench prints the number of such retries
 (sim_retries). Each converter deck still converts one sample; the decks of
@@ -146,6 +155,9 @@ before the next track phase", each under `/usr/bin/time -v`:
 | `taskset -c 0,1 bash .ci/run`, while hand runs of the convert bench used the other six cores | 2 | 66.7 min | 114.3 CPU-min | the same |
 
 Both are within the targets of 30 minutes on 8 cores and 85 minutes on 2.
+The commits after the timed one change documents, the generated crossings
+record and the comparator bench's window; no bench of `make test` runs the
+comparator bench, so the job is the one that was timed.
 With four cores or more `make test` runs the two configurations side by
 side; on two it runs them in turn. The convert bench, which cannot finish
 in CI yet (pending), is cut at 2 minutes (1 minute times the

@@ -17,121 +17,115 @@ The lock's corners move MOS, supply, temperature and passives together. The cros
 
 ## 2 Runs
 
-Each crossing is run by `signoff sim` on build/crossings/crossings.toml, a scratch configuration that includes signoff/cassar.toml, adds the crossings as its corners and adds each budget as a stretch row, so the tool itself measures and judges every figure. The benches run are ron, sampler, driver, comparator, cmpnoise and trim. The trimchar bench and the whole-converter benches are not run, because they take ten minutes or more a corner, so the trim step is not measured at the crossings. Devices are nominal except in the trim bench, which runs 2 mismatch seeds from seed 1 at every crossing and shows the range of its figures over them. A seeded row reads no value when one of its seeds fails, as the tool judges a row over all its samples. Every figure comes from the schematic with estimated wire loads. The run took 12.0 CPU-min.
+Each crossing is run by `signoff sim` on build/crossings/crossings.toml, a scratch configuration that includes signoff/cassar.toml, adds the crossings as its corners and adds each budget as a stretch row, so the tool itself measures and judges every figure. The benches run are ron, sampler, driver, comparator, cmpnoise and trim. The trimchar bench and the whole-converter benches are not run, because they take ten minutes or more a corner, so the trim step is not measured at the crossings. Devices are nominal except in the trim bench, which runs 2 mismatch seeds from seed 1 at every crossing and shows the range of its figures over them. A seeded row reads no value when one of its seeds fails, as the tool judges a row over all its samples. Every figure comes from the schematic with estimated wire loads. The run took 20.2 CPU-min.
 
 ## 3 Results
 
 A limit is a row of the specification, held here at crossings that it does not name. A budget is a design target from the cassar architecture, section 5. A function check shows that the block still works. A bench that gave no value is shown as failed to run. The figures of every crossing are given in the table below.
 
-| Bench              | Figure              | Crossing   | Value            | Limit or budget                                                              | Result         |
-| ------------------ | ------------------- | ---------- | ---------------- | ---------------------------------------------------------------------------- | -------------- |
-| ron                | ron_max_ohm         | ss_cold    | 1851.428 Ohm     | no limit or budget                                                           | figure         |
-| ron                | ron_max_ohm         | ff_hot_low | 212.4065 Ohm     | no limit or budget                                                           | figure         |
-| ron                | ron_max_ohm         | ss_bcs     | 1851.428 Ohm     | no limit or budget                                                           | figure         |
-| ron                | ron_max_ohm         | ff_wcs     | 108.4467 Ohm     | no limit or budget                                                           | figure         |
-| sampler            | sfdr_db             | ss_cold    | 72.631 dB        | at least 62 dB, row sampler_sfdr                                             | pass           |
-| sampler            | sfdr_db             | ff_hot_low | 69.072 dB        | at least 62 dB, row sampler_sfdr                                             | pass           |
-| sampler            | sfdr_db             | ss_bcs     | 71.735 dB        | at least 62 dB, row sampler_sfdr                                             | pass           |
-| sampler            | sfdr_db             | ff_wcs     | 68.64 dB         | at least 62 dB, row sampler_sfdr                                             | pass           |
-| sampler            | sfdr_db             | ss_cold    | 72.631 dB        | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget  |
-| sampler            | sfdr_db             | ff_hot_low | 69.072 dB        | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget  |
-| sampler            | sfdr_db             | ss_bcs     | 71.735 dB        | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget  |
-| sampler            | sfdr_db             | ff_wcs     | 68.64 dB         | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget  |
-| sampler            | sndr_db             | ss_cold    | 70.377 dB        | no limit or budget                                                           | figure         |
-| sampler            | sndr_db             | ff_hot_low | 67.866 dB        | no limit or budget                                                           | figure         |
-| sampler            | sndr_db             | ss_bcs     | 69.91 dB         | no limit or budget                                                           | figure         |
-| sampler            | sndr_db             | ff_wcs     | 67.478 dB        | no limit or budget                                                           | figure         |
-| sampler            | ron_max_ohm         | ss_cold    | 2724.23 Ohm      | no limit or budget                                                           | figure         |
-| sampler            | ron_max_ohm         | ff_hot_low | 221.302 Ohm      | no limit or budget                                                           | figure         |
-| sampler            | ron_max_ohm         | ss_bcs     | 2724.23 Ohm      | no limit or budget                                                           | figure         |
-| sampler            | ron_max_ohm         | ff_wcs     | 108.447 Ohm      | no limit or budget                                                           | figure         |
-| driver             | settle_up_ns        | ss_cold    | 9.1639 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
-| driver             | settle_up_ns        | ff_hot_low | 6.2194 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
-| driver             | settle_up_ns        | ss_bcs     | 7.6807 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
-| driver             | settle_up_ns        | ff_wcs     | 7.6878 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
-| driver             | settle_dn_ns        | ss_cold    | 11.474 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
-| driver             | settle_dn_ns        | ff_hot_low | 6.6613 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
-| driver             | settle_dn_ns        | ss_bcs     | 9.4883 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
-| driver             | settle_dn_ns        | ff_wcs     | 6.7069 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
-| driver             | back_err_mv         | ss_cold    | 2.605602e-05 mV  | no limit or budget                                                           | figure         |
-| driver             | back_err_mv         | ff_hot_low | 0.0148944 mV     | no limit or budget                                                           | figure         |
-| driver             | back_err_mv         | ss_bcs     | 2.606529e-05 mV  | no limit or budget                                                           | figure         |
-| driver             | back_err_mv         | ff_wcs     | 0.0002931454 mV  | no limit or budget                                                           | figure         |
-| comparator         | tdec_ns             | ss_cold    | 15.4149 ns       | at most 60 ns, budget (decision at 0.5 LSB)                                  | within budget  |
-| comparator         | tdec_ns             | ff_hot_low | 9.0742 ns        | at most 60 ns, budget (decision at 0.5 LSB)                                  | within budget  |
-| comparator         | tdec_ns             | ss_bcs     | no value         | at most 60 ns, budget (decision at 0.5 LSB)                                  | failed to run  |
-| comparator         | tdec_ns             | ff_wcs     | 9.5254 ns        | at most 60 ns, budget (decision at 0.5 LSB)                                  | within budget  |
-| comparator         | tsettle_ns          | ss_cold    | 199.0427 ns      | at most 250 ns, budget (settle delay)                                        | within budget  |
-| comparator         | tsettle_ns          | ff_hot_low | 81.3503 ns       | at most 250 ns, budget (settle delay)                                        | within budget  |
-| comparator         | tsettle_ns          | ss_bcs     | no value         | at most 250 ns, budget (settle delay)                                        | failed to run  |
-| comparator         | tsettle_ns          | ff_wcs     | 65.18 ns         | at most 250 ns, budget (settle delay)                                        | within budget  |
-| comparator         | tcycle_ns           | ss_cold    | 216.4457 ns      | at most 500 ns, budget (decision cycle)                                      | within budget  |
-| comparator         | tcycle_ns           | ff_hot_low | 91.7511 ns       | at most 500 ns, budget (decision cycle)                                      | within budget  |
-| comparator         | tcycle_ns           | ss_bcs     | no value         | at most 500 ns, budget (decision cycle)                                      | failed to run  |
-| comparator         | tcycle_ns           | ff_wcs     | 75.693 ns        | at most 500 ns, budget (decision cycle)                                      | within budget  |
-| comparator         | dec_pos             | ss_cold    | 1                | at least 1, function (DEC high for +0.5 LSB)                                 | pass           |
-| comparator         | dec_pos             | ff_hot_low | 1                | at least 1, function (DEC high for +0.5 LSB)                                 | pass           |
-| comparator         | dec_pos             | ss_bcs     | no value         | at least 1, function (DEC high for +0.5 LSB)                                 | failed to run  |
-| comparator         | dec_pos             | ff_wcs     | 1                | at least 1, function (DEC high for +0.5 LSB)                                 | pass           |
-| comparator         | dec_neg             | ss_cold    | 0                | at most 0, function (DEC low for -0.5 LSB)                                   | pass           |
-| comparator         | dec_neg             | ff_hot_low | 0                | at most 0, function (DEC low for -0.5 LSB)                                   | pass           |
-| comparator         | dec_neg             | ss_bcs     | no value         | at most 0, function (DEC low for -0.5 LSB)                                   | failed to run  |
-| comparator         | dec_neg             | ff_wcs     | 0                | at most 0, function (DEC low for -0.5 LSB)                                   | pass           |
-| comparator         | dec_setup_pos_ns    | ss_cold    | 2.1921 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass           |
-| comparator         | dec_setup_pos_ns    | ff_hot_low | 1.4697 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass           |
-| comparator         | dec_setup_pos_ns    | ss_bcs     | no value         | at least 0 ns, function (DEC settled before READY falls)                     | failed to run  |
-| comparator         | dec_setup_pos_ns    | ff_wcs     | 1.1031 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass           |
-| comparator         | dec_setup_neg_ns    | ss_cold    | 2.0643 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass           |
-| comparator         | dec_setup_neg_ns    | ff_hot_low | 1.393 ns         | at least 0 ns, function (DEC settled before READY falls)                     | pass           |
-| comparator         | dec_setup_neg_ns    | ss_bcs     | no value         | at least 0 ns, function (DEC settled before READY falls)                     | failed to run  |
-| comparator         | dec_setup_neg_ns    | ff_wcs     | 1.027 ns         | at least 0 ns, function (DEC settled before READY falls)                     | pass           |
-| comparator         | energy_fj           | ss_cold    | 143.1631 fJ      | no limit or budget                                                           | figure         |
-| comparator         | energy_fj           | ff_hot_low | 125.5479 fJ      | no limit or budget                                                           | figure         |
-| comparator         | energy_fj           | ss_bcs     | no value         | no limit or budget                                                           | failed to run  |
-| comparator         | energy_fj           | ff_wcs     | 224.3127 fJ      | no limit or budget                                                           | figure         |
-| comparator         | energy_rdy_fj       | ss_cold    | 93.69818 fJ      | no limit or budget                                                           | figure         |
-| comparator         | energy_rdy_fj       | ff_hot_low | 103.2044 fJ      | no limit or budget                                                           | figure         |
-| comparator         | energy_rdy_fj       | ss_bcs     | no value         | no limit or budget                                                           | failed to run  |
-| comparator         | energy_rdy_fj       | ff_wcs     | 174.468 fJ       | no limit or budget                                                           | figure         |
-| driver, comparator | settle_margin_ns    | ss_cold    | 187.6 ns         | at least 0 ns, budget (settle delay covers the driver)                       | within budget  |
-| driver, comparator | settle_margin_ns    | ff_hot_low | 74.69 ns         | at least 0 ns, budget (settle delay covers the driver)                       | within budget  |
-| driver, comparator | settle_margin_ns    | ss_bcs     | no value         | at least 0 ns, budget (settle delay covers the driver)                       | failed to run  |
-| driver, comparator | settle_margin_ns    | ff_wcs     | 57.49 ns         | at least 0 ns, budget (settle delay covers the driver)                       | within budget  |
-| cmpnoise           | noise_uv_rms        | ss_cold    | 163.5535 uV      | at most 200 uV, budget (comparator noise, .noise estimate)                   | within budget  |
-| cmpnoise           | noise_uv_rms        | ff_hot_low | 224.8257 uV      | at most 200 uV, budget (comparator noise, .noise estimate)                   | outside budget |
-| cmpnoise           | noise_uv_rms        | ss_bcs     | 167.7983 uV      | at most 200 uV, budget (comparator noise, .noise estimate)                   | within budget  |
-| cmpnoise           | noise_uv_rms        | ff_wcs     | 216.783 uV       | at most 200 uV, budget (comparator noise, .noise estimate)                   | outside budget |
-| cmpnoise           | tint_ns             | ss_cold    | 11.122 ns        | no limit or budget                                                           | figure         |
-| cmpnoise           | tint_ns             | ff_hot_low | 5.95951 ns       | no limit or budget                                                           | figure         |
-| cmpnoise           | tint_ns             | ss_bcs     | 10.3805 ns       | no limit or budget                                                           | figure         |
-| cmpnoise           | tint_ns             | ff_wcs     | 5.74233 ns       | no limit or budget                                                           | figure         |
-| trim               | residual_mv         | ss_cold    | -0.2 to 0.12 mV  | at least -0.8, at most 0.8 mV, row trimmed_offset                            | pass           |
-| trim               | residual_mv         | ff_hot_low | -0.2 to -0.12 mV | at least -0.8, at most 0.8 mV, row trimmed_offset                            | pass           |
-| trim               | residual_mv         | ss_bcs     | 0.2 to 0.36 mV   | at least -0.8, at most 0.8 mV, row trimmed_offset                            | pass           |
-| trim               | residual_mv         | ff_wcs     | no value         | row trimmed_offset                                                           | failed to run  |
-| trim               | trim_code           | ss_cold    | 30 to 37         | at least 1 and at most 62, function (untrimmed offset within the trim range) | pass           |
-| trim               | trim_code           | ff_hot_low | 31 to 35         | at least 1 and at most 62, function (untrimmed offset within the trim range) | pass           |
-| trim               | trim_code           | ss_bcs     | 30 to 36         | at least 1 and at most 62, function (untrimmed offset within the trim range) | pass           |
-| trim               | trim_code           | ff_wcs     | no value         | at least 1 and at most 62, function (untrimmed offset within the trim range) | failed to run  |
-| trim               | offset_untrimmed_mv | ss_cold    | -1.05 to 3.15 mV | no limit or budget                                                           | figure         |
-| trim               | offset_untrimmed_mv | ff_hot_low | -0.65 to 2.95 mV | no limit or budget                                                           | figure         |
-| trim               | offset_untrimmed_mv | ss_bcs     | -1.25 to 3.25 mV | no limit or budget                                                           | figure         |
-| trim               | offset_untrimmed_mv | ff_wcs     | no value         | no limit or budget                                                           | failed to run  |
-| trim               | timeouts            | ss_cold    | 0                | no limit or budget                                                           | figure         |
-| trim               | timeouts            | ff_hot_low | 0                | no limit or budget                                                           | figure         |
-| trim               | timeouts            | ss_bcs     | 0                | no limit or budget                                                           | figure         |
-| trim               | timeouts            | ff_wcs     | no value         | no limit or budget                                                           | failed to run  |
-| trim               | sim_retries         | ss_cold    | 0                | no limit or budget                                                           | figure         |
-| trim               | sim_retries         | ff_hot_low | 0                | no limit or budget                                                           | figure         |
-| trim               | sim_retries         | ss_bcs     | 0                | no limit or budget                                                           | figure         |
-| trim               | sim_retries         | ff_wcs     | no value         | no limit or budget                                                           | failed to run  |
+| Bench              | Figure              | Crossing   | Value            | Limit or budget                                                              | Result        |
+| ------------------ | ------------------- | ---------- | ---------------- | ---------------------------------------------------------------------------- | ------------- |
+| ron                | ron_max_ohm         | ss_cold    | 3702.856 Ohm     | no limit or budget                                                           | figure        |
+| ron                | ron_max_ohm         | ff_hot_low | 424.8128 Ohm     | no limit or budget                                                           | figure        |
+| ron                | ron_max_ohm         | ss_bcs     | 3702.856 Ohm     | no limit or budget                                                           | figure        |
+| ron                | ron_max_ohm         | ff_wcs     | 216.8934 Ohm     | no limit or budget                                                           | figure        |
+| sampler            | sfdr_db             | ss_cold    | 71.797 dB        | at least 62 dB, row sampler_sfdr                                             | pass          |
+| sampler            | sfdr_db             | ff_hot_low | 74.329 dB        | at least 62 dB, row sampler_sfdr                                             | pass          |
+| sampler            | sfdr_db             | ss_bcs     | 73.12 dB         | at least 62 dB, row sampler_sfdr                                             | pass          |
+| sampler            | sfdr_db             | ff_wcs     | 72.237 dB        | at least 62 dB, row sampler_sfdr                                             | pass          |
+| sampler            | sfdr_db             | ss_cold    | 71.797 dB        | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget |
+| sampler            | sfdr_db             | ff_hot_low | 74.329 dB        | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget |
+| sampler            | sfdr_db             | ss_bcs     | 73.12 dB         | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget |
+| sampler            | sfdr_db             | ff_wcs     | 72.237 dB        | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget |
+| sampler            | sndr_db             | ss_cold    | 68.826 dB        | no limit or budget                                                           | figure        |
+| sampler            | sndr_db             | ff_hot_low | 73.218 dB        | no limit or budget                                                           | figure        |
+| sampler            | sndr_db             | ss_bcs     | 70.207 dB        | no limit or budget                                                           | figure        |
+| sampler            | sndr_db             | ff_wcs     | 71.005 dB        | no limit or budget                                                           | figure        |
+| sampler            | ron_max_ohm         | ss_cold    | 5448.46 Ohm      | no limit or budget                                                           | figure        |
+| sampler            | ron_max_ohm         | ff_hot_low | 442.603 Ohm      | no limit or budget                                                           | figure        |
+| sampler            | ron_max_ohm         | ss_bcs     | 5448.46 Ohm      | no limit or budget                                                           | figure        |
+| sampler            | ron_max_ohm         | ff_wcs     | 216.893 Ohm      | no limit or budget                                                           | figure        |
+| driver             | settle_up_ns        | ss_cold    | 7.9986 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
+| driver             | settle_up_ns        | ff_hot_low | 5.4179 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
+| driver             | settle_up_ns        | ss_bcs     | 6.4617 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
+| driver             | settle_up_ns        | ff_wcs     | 6.9645 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
+| driver             | settle_dn_ns        | ss_cold    | 8.419 ns         | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
+| driver             | settle_dn_ns        | ff_hot_low | 5.712 ns         | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
+| driver             | settle_dn_ns        | ss_bcs     | 6.852 ns         | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
+| driver             | settle_dn_ns        | ff_wcs     | 6.212 ns         | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
+| driver             | vcm_return_sum_lsb  | ss_cold    | 5.5693e-06       | at most 0.1, budget (return to VCM within half the track phase)              | within budget |
+| driver             | vcm_return_sum_lsb  | ff_hot_low | 0.002952824      | at most 0.1, budget (return to VCM within half the track phase)              | within budget |
+| driver             | vcm_return_sum_lsb  | ss_bcs     | 5.570588e-06     | at most 0.1, budget (return to VCM within half the track phase)              | within budget |
+| driver             | vcm_return_sum_lsb  | ff_wcs     | 0.0001846483     | at most 0.1, budget (return to VCM within half the track phase)              | within budget |
+| comparator         | tdec_ns             | ss_cold    | 22.8026 ns       | at most 60 ns, budget (decision at 0.5 LSB)                                  | within budget |
+| comparator         | tdec_ns             | ff_hot_low | 13.5623 ns       | at most 60 ns, budget (decision at 0.5 LSB)                                  | within budget |
+| comparator         | tdec_ns             | ss_bcs     | 21.7756 ns       | at most 60 ns, budget (decision at 0.5 LSB)                                  | within budget |
+| comparator         | tdec_ns             | ff_wcs     | 13.6692 ns       | at most 60 ns, budget (decision at 0.5 LSB)                                  | within budget |
+| comparator         | tsettle_ns          | ss_cold    | 225.7535 ns      | at most 250 ns, budget (settle delay)                                        | within budget |
+| comparator         | tsettle_ns          | ff_hot_low | 103.7616 ns      | at most 250 ns, budget (settle delay)                                        | within budget |
+| comparator         | tsettle_ns          | ss_bcs     | 188.024 ns       | at most 250 ns, budget (settle delay)                                        | within budget |
+| comparator         | tsettle_ns          | ff_wcs     | 84.4514 ns       | at most 250 ns, budget (settle delay)                                        | within budget |
+| comparator         | tcycle_ns           | ss_cold    | 251.4324 ns      | at most 500 ns, budget (decision cycle)                                      | within budget |
+| comparator         | tcycle_ns           | ff_hot_low | 119.1802 ns      | at most 500 ns, budget (decision cycle)                                      | within budget |
+| comparator         | tcycle_ns           | ss_bcs     | 212.6785 ns      | at most 500 ns, budget (decision cycle)                                      | within budget |
+| comparator         | tcycle_ns           | ff_wcs     | 99.4597 ns       | at most 500 ns, budget (decision cycle)                                      | within budget |
+| comparator         | dec_pos             | ss_cold    | 1                | at least 1, function (DEC high for +0.5 LSB)                                 | pass          |
+| comparator         | dec_pos             | ff_hot_low | 1                | at least 1, function (DEC high for +0.5 LSB)                                 | pass          |
+| comparator         | dec_pos             | ss_bcs     | 1                | at least 1, function (DEC high for +0.5 LSB)                                 | pass          |
+| comparator         | dec_pos             | ff_wcs     | 1                | at least 1, function (DEC high for +0.5 LSB)                                 | pass          |
+| comparator         | dec_neg             | ss_cold    | 0                | at most 0, function (DEC low for -0.5 LSB)                                   | pass          |
+| comparator         | dec_neg             | ff_hot_low | 0                | at most 0, function (DEC low for -0.5 LSB)                                   | pass          |
+| comparator         | dec_neg             | ss_bcs     | 0                | at most 0, function (DEC low for -0.5 LSB)                                   | pass          |
+| comparator         | dec_neg             | ff_wcs     | 0                | at most 0, function (DEC low for -0.5 LSB)                                   | pass          |
+| comparator         | dec_setup_pos_ns    | ss_cold    | 2.4977 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
+| comparator         | dec_setup_pos_ns    | ff_hot_low | 1.5271 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
+| comparator         | dec_setup_pos_ns    | ss_bcs     | 2.5027 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
+| comparator         | dec_setup_pos_ns    | ff_wcs     | 1.0535 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
+| comparator         | dec_setup_neg_ns    | ss_cold    | 2.1164 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
+| comparator         | dec_setup_neg_ns    | ff_hot_low | 1.2798 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
+| comparator         | dec_setup_neg_ns    | ss_bcs     | 2.123 ns         | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
+| comparator         | dec_setup_neg_ns    | ff_wcs     | 0.8332 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
+| comparator         | energy_fj           | ss_cold    | 218.6463 fJ      | no limit or budget                                                           | figure        |
+| comparator         | energy_fj           | ff_hot_low | 194.863 fJ       | no limit or budget                                                           | figure        |
+| comparator         | energy_fj           | ss_bcs     | 209.5704 fJ      | no limit or budget                                                           | figure        |
+| comparator         | energy_fj           | ff_wcs     | 327.1868 fJ      | no limit or budget                                                           | figure        |
+| comparator         | energy_rdy_fj       | ss_cold    | 134.4548 fJ      | no limit or budget                                                           | figure        |
+| comparator         | energy_rdy_fj       | ff_hot_low | 153.8301 fJ      | no limit or budget                                                           | figure        |
+| comparator         | energy_rdy_fj       | ss_bcs     | 124.7779 fJ      | no limit or budget                                                           | figure        |
+| comparator         | energy_rdy_fj       | ff_wcs     | 282.556 fJ       | no limit or budget                                                           | figure        |
+| driver, comparator | settle_margin_ns    | ss_cold    | 217.3 ns         | at least 0 ns, budget (settle delay covers the driver)                       | within budget |
+| driver, comparator | settle_margin_ns    | ff_hot_low | 98.05 ns         | at least 0 ns, budget (settle delay covers the driver)                       | within budget |
+| driver, comparator | settle_margin_ns    | ss_bcs     | 181.2 ns         | at least 0 ns, budget (settle delay covers the driver)                       | within budget |
+| driver, comparator | settle_margin_ns    | ff_wcs     | 77.49 ns         | at least 0 ns, budget (settle delay covers the driver)                       | within budget |
+| cmpnoise           | noise_uv_rms        | ss_cold    | 147.96 uV        | at most 200 uV, budget (comparator noise, .noise estimate)                   | within budget |
+| cmpnoise           | noise_uv_rms        | ff_hot_low | 197.1842 uV      | at most 200 uV, budget (comparator noise, .noise estimate)                   | within budget |
+| cmpnoise           | noise_uv_rms        | ss_bcs     | 150.294 uV       | at most 200 uV, budget (comparator noise, .noise estimate)                   | within budget |
+| cmpnoise           | noise_uv_rms        | ff_wcs     | 191.3974 uV      | at most 200 uV, budget (comparator noise, .noise estimate)                   | within budget |
+| cmpnoise           | tint_ns             | ss_cold    | 15.4356 ns       | no limit or budget                                                           | figure        |
+| cmpnoise           | tint_ns             | ff_hot_low | 8.47029 ns       | no limit or budget                                                           | figure        |
+| cmpnoise           | tint_ns             | ss_bcs     | 14.6791 ns       | no limit or budget                                                           | figure        |
+| cmpnoise           | tint_ns             | ff_wcs     | 8.06165 ns       | no limit or budget                                                           | figure        |
+| trim               | residual_mv         | ss_cold    | -0.2 to -0.12 mV | at least -0.8, at most 0.8 mV, row trimmed_offset                            | pass          |
+| trim               | residual_mv         | ff_hot_low | -0.2 to 0.12 mV  | at least -0.8, at most 0.8 mV, row trimmed_offset                            | pass          |
+| trim               | residual_mv         | ss_bcs     | -0.12 to 0.04 mV | at least -0.8, at most 0.8 mV, row trimmed_offset                            | pass          |
+| trim               | residual_mv         | ff_wcs     | -0.2 to 0.12 mV  | at least -0.8, at most 0.8 mV, row trimmed_offset                            | pass          |
+| trim               | trim_code           | ss_cold    | 15 to 37         | at least 1 and at most 62, function (untrimmed offset within the trim range) | pass          |
+| trim               | trim_code           | ff_hot_low | 20 to 35         | at least 1 and at most 62, function (untrimmed offset within the trim range) | pass          |
+| trim               | trim_code           | ss_bcs     | 16 to 37         | at least 1 and at most 62, function (untrimmed offset within the trim range) | pass          |
+| trim               | trim_code           | ff_wcs     | 20 to 35         | at least 1 and at most 62, function (untrimmed offset within the trim range) | pass          |
+| trim               | offset_untrimmed_mv | ss_cold    | -7.25 to 2.25 mV | no limit or budget                                                           | figure        |
+| trim               | offset_untrimmed_mv | ff_hot_low | -7.85 to 2.05 mV | no limit or budget                                                           | figure        |
+| trim               | offset_untrimmed_mv | ss_bcs     | -7.15 to 2.25 mV | no limit or budget                                                           | figure        |
+| trim               | offset_untrimmed_mv | ff_wcs     | -7.85 to 2.25 mV | no limit or budget                                                           | figure        |
+| trim               | timeouts            | ss_cold    | 0                | no limit or budget                                                           | figure        |
+| trim               | timeouts            | ff_hot_low | 0                | no limit or budget                                                           | figure        |
+| trim               | timeouts            | ss_bcs     | 0                | no limit or budget                                                           | figure        |
+| trim               | timeouts            | ff_wcs     | 0                | no limit or budget                                                           | figure        |
+| trim               | sim_retries         | ss_cold    | 0                | no limit or budget                                                           | figure        |
+| trim               | sim_retries         | ff_hot_low | 0                | no limit or budget                                                           | figure        |
+| trim               | sim_retries         | ss_bcs     | 0                | no limit or budget                                                           | figure        |
+| trim               | sim_retries         | ff_wcs     | 0                | no limit or budget                                                           | figure        |
 
 ## 4 Misses
 
-The figures that missed a limit or budget, and the benches that gave no value, are listed below.
-
-- comparator at ss_bcs: failed to run (ngspice: doAnalyses: TRAN:  Timestep too small; time = 4.52571e-07, timestep = 6.25e-22: trouble with node "en", tran simulation(s) aborted)
-- driver, comparator at ss_bcs: failed to run (the driver or comparator bench gave no settle figure)
-- cmpnoise noise_uv_rms at ff_hot_low: outside budget with 224.8257 uV
-- cmpnoise noise_uv_rms at ff_wcs: outside budget with 216.783 uV
-- trim at ff_wcs: failed to run (the command of bench trim exited with 1: error: ngspice reported 'Error: measure  tlatch  when(WHEN) : out of interval' in build/crossings/ff_wcs/trim/spec/trim/ff_wcs_sample_2/cmpnoise.sp)
+Every figure met its limit or budget and every bench ran.

@@ -71,3 +71,17 @@ The cmpnoise deck now times the integration to the first latch node that
 falls by a tenth of the supply, whichever it is. At tt it reads 10.2 ns and
 165 uV rms on the extracted comparator (`signoff sim signoff/cassar.toml
 cmpnoise --corner tt`). The crossing has not been run again since.
+
+## 4 Run again on the present circuit
+
+`make crossings` was run again on the extracted comparator, the drivers
+without decode and the ready detector whose trip stage carries 10 fF on db
+and dd. Its first try found the comparator bench short at ss_cold: its
+0.8 us window no longer held the third clock edge, since the settle delay
+there grew to about 226 ns, and every comparator figure read no value. The
+window is now 1 us (1.2 us stopped once at fast_hot, past the third edge,
+and was not kept). On the second try every figure met its limit or
+budget and every bench ran, at all four crossings: the comparator bench
+ran at ss_bcs with no stop, the noise estimate read 197.2 and 191.4 uV rms
+at ff_hot_low and ff_wcs (misses 1 and 2 above no longer show), and the
+trim ran at ff_wcs for both seeds (miss 3).

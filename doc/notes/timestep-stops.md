@@ -94,6 +94,17 @@ add about 0.04 uW at tt. Raising Newton's iteration limit (itl4 40 and
 Newton iteration count. A step ceiling of 1 ns carried the stopped sine
 deck through, at the cost of more timepoints, and was not taken.
 
+One stop of another kind is left. The convert bench at slow_cold, seed 2,
+stopped in its first level deck at 4.2097 us, with ngspice naming node
+vcm, and passed on its tighter retry; the deck of alternating levels
+stopped at the same instant, since it starts with the same level. A copy
+of the deck with every node saved shows the settle delay before D1
+running: the delay node d ramps from -0.07 to 0.30 V while nothing else
+moves, the step grows 1.4, 2.9, 5.3, 8.1, 12.8, 19.4, 29.3, 45 and 74 ns,
+and Newton then fails at every smaller step. A step ceiling would stop
+the growth, at the cost of points in every track phase; it was not tried
+on this deck and is open.
+
 ## 5 The XSPICE time-step tolerance
 
 ngspice sets trtol to 1 in any circuit with an XSPICE device, against 7
