@@ -286,8 +286,12 @@ the cases below.
      - high
      - The cause of the stops is found before long decks replace single
        ones (R15).
-     - open. The long decks were tried and stopped, so they have not
-       replaced the single ones.
+     - open. The long decks were tried and stopped. After the trip stage
+       of the ready detector was mended (R15), the sine and timing decks of
+       consecutive conversions ran with no stop; the convert deck stopped
+       once at slow_cold seed 2, in the settle delay before its first D1,
+       where the single deck of that level stops too. The long decks have
+       not replaced the single ones (R12).
    * - P3
      - A CI target set for each configuration, before the model's share,
        breaks the 120 min limit.

@@ -101,9 +101,11 @@ stopped at the same instant, since it starts with the same level. A copy
 of the deck with every node saved shows the settle delay before D1
 running: the delay node d ramps from -0.07 to 0.30 V while nothing else
 moves, the step grows 1.4, 2.9, 5.3, 8.1, 12.8, 19.4, 29.3, 45 and 74 ns,
-and Newton then fails at every smaller step. A step ceiling would stop
-the growth, at the cost of points in every track phase; it was not tried
-on this deck and is open.
+and Newton then fails at every smaller step. A step ceiling of 50 ns or
+of 20 ns on the transient of that deck, run by hand, carried it through
+with the code of its retry (55 for -433.5 LSB). A ceiling costs points in
+every track phase and has to show the same codes on the timing levels, so
+it waits for the next time the CI job is timed; this stop is open.
 
 ## 5 The XSPICE time-step tolerance
 
