@@ -56,8 +56,10 @@ aout  [done_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d
 * block, so they are driven by the bridge itself. EN has a buffer. Every
 * driver switch gate has one kit inverter, so each net is the complement of
 * the vector whose bridge feeds it: UP from UP_N, UP_N from UP, and so on,
-* and the VCM gate MID from MOVE. At bit 0 the N side has no driver, so
-* UP0 and DNN0 carry their wire alone.
+* and the VCM gate MID from MOVE. The smallest inverter serves: each net
+* loads it with one or two switch gates and their wire, a few fF, against
+* the 2 ns edges of the bridges. At bit 0 the N side has no driver, so UP0
+* and DNN0 drive nothing.
 xen_out    EN       en_a     VDDD VSSD sg13g2_buf_2
 xup8_out   UP8      upn8_a   VDDD VSSD sg13g2_inv_1
 xup7_out   UP7      upn7_a   VDDD VSSD sg13g2_inv_1

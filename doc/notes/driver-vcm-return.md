@@ -34,7 +34,7 @@ figures it prints are listed below.
 | vcm_return_sum_lsb | sum of the two, the differential error when both sides return |
 | vcm_return_time_vrt_us, vcm_return_time_vrb_us | time from the release to the last crossing of 0.1 LSB |
 | settle_up_ns, settle_dn_ns | move to VRT or VRB within 0.4 mV of the bottom plate |
-| driver_fj | energy from the driver's VDDA over the two moves and returns |
+| driver_fj | energy over the two moves and returns from the driver's VDDA; since the drivers lost their decode (note "Converter transient too slow for its CPU budget", second cut), from the VDDD of the three gate inverters that feed it |
 | overlap_up_fc, overlap_dn_fc | charge through the driver's VCM pin around each move |
 
 ## 3 Results
@@ -73,3 +73,9 @@ reference switch at that moment, so the charge costs no accuracy. It passes
 between the reference rails and decays in the 0.1 ns of the rail's 1 kOhm
 and 100 fF. The return inside consecutive conversions (R12) is not shown
 yet, because no converter deck converts several samples in a row.
+
+After the drivers lost their decode, the driver bench was run again at
+slow_cold and tt through a copy of the configuration: settling to VRT and
+VRB in 8.0 and 8.4 ns (slow_cold) and 6.7 and 6.0 ns (tt), return to 0.1
+LSB in 0.32 and 0.16 us (slow_cold) and 0.06 and 0.05 us (tt), and
+driver_fj, now the gate inverters' energy, 32 and 73 fJ.
