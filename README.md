@@ -155,9 +155,10 @@ before the next track phase", each under `/usr/bin/time -v`:
 | `taskset -c 0,1 bash .ci/run`, while hand runs of the convert bench used the other six cores | 2 | 66.7 min | 114.3 CPU-min | the same |
 
 Both are within the targets of 30 minutes on 8 cores and 85 minutes on 2.
-The commits after the timed one change documents, the generated crossings
-record and the comparator bench's window; no bench of `make test` runs the
-comparator bench, so the job is the one that was timed.
+The commits after the timed one change documents, comments of
+circuit/sar.spice, the generated crossings record and the comparator
+bench's window; no bench of `make test` runs the comparator bench, so the
+job is the one that was timed.
 With four cores or more `make test` runs the two configurations side by
 side; on two it runs them in turn. The convert bench, which cannot finish
 in CI yet (pending), is cut at 2 minutes (1 minute times the

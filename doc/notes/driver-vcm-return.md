@@ -75,7 +75,7 @@ and 100 fF. The return inside consecutive conversions (R12) is not shown
 yet, because no converter deck converts several samples in a row.
 
 After the drivers lost their decode, the driver bench was run again at
-slow_cold and tt through a copy of the configuration: settling to VRT and
+slow_cold and tt on the schematic, through a copy of the configuration: settling to VRT and
 VRB in 8.0 and 8.4 ns (slow_cold) and 6.7 and 6.0 ns (tt), return to 0.1
 LSB in 0.32 and 0.16 us (slow_cold) and 0.06 and 0.05 us (tt), and
 driver_fj, now the gate inverters' energy, 32 and 73 fJ.
