@@ -84,7 +84,7 @@ xrpc   db    a     VDDA  VDDA  sg13_lv_pmos w=0.6u  l=0.13u ng=1 $ precharges db
 xrpd   db    d     VSSA  VSSA  sg13_lv_nmos w=0.3u  l=0.13u ng=1 $ trips near the NMOS threshold of d
 xr2n   dd    db    VSSA  VSSA  sg13_lv_nmos w=0.15u l=0.5u  ng=1 $ long channel limits crowbar on the slow db edge
 xr2p   dd    db    VDDA  VDDA  sg13_lv_pmos w=0.15u l=0.5u  ng=1 $ as xr2n
-xcdb   db    VSSA  cap_cmim w=2.6u l=2.6u                      $ 10 fF holds db against leakage and coupling; 2 fF of devices and wire alone held less charge than ngspice's 10 fC chgtol
+xcdb   db    VSSA  cap_cmim w=2.6u l=2.6u                      $ 10 fF puts db's charge above ngspice's 10 fC chgtol; its 2 fF of devices and wire alone stopped the converter decks
 xcdd   dd    VSSA  cap_cmim w=2.6u l=2.6u                      $ 10 fF, so the trip edge on dd is bounded by the truncation error too
 
 * clock gate

@@ -195,9 +195,9 @@ table below gives each fault shown there and where it stands.
        the three corners and both seeds, but stopped once at slow_cold seed
        2 in the settle delay before its first D1, as the single deck of that
        level does, and passed on its retry. They have not replaced the
-       single decks in CI, whose time was measured with the single decks. The trim
-       sessions take up to 150 conversions in a row at the product's track
-       phase, but read D1 alone.
+       single decks in CI, whose time was measured with the single decks.
+       The trim sessions take up to 150 conversions in a row at the
+       product's track phase, but read D1 alone.
    * - R13
      - The VCM switch reads 129 kOhm near VCM at slow_cold and needs about
        1.4 us of the 3 us track phase to return the 128-unit group.
@@ -235,7 +235,9 @@ table below gives each fault shown there and where it stands.
        ramp; with its feedback device removed and 10 fF on db and dd, the
        sine bench (32 decks), the timing bench (6 decks, the same six codes)
        and the power deck ran with no stop (note "Too-small-timestep
-       stops"). Open: the long decks of R12 have not been run again since.
+       stops"). Open: one convert level deck at slow_cold still stops after
+       the step has grown to 74 ns over the settle delay's ramp, and passes
+       on its retry; the long decks of R12 then stop at the same place.
    * - R16
      - The top-plate parasitic is 6 to 8 % of Ctot against a budget of 5 %,
        so the code gain is 1.062 (slow_cold) to 1.082 (fast_hot) and the
