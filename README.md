@@ -156,13 +156,14 @@ before the next track phase", each under `/usr/bin/time -v`:
 
 Both are within the targets of 30 minutes on 8 cores and 85 minutes on 2.
 The commits after the timed one change documents, comments of
-circuit/sar.spice, the generated crossings record and the comparator
+circuit/sar.spice and circuit/readydet.spice, the generated crossings record and the comparator
 bench's window; no bench of `make test` runs the comparator bench, so the
 job is the one that was timed. `bash .ci/run` was run once more, alone on
 the 8 cores, on the commit "README and driver note: what changed after the
 timed commit; driver figures are schematic": it passed in 19.2 minutes and
 103 CPU-min with the same verdicts and the same sine, timing and power
-figures.
+figures; after it only a README commit and a comment of
+circuit/readydet.spice changed.
 With four cores or more `make test` runs the two configurations side by
 side; on two it runs them in turn. The convert bench, which cannot finish
 in CI yet (pending), is cut at 2 minutes (1 minute times the
