@@ -13,14 +13,16 @@
 .param clk_high=2.998u clk_period=10u
 .include $ROOT/benches/frame.inc
 
-* levels at code centres, one a deck
-* gain is the converter's code gain, 1.051 to 1.065 over the corners, so
-* the levels land near code centres
-.param lsb=1.5625m gain=1.06
-.param x0=-459.5 x1=-328.5 x2=-197.5 x3=-65.5 x4=66.5 x5=197.5 x6=328.5 x7=459.5
-.param level=$FIRST
-.param xsel={level == 0 ? x0 : level == 1 ? x1 : level == 2 ? x2 : level == 3 ? x3 : level == 4 ? x4 : level == 5 ? x5 : level == 6 ? x6 : x7}
-vdiff diff 0 {xsel*lsb/gain}
+* eight levels evenly spaced over +-0.72 V differential, in one deck
+* The levels are input voltages that no gain scales, so the line fit sees
+* the converter's own gain and clipping. The order alternates between the
+* ends of the range, so each level follows a distant one and the array must
+* come back to VCM within the track phase.
+.param l0=-0.72 l1=-0.514286 l2=-0.308571 l3=-0.102857
+.param l4=0.102857 l5=0.308571 l6=0.514286 l7=0.72
+vdiff diff 0 pwl(0 {l0} 11.5u {l0} 11.502u {l7} 21.5u {l7} 21.502u {l1}
++     31.5u {l1} 31.502u {l6} 41.5u {l6} 41.502u {l2} 51.5u {l2} 51.502u {l5}
++     61.5u {l5} 61.502u {l3} 71.5u {l3} 71.502u {l4})
 binp   inp_s 0 v={vcm + v(diff)/2}
 binn   inn_s 0 v={vcm - v(diff)/2}
 rinp   inp_s inp 1k
@@ -43,13 +45,23 @@ rt0    t0_s  trim0 10k
 .control
 set num_threads=1
 save done vddd diff dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-* The run ends 0.1 us before the conversion window closes and CLK starts
-* the next track phase, which only costs timepoints here.
-tran 100n 10.9u
+* The run ends 0.1 us before the last conversion window closes and CLK
+* starts the next track phase, which only costs timepoints here.
+tran 100n 80.9u
 let half = vecmax(v(vddd))/2
-let k = $FIRST
-while k lt $FIRST + 1
-  let tk = 4.001u
+let order = vector(8)
+let order[0] = 0
+let order[1] = 7
+let order[2] = 1
+let order[3] = 6
+let order[4] = 2
+let order[5] = 5
+let order[6] = 3
+let order[7] = 4
+let k = 0
+while k < 8
+  let tk = 4.001u + k*10u
+  let index = order[k]
   meas tran level find v(diff) at=$&tk
   meas tran tdone when v(done)=$&half rise=1 td=$&tk
   let tread = tdone + 20n
@@ -63,7 +75,7 @@ while k lt $FIRST + 1
     let bit = bit - 1
   end
   let level_lsb = level/1.5625m
-  echo "level_$&k = $&level_lsb code $&code"
+  echo "level_$&index = $&level_lsb code $&code"
   let k = k + 1
 end
 .endc

@@ -76,24 +76,28 @@ def main():
     session = trim.Session(deck, folder, SLOT_START, period, SLOTS, 20e-9, reader,
                            ["vt5", "vt4", "vt3", "vt2", "vt1", "vt0"], "voff", vdd)
     try:
-        result = trim.run(session, count=3, resolution=200, span=25600)
+        result = trim.run(session, count=3, resolution=200, span=25600, untrimmed_count=1,
+                          near_span=1600)
     except trim.TrimError as error:
         raise benchrun.BenchError(f"trim: {error}") from None
     code = result["trim_code"]
 
-    # levels with the chosen code
+    # levels with the chosen code, in one deck
     bits = {f"T{bit}": (code >> bit) & 1 for bit in range(6)}
     bits["CIRCUIT"] = circuit
-    outputs = benchrun.run_segments("convert", os.path.join(ROOT, "benches/convert.tpl"), bits, 8,
-                                    folder, header, netlist)
-    pairs = re.findall(r"^level_(\d) = (\S+) code (\d+)\s*$", "\n".join(outputs), re.MULTILINE)
+    output = benchrun.run("convert", benchrun.body(os.path.join(ROOT, "benches/convert.tpl"), bits),
+                          folder, header, netlist)
+    pairs = re.findall(r"^level_(\d) = (\S+) code (\d+)\s*$", output, re.MULTILINE)
     if len(pairs) != 8 or sorted(int(index) for index, _, _ in pairs) != list(range(8)):
         raise benchrun.BenchError(f"expected 8 level lines, found {len(pairs)}")
+    pairs.sort(key=lambda pair: int(pair[0]))
     levels = os.path.join(folder, "levels.txt")
     with open(levels, "w") as handle:
         for _, level, code_read in pairs:
             handle.write(f"{level} {code_read}\n")
             print(f"# level {float(level):9.2f} LSB  code {code_read}")
+    print(f"code_lowest_level = {pairs[0][2]}")
+    print(f"code_highest_level = {pairs[-1][2]}")
 
     fit = subprocess.run(["tclsh", os.path.join(ROOT, "scripts/measure.tcl"), "linefit", levels],
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)

@@ -20,7 +20,9 @@ rinp  inp_s inp 1k
 rinn  inn_s inn 1k
 
 * clock, track 3 us, convert 7 us, through 100 Ohm
-vclk  clk_s 0 pulse(0 {vdd} 0 2n 2n 2.998u 10u)
+* The clock starts high, so the operating point finds the top plates on the
+* inputs rather than floating on their arrays.
+vclk  clk_s 0 pulse({vdd} 0 3u 2n 2n 6.998u 10u)
 rclk  clk_s clk 100
 
 xsmp  inp inn topp topn clk vdda 0 cassar_sampler
@@ -28,7 +30,9 @@ xarp  topp bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 0 cassar_cdac
 xarn  topn bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 vcm 0 cassar_cdac
 
 * comparator held in reset, trim at mid code
+* Its decision latch holds either state in reset, so the nodeset picks one.
 xcmp  topp topn 0 outp outn dec vdda 0 0 0 0 0 vdda 0 cassar_comparator
+.nodeset v(xcmp.q)=0
 
 * on-resistance of a third switch pair, swept in the DC analysis alone
 vron  ron_in 0 0.6

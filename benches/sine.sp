@@ -8,10 +8,10 @@
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $CIRCUIT/cassar.spice
 
-* record, one of the 32 samples a deck
+* record, 8 consecutive samples of the 32 a deck
 * The phase puts the sample nearest a zero crossing a quarter bin away, and
 * carries on from the samples of the decks before.
-.param nsamp=32 ncyc=7 tfirst=4.001u first=$FIRST
+.param nsamp=32 ncyc=7 tfirst=4.001u first={8*$FIRST}
 .param fin={ncyc/nsamp*100k} amp={0.8*pow(10, -1/20)/2}
 .param phase={(3.14159265/64 + 2*3.14159265*ncyc*first/nsamp - 2*3.14159265*fin*tfirst)*180/3.14159265}
 
@@ -36,13 +36,13 @@ vt0   trim0 0 0
 .control
 set num_threads=1
 save done vddd dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-* The run ends 0.1 us before the conversion window closes and CLK starts
-* the next track phase, which only costs timepoints here.
-tran 100n 10.9u
+* The run ends 0.1 us before the last conversion window closes and CLK
+* starts the next track phase, which only costs timepoints here.
+tran 100n 80.9u
 let half = vecmax(v(vddd))/2
 shell rm -f codes_$FIRST.txt
 let k = 0
-while k < 1
+while k < 8
   let tk = 4.001u + k*10u
   meas tran tdone when v(done)=$&half rise=1 td=$&tk
   let tread = tdone + 20n

@@ -1,4 +1,4 @@
-* timing.sp  whole converter, levels with small residues at D1, D9, D10
+* timing.sp  whole converter, full scale then levels with small residues
 * Gear with a tight reltol: trap and a loose gear both stopped on a
 * too-small timestep while the comparator hung on a 0.05 LSB residue.
 * Every node gets 1 TOhm to ground (rshunt). The floating top plates and
@@ -17,13 +17,17 @@
 * D9 +0.05, D9 +0.5, D1 and D10 -0.5
 .param lsb=1.5625m gain=1.06
 .param x0=0.05  x1=-0.05 x2=1.05 x3=-1.95 x4=2.5 x5=-0.5
-.param d0={x0*lsb/gain} d1={x1*lsb/gain} d2={x2*lsb/gain}
-.param d3={x3*lsb/gain} d4={x4*lsb/gain} d5={x5*lsb/gain}
+.param full=505
 
-* one level a deck
-.param level=$FIRST
-.param dsel={level == 0 ? d0 : level == 1 ? d1 : level == 2 ? d2 : level == 3 ? d3 : level == 4 ? d4 : d5}
-vdiff diff 0 {dsel}
+* full scale, then three near-edge levels, in each deck
+* Each near-edge level thus follows a conversion that left the array at one
+* end, and must find it back at VCM after the track phase.
+.param deck=$FIRST
+.param l0={(deck == 0 ? full : -full)*lsb/gain}
+.param l1={(deck == 0 ? x0 : x3)*lsb/gain}
+.param l2={(deck == 0 ? x1 : x4)*lsb/gain}
+.param l3={(deck == 0 ? x2 : x5)*lsb/gain}
+vdiff diff 0 pwl(0 {l0} 11.5u {l0} 11.502u {l1} 21.5u {l1} 21.502u {l2} 31.5u {l2} 31.502u {l3})
 binp  inp_s 0 v={vcm + v(diff)/2}
 binn  inn_s 0 v={vcm - v(diff)/2}
 rinp  inp_s inp 1k
@@ -40,10 +44,12 @@ vt0   trim0 0 0
 .control
 set num_threads=1
 save done vddd xadc.ready dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
-* The run ends 0.1 us before the conversion window closes and CLK starts
-* the next track phase, which only costs timepoints here.
-tran 100n 10.9u
+* The run ends 0.1 us before the last conversion window closes and CLK
+* starts the next track phase, which only costs timepoints here.
+tran 100n 40.9u
 let half = vecmax(v(vddd))/2
+
+* ideal codes of x0 to x5; the full-scale conversions are timed only
 let ideal = vector(6)
 let ideal[0] = 512
 let ideal[1] = 511
@@ -53,9 +59,9 @@ let ideal[4] = 514
 let ideal[5] = 511
 let margin = 10
 let code_error = 0
-let k = $FIRST
-while k < $FIRST + 1
-  let tk = 4.001u
+let k = 0
+while k < 4
+  let tk = 4.001u + k*10u
   meas tran tlast when v(xadc.ready)=$&half fall=10 td=$&tk
   let left = (tk + 7u - tlast)*1e6
   if left < margin
@@ -72,11 +78,16 @@ while k < $FIRST + 1
     end
     let bit = bit - 1
   end
-  let miss = abs(code - ideal[k])
-  if miss > code_error
-    let code_error = miss
+  if k > 0
+    let level = 3*$FIRST + k - 1
+    let miss = abs(code - ideal[level])
+    if miss > code_error
+      let code_error = miss
+    end
+    echo "level $&level code $&code"
+  else
+    echo "full scale code $&code"
   end
-  echo "level $&k code $&code"
   let k = k + 1
 end
 echo "margin_us = $&margin"

@@ -5,9 +5,10 @@ cassar design review findings
 1 Findings on the plan
 ======================
 
-The plan was read by reviewers with no part in it, who worked concrete cases
-through it by hand. The table below lists each fault they showed, the fix that
-was taken into the design and the test or run that covers it. A cover marked
+An independent read of the plan, given only the requirements and the plan,
+worked concrete cases through it. The table below lists each fault that it
+showed, the fix that was taken into the design and the test or run that
+covers it. A cover marked
 "not built yet" stands on the pending list, signoff/pending.
 
 .. list-table::

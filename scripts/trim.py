@@ -82,8 +82,11 @@ class Voter:
         timeouts = decisions.count(None)
         self.timeouts += timeouts
 
-        # A comparator that never resolves cannot be trimmed
-        if timeouts == self.count:
+        # A comparator that never resolves cannot be trimmed. A single
+        # decision that hangs reads as a tie instead, since a hang means the
+        # input sits at the balance point; the search, voted, runs first and
+        # fails on a comparator that never resolves.
+        if timeouts == self.count and self.count > 1:
             raise TrimError(f"code {code}, {vin_uv:g} uV: all {self.count} decisions timed out")
 
         result = majority(decisions)
@@ -168,19 +171,31 @@ def step_and_range(offsets, found, polarity=POLARITY):
     return step, MIDDLE * mean
 
 
-def trim(decide, count=COUNT, polarity=POLARITY, resolution=RESOLUTION, span=SPAN, log=None):
+def trim(decide, count=COUNT, polarity=POLARITY, resolution=RESOLUTION, span=SPAN, log=None,
+         untrimmed_count=None, near_span=NEAR_SPAN):
+    """The production trim on decide(code, vin_uv, count).
+
+    untrimmed_count sets the decisions of each bisection step at code 32 when
+    that code is neither c nor c+1. The untrimmed offset is only reported, so
+    a single decision a step will do there; it then carries the comparator's
+    input noise. near_span is the first bisection span at c and c+1, whose
+    offsets lie within a step or so of zero.
+    """
     voter = Voter(decide, count, log)
 
-    # Search, then the better of c and c+1
+    # Search, then the untrimmed offset and the better of c and c+1
     found = search(voter, polarity)
-    offsets = {MIDDLE: offset(voter, MIDDLE, resolution, span)}
+    untrimmed = voter
+    if untrimmed_count is not None and MIDDLE not in (found, found + 1):
+        untrimmed = Voter(decide, untrimmed_count, log)
+    offsets = {MIDDLE: offset(untrimmed, MIDDLE, resolution, span)}
     for code in (found, found + 1):
         if code > TOP or code in offsets:
             continue
 
         # Narrow bisection first, since every step is one simulation
         try:
-            offsets[code] = offset(voter, code, resolution, min(span, NEAR_SPAN))
+            offsets[code] = offset(voter, code, resolution, min(span, near_span))
         except BeyondSpan:
             offsets[code] = offset(voter, code, resolution, span)
     chosen = found
@@ -199,9 +214,9 @@ def trim(decide, count=COUNT, polarity=POLARITY, resolution=RESOLUTION, span=SPA
         "residual_mv":         offsets[chosen],
         "step_mv":             step,
         "range_mv":            reach,
-        "timeouts":            voter.timeouts,
+        "timeouts":            voter.timeouts + (untrimmed.timeouts if untrimmed is not voter else 0),
         "in_range":            0 < chosen < TOP,
-        "runs":                voter.calls,
+        "runs":                voter.calls + (untrimmed.calls if untrimmed is not voter else 0),
     }
 
 # =============================================================================
@@ -454,10 +469,12 @@ def report(result, stream=sys.stdout):
         print(f"decisions = {result['decisions']}", file=stream)
 
 
-def run(session, count=3, polarity=POLARITY, resolution=RESOLUTION, span=SPAN, stream=sys.stdout):
+def run(session, count=3, polarity=POLARITY, resolution=RESOLUTION, span=SPAN, stream=sys.stdout,
+        untrimmed_count=None, near_span=NEAR_SPAN):
     """The whole trim on a session, reported; an error or a code out of range fails."""
     try:
-        result = trim(session, count, polarity, resolution, span)
+        result = trim(session, count, polarity, resolution, span,
+                      untrimmed_count=untrimmed_count, near_span=near_span)
     finally:
         session.close()
     result["decisions"] = session.decisions

@@ -279,6 +279,42 @@ class NoiseTest(unittest.TestCase):
             trim.Voter(Comparator(1.0), count=14)
 
 
+class ShortTrimTest(unittest.TestCase):
+    """Single decisions for the untrimmed offset and a narrow span at c and c+1."""
+
+    def test_same_code_fewer_decisions(self):
+        for offset_mv in (-12.3, -4.1, 0.4, 3.35, 7.9, 16.2):
+            full = Comparator(offset_mv, noise_mv=0.15, seed=5)
+            short = Comparator(offset_mv, noise_mv=0.15, seed=5)
+            wide = trim.trim(full, count=3, resolution=200, span=25600, near_span=5120)
+            narrow = trim.trim(short, count=3, resolution=200, span=25600, untrimmed_count=1,
+                               near_span=1600)
+            self.assertLessEqual(abs(narrow["trim_code"] - full.best()), 1, msg=str(offset_mv))
+            self.assertLessEqual(abs(narrow["residual_mv"]), STEP / 2 + 0.35, msg=str(offset_mv))
+            self.assertAlmostEqual(narrow["offset_untrimmed_mv"], offset_mv, delta=0.6, msg=str(offset_mv))
+            self.assertLess(narrow["runs"], wide["runs"], msg=str(offset_mv))
+
+    def test_wide_residual_falls_back(self):
+        # Code 63 leaves 9.85 mV, past the 1.6 mV first span
+        result = trim.trim(Comparator(30.0), untrimmed_count=1, near_span=1600)
+        self.assertEqual(result["trim_code"], 63)
+        self.assertAlmostEqual(result["residual_mv"], 9.85, delta=0.011)
+
+    def test_single_hang_is_a_tie(self):
+        # The untrimmed offset's lone decision hangs at 1.6 mV of input
+        def decide(code, vin_uv, count):
+            if code == trim.MIDDLE and count == 1 and vin_uv == -1600.0:
+                return [None]
+            return Comparator(1.6, step=STEP)(code, vin_uv, count)
+        result = trim.trim(decide, untrimmed_count=1)
+        self.assertEqual(result["offset_untrimmed_mv"], 1.6)
+        self.assertEqual(result["timeouts"], 1)
+
+    def test_voted_hang_everywhere_fails(self):
+        with self.assertRaises(trim.TrimError):
+            trim.trim(lambda code, vin_uv, count: [None] * count, untrimmed_count=1)
+
+
 class EarlyVoteTest(unittest.TestCase):
 
     def vote(self, pattern, count=3):
