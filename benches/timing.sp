@@ -23,7 +23,7 @@
 * Each near-edge level thus follows a conversion that left the array at one
 * end, and must find it back at VCM after the track phase.
 .param deck=$FIRST
-.param l0={(deck == 0 ? full : -full)*lsb/gain}
+.param l0={(deck == 0 ? 1 : -1)*full*lsb/gain}
 .param l1={(deck == 0 ? x0 : x3)*lsb/gain}
 .param l2={(deck == 0 ? x1 : x4)*lsb/gain}
 .param l3={(deck == 0 ? x2 : x5)*lsb/gain}
