@@ -25,15 +25,16 @@ xxp3   readyb opb  p1    VDDA  sg13_lv_pmos w=0.3u  l=0.13u ng=1 $ as xxp1
 xxp4   readyb OUTN p1    VDDA  sg13_lv_pmos w=0.3u  l=0.13u ng=1 $ as xxp1
 
 * ready hold
-* The falling edge of READY is held back by about 1 ns, so DEC is settled
-* well before the SAR control stores it on that edge. The slow node feeds a
-* long-channel inverter alone, which keeps the crowbar current small.
+* The falling edge of READY is held back by about 4 ns at fast_hot, so DEC
+* has settled at least 3 ns before the SAR control stores it on that edge,
+* even after a slow 0.5 LSB decision. The slow node feeds a long-channel
+* inverter alone, which keeps the crowbar current small.
 xh1n   rd1   readyb VSSA VSSA  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
 xh1p   rd1   readyb VDDA VDDA  sg13_lv_pmos w=0.3u  l=0.13u ng=1 $ twice minimum
 xh2n   rds   rd1   VSSA  VSSA  sg13_lv_nmos w=0.3u  l=0.13u ng=1 $ fast fall clears the hold at once
-xh2p   rds   rd1   VDDA  VDDA  sg13_lv_pmos w=0.15u l=2u    ng=1 $ long channel sets the 1 ns hold
-xh3n   rdn   rds   VSSA  VSSA  sg13_lv_nmos w=0.15u l=0.5u  ng=1 $ long channel limits crowbar on the slow edge
-xh3p   rdn   rds   VDDA  VDDA  sg13_lv_pmos w=0.15u l=0.5u  ng=1 $ as xh3n
+xh2p   rds   rd1   VDDA  VDDA  sg13_lv_pmos w=0.15u l=8u    ng=1 $ long channel sets the hold; 2 um left DEC only 0.84 ns of setup at fast_hot
+xh3n   rdn   rds   VSSA  VSSA  sg13_lv_nmos w=0.15u l=1u    ng=1 $ long channel limits crowbar on the slow edge and adds 1.5 ns of hold, for less energy than a longer xh2p
+xh3p   rdn   rds   VDDA  VDDA  sg13_lv_pmos w=0.15u l=1u    ng=1 $ as xh3n
 xh4n   rdd   rdn   VSSA  VSSA  sg13_lv_nmos w=0.15u l=0.13u ng=1 $ minimum
 xh4p   rdd   rdn   VDDA  VDDA  sg13_lv_pmos w=0.3u  l=0.13u ng=1 $ twice minimum
 
