@@ -57,3 +57,7 @@ corner, with DEC settled this long before READY falls:
 
 Runs: `signoff sim signoff/cassar.toml comparator --corner C` and the same
 bench on the crossings configuration.
+
+The margin at fast_hot was too small for a converter that stores DEC on
+READY's fall, and the hold was lengthened afterwards (note "Ready detector:
+DEC setup too short at fast_hot").
