@@ -37,6 +37,9 @@ figures it prints are listed below.
 | driver_fj | energy over the two moves and returns from the driver's VDDA; since the drivers lost their decode (note "Converter transient too slow for its CPU budget", second cut), from the VDDD of the three gate inverters that feed it |
 | overlap_up_fc, overlap_dn_fc | charge through the driver's VCM pin around each move |
 
+The held groups' own return to VCM after a move of another group is timed
+by the held-group bench (note "Held groups' return to VCM after a move").
+
 ## 3 Results
 
 The table below gives the return of the first cut (xswc W/L 0.3/0.5 um) and
