@@ -17,8 +17,8 @@ xinp   fp    INP   tail  VSSA  sg13_lv_nmos w=8u    l=0.5u  ng=4  $ 4 um2 for 2.
 xinn   fn    INN   tail  VSSA  sg13_lv_nmos w=8u    l=0.5u  ng=4  $ matches xinp
 
 * integrating capacitors
-xcip   fp    VSSA  cap_cmim w=4.2u l=4.2u                     $ with the bank 71 fF a node, 7.3 ns integration at tt
-xcin   fn    VSSA  cap_cmim w=4.2u l=4.2u                     $ matches xcip
+xcip   fp    VSSA  cap_cmim w=2.3u l=2.3u                     $ with the bank and 16 fF of drawn wiring 65 fF a node, 7.3 ns integration at tt
+xcin   fn    VSSA  cap_cmim w=2.3u l=2.3u                     $ matches xcip
 
 * regenerative latch
 xlnp   xa    xb    fp    VSSA  sg13_lv_nmos w=1u    l=0.13u ng=1  $ with xlpp resolves 0.78 mV in 10 ns at tt
@@ -29,7 +29,7 @@ xlpn   xb    xa    VDDA  VDDA  sg13_lv_pmos w=1u    l=0.13u ng=1  $ matches xlpp
 * reset
 xrxa   xa    CLKC  VDDA  VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1  $ resets xa within the READY pulse
 xrxb   xb    CLKC  VDDA  VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1  $ matches xrxa
-xrfp   fp    CLKC  VDDA  VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1  $ recharges 71 fF well inside the settle delay
+xrfp   fp    CLKC  VDDA  VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1  $ recharges 65 fF well inside the settle delay
 xrfn   fn    CLKC  VDDA  VDDA  sg13_lv_pmos w=0.5u  l=0.13u ng=1  $ matches xrfp
 
 * ----------------------------------------------------------------------------
@@ -94,24 +94,27 @@ xtn0n  tn0   tp0   VSSA  VSSA  sg13_lv_nmos w=0.15u l=0.13u ng=1  $ as xtp0n
 xtn0p  tn0   tp0   VDDA  VDDA  sg13_lv_pmos w=0.15u l=0.13u ng=1  $ as xtp0p
 
 * trim bank
-* Each unit is an NMOS gate on an integrating node with source and drain on
-* a static control line. A low line inverts the channel and adds 0.89 fF, a
-* high line leaves 0.20 fF of overlap and fringe. fp takes the set bits and
-* fn the clear bits plus one fixed unit, so the nodes always hold 64 units
-* between them and code 32 balances them. The bank is most of the
-* integrating capacitance, so the trim adds no energy.
-xcp5   tp5   fp    tp5   VSSA  sg13_lv_nmos w=4.80u l=0.45u ng=32 $ 0.15 x 0.45 um fingers, 4.5 on-off ratio, 0.73 mV a code at tt
-xcp4   tp4   fp    tp4   VSSA  sg13_lv_nmos w=2.40u l=0.45u ng=16 $ binary weight
-xcp3   tp3   fp    tp3   VSSA  sg13_lv_nmos w=1.20u l=0.45u ng=8  $ binary weight
-xcp2   tp2   fp    tp2   VSSA  sg13_lv_nmos w=0.60u l=0.45u ng=4  $ binary weight
-xcp1   tp1   fp    tp1   VSSA  sg13_lv_nmos w=0.30u l=0.45u ng=2  $ binary weight
-xcp0   tp0   fp    tp0   VSSA  sg13_lv_nmos w=0.15u l=0.45u ng=1  $ unit
+* Each weight is one NMOS gate on an integrating node with source and drain
+* on a static control line. A low line inverts the channel, a high line
+* leaves overlap and fringe, and the difference is 0.69 fF for the 0.15 um
+* unit at tt. fp takes the set bits and fn the clear bits plus one fixed
+* unit, so the nodes always hold 64 units between them and code 32 balances
+* them. The bank is most of the integrating capacitance, so the trim adds no
+* energy. The minimum-width unit switches as much as 0.16 um of a wide gate,
+* so weight k is about 2^k x 0.16 um less 0.01 um, from a sweep of the
+* switched charge from the supply to 0.58 of it at the three corners.
+xcp5   tp5   fp    tp5   VSSA  sg13_lv_nmos w=5.12u l=0.45u ng=1  $ 32 units, balances the carry of slow_cold against fast_hot
+xcp4   tp4   fp    tp4   VSSA  sg13_lv_nmos w=2.56u l=0.45u ng=1  $ 16 units
+xcp3   tp3   fp    tp3   VSSA  sg13_lv_nmos w=1.28u l=0.45u ng=1  $ 8 units
+xcp2   tp2   fp    tp2   VSSA  sg13_lv_nmos w=0.64u l=0.45u ng=1  $ 4 units
+xcp1   tp1   fp    tp1   VSSA  sg13_lv_nmos w=0.31u l=0.45u ng=1  $ 2 units
+xcp0   tp0   fp    tp0   VSSA  sg13_lv_nmos w=0.15u l=0.45u ng=1  $ unit, minimum width
 xcpd   VDDA  fp    VDDA  VSSA  sg13_lv_nmos w=0.15u l=0.45u ng=1  $ never on, matches the overlap of xcnd
-xcn5   tn5   fn    tn5   VSSA  sg13_lv_nmos w=4.80u l=0.45u ng=32 $ as xcp5
-xcn4   tn4   fn    tn4   VSSA  sg13_lv_nmos w=2.40u l=0.45u ng=16 $ as xcp4
-xcn3   tn3   fn    tn3   VSSA  sg13_lv_nmos w=1.20u l=0.45u ng=8  $ as xcp3
-xcn2   tn2   fn    tn2   VSSA  sg13_lv_nmos w=0.60u l=0.45u ng=4  $ as xcp2
-xcn1   tn1   fn    tn1   VSSA  sg13_lv_nmos w=0.30u l=0.45u ng=2  $ as xcp1
+xcn5   tn5   fn    tn5   VSSA  sg13_lv_nmos w=5.12u l=0.45u ng=1  $ as xcp5
+xcn4   tn4   fn    tn4   VSSA  sg13_lv_nmos w=2.56u l=0.45u ng=1  $ as xcp4
+xcn3   tn3   fn    tn3   VSSA  sg13_lv_nmos w=1.28u l=0.45u ng=1  $ as xcp3
+xcn2   tn2   fn    tn2   VSSA  sg13_lv_nmos w=0.64u l=0.45u ng=1  $ as xcp2
+xcn1   tn1   fn    tn1   VSSA  sg13_lv_nmos w=0.31u l=0.45u ng=1  $ as xcp1
 xcn0   tn0   fn    tn0   VSSA  sg13_lv_nmos w=0.15u l=0.45u ng=1  $ as xcp0
 xcnd   VSSA  fn    VSSA  VSSA  sg13_lv_nmos w=0.15u l=0.45u ng=1  $ always on, centres the trim on code 32
 .ends cassar_comparator

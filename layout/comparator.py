@@ -37,12 +37,15 @@ GATE    = 450    # gate contact centre beyond the active edge
 # NMOS row share an x in three places, so each pair is ordered here: the
 # PMOS net lies above the NMOS net (xb over fp, qb1 over qb and q).
 # Most tracks run the width of the cell, so each net of a mirrored pair has
-# mirrored neighbours, and CLKC and the integrating nodes lie between static
-# trim lines. TRIMk runs on the left only and tnk on the right only, so each
-# pair shares a track.
+# mirrored neighbours, and the integrating nodes lie between static trim
+# lines. CLKC lies between two VSSA shields, because a clock edge on a
+# neighbouring trim line reaches its node through the bank units that are on,
+# which differ from one side to the other. TRIMk runs on the left only and tnk
+# on the right only, so each pair shares a track.
 BITS    = range(5, -1, -1)
-CHANNEL = ["q1", "OUTP", "xa", "xb", "OUTN", "qb1", "tp5", "CLKC", "tp4", "q", "qb",
-           "tp3", "fp", "fn", "tp2", "DEC", "tp1", "tp0"] + [f"tn{k}" for k in BITS]
+SHIELDS = ["shield_upper", "shield_lower"]
+CHANNEL = ["q1", "OUTP", "xa", "xb", "OUTN", "qb1", "tp5", "shield_upper", "CLKC", "shield_lower", "tp4",
+           "q", "qb", "tp3", "fp", "fn", "tp2", "DEC", "tp1", "tp0"] + [f"tn{k}" for k in BITS]
 SHARED  = {f"TRIM{k}": f"tn{k}" for k in BITS}
 
 SWAP = {"xa": "xb", "fp": "fn", "OUTP": "OUTN", "qb": "q", "qb1": "q1", "INP": "INN"}
@@ -72,6 +75,11 @@ COLUMNS += [((f"xtp{k}p", 0.15, "VDDA", f"tp{k}", f"TRIM{k}", "strip"),
 LEFT_ONLY    = {"xdecp", "xdecn"}
 COLUMN_START = 2400
 COLUMN_PITCH = 1710
+SHIELD_END   = 500      # shield tie inside the end of the rails
+# The clock risers of the PMOS row pass longer beside xb than beside xa, whose
+# track lies one pitch higher. The tail switch's gate riser is placed where
+# it couples more to xa by the same amount, so CLKC loads xa and xb alike.
+U_TAIL_GATE  = -470
 
 # A 0.15 um PCell device has a dogbone active 0.87 um wide instead of 0.81 um.
 # Devices of a column are aligned at their inner edge, where every inner strip
@@ -90,25 +98,23 @@ CHANNEL_GAP = 2300     # gate bar and two input tracks between a row and its dum
 U_VSS       = 6820     # ground spine beside the quad
 U_INPUT     = 7800     # input gate riser
 U_NODE      = 10000    # fp riser, clear of the NMOS row under xrxa and xrfp
-CAP         = 4200
+CAP         = 2300     # MIM side, with the drawn wiring making up the node
 U_CAP       = 11550    # inner MIM edge
-U_CAP_TIE   = 14000    # bottom plate stack onto the bottom rail
 
 # ============================================================================
 #  Trim bank (left half, fp; the right half mirrors it on fn)
 # ============================================================================
 
-# Two rows of NMOS gates below the bottom rail, each unit one PCell with its
-# fingers, given as name, fingers and control line. The dummy's line is VDDA
-# on fp and VSSA on fn.
+# One row of NMOS gates below the bottom rail, each weight a single gate
+# given as name, width (um) and control line, as in the schematic. The
+# dummy's line is VDDA on fp and VSSA on fn.
 BANK = [
-    [("xcp5", 32, "tp5"), ("xcp0", 1, "tp0")],
-    [("xcpd", 1, "dummy"), ("xcp1", 2, "tp1"), ("xcp2", 4, "tp2"), ("xcp3", 8, "tp3"), ("xcp4", 16, "tp4")],
+    ("xcp5", 5.12, "tp5"), ("xcp4", 2.56, "tp4"), ("xcp3", 1.28, "tp3"), ("xcp2", 0.64, "tp2"),
+    ("xcp1", 0.31, "tp1"), ("xcp0", 0.15, "tp0"), ("xcpd", 0.15, "dummy"),
 ]
 DUMMY      = {"left": "VDDA", "right": "VSSA"}
-U_BANK     = 1200     # inner active edge of each bank row
+U_BANK     = 1200     # inner active edge of the bank row
 BANK_GAP   = 400      # active space between units
-U_GATES    = 500      # metal1 joining the gate lines of both rows
 U_DROP     = 16800    # first Metal3 drop from a control line to the bank
 BANK_TOP   = 600      # upper gate line centre below the bottom rail
 
@@ -289,7 +295,7 @@ def build(path):
     # Logic rows and channel
     # ------------------------------------------------------------------------
 
-    u_last = COLUMN_START + (len(COLUMNS) - 1) * COLUMN_PITCH + 1300
+    u_last = COLUMN_START + (len(COLUMNS) - 1) * COLUMN_PITCH + 1300 + 2 * SHIELD_END
     for half in halves:
         for index, pair in enumerate(COLUMNS):
             u_inner = COLUMN_START + index * COLUMN_PITCH
@@ -333,12 +339,19 @@ def build(path):
     middle, y_gate = y_nmos + active.center().y, y_nmos + active.top + GATE
     drawing.vertical(source - drain, middle, y_nmos_rail + RAIL)
     drawing.box("poly", poly.left - drain, y_nmos + active.top, poly.right - drain, y_gate + 150)
-    drawing.poly_contact(poly.center().x - drain, y_gate)
-    drawing.vertical(poly.center().x - drain, y_gate, drawing.tracks["CLKC"][0])
-    drawing.connect("CLKC", poly.center().x - drain)
+    drawing.poly_contact(poly.right - drain - 150, y_gate)
+    drawing.box("metal1", poly.right - drain - 150, y_gate - 150, U_TAIL_GATE, y_gate + 150)
+    drawing.vertical(U_TAIL_GATE, y_gate, drawing.tracks["CLKC"][0])
+    drawing.connect("CLKC", U_TAIL_GATE)
     drawing.vertical(0, drawing.tracks[("row2", "tail")][0], middle, RISER)
     drawing.connect(("row1", "tail"), 0)
     drawing.connect(("row2", "tail"), 0)
+
+    # clock shields, tied to the NMOS rail beyond the last column
+    for key in SHIELDS:
+        for half in halves:
+            drawing.vertical(half.x(u_last - SHIELD_END), y_nmos_rail + RAIL // 2, drawing.tracks[key][0])
+            drawing.connect(key, half.x(u_last - SHIELD_END))
 
     # supplies and wells
     drawing.rail(y_nmos_rail, -u_last, u_last, [-U_NODE, 0, U_NODE], ptap)
@@ -359,6 +372,7 @@ def build(path):
     half_pair = drawing.variant("nmos", w="4u", l="0.5u", ng=2)
     size = drawing.shapes(half_pair, "activ")[0].width()
     columns = [QUAD_INNER, QUAD_INNER + size + QUAD_GAP]
+    poly_shapes = sorted(drawing.shapes(half_pair, "poly"), key=lambda box: -box.left)
 
     def quad_device(half, u_inner, y, sense):
         """One half device, its two gates joined by a bar beyond the edge that sense faces."""
@@ -385,11 +399,17 @@ def build(path):
             strips, edge, y_gate = quad_device(half, columns[1], y, sense)
             half.box("metal1", columns[1], edge - sense * 200, U_VSS, y_gate + sense * 250)
 
-        # dummy rows above and below, tied to the rails
-        for y, sense, reach in ((dummy_high, 1, y_nmos_rail), (dummy_low, -1, y_bottom_rail + RAIL)):
+        # Poly of the rows above and below
+        # The rows keep the gate pattern of the quad's neighbours but carry no
+        # active, so they extract to no device.
+        for y, sense in ((dummy_high, 1), (dummy_low, -1)):
             for u_inner in columns:
-                strips, edge, y_gate = quad_device(half, u_inner, y, sense)
-                half.box("metal1", u_inner, edge - sense * 200, u_inner + size, reach)
+                gates = [(u_inner + size - box.right, u_inner + size - box.left) for box in poly_shapes]
+                y_gate = y + (ROW if sense > 0 else 0) + sense * GATE
+                for (g_in, g_out), box in zip(gates, poly_shapes):
+                    half.box("poly", g_in, y + box.bottom, g_out, y + box.top)
+                    half.box("poly", g_in, y + (ROW if sense > 0 else 0), g_out, y_gate)
+                half.box("poly", gates[0][0], y_gate - 150, gates[-1][1], y_gate + 150)
 
         # ground spine, gate riser and node riser
         half.box("metal1", U_VSS - 200, y_bottom_rail, U_VSS + 200, y_nmos_rail + RAIL)
@@ -405,7 +425,7 @@ def build(path):
             drawing.connect(key, half.x(U_NODE))
 
         # capacitor: top plate to the node riser, bottom plate to the bottom rail
-        cap = drawing.variant("cmim", w="4.2u", l="4.2u")
+        cap = drawing.variant("cmim", w=f"{CAP / 1000:g}u", l=f"{CAP / 1000:g}u")
         y_cap = (row1 + row2 + ROW) // 2 - CAP // 2
         half.place(cap, U_CAP + CAP, y_cap)
         stack_top = drawing.variant("via_stack", b_layer="Metal1", t_layer="TopMetal1")
@@ -414,58 +434,53 @@ def build(path):
         # The PCell insets its TopMetal1 from the MIM edge below 5 um, so the
         # strap covers the whole MIM, 20 nm past its edge as a 5 um one does.
         half.box("top1", U_NODE - 820, y_cap - 20, U_CAP + CAP + 20, y_cap + CAP + 20)
-        drawing.place(stack_bottom, db.Trans(half.x(U_CAP_TIE), y_bottom_rail + RAIL // 2))
-        half.box("metal5", U_CAP_TIE - 350, y_bottom_rail + RAIL // 2, U_CAP_TIE + 350, y_cap)
+        u_tie = U_CAP + CAP // 2
+        drawing.place(stack_bottom, db.Trans(half.x(u_tie), y_bottom_rail + RAIL // 2))
+        half.box("metal5", u_tie - 350, y_bottom_rail + RAIL // 2, u_tie + 350, y_cap)
 
     # ------------------------------------------------------------------------
     # Trim bank
     # ------------------------------------------------------------------------
 
-    # Each row hangs below a Metal1 gate line and runs every strip down to the
-    # track of its unit. The fp riser meets the upper gate line through a gap
-    # in the bottom rail, and a spine by the axis joins the lower one. Each
-    # unit's line comes down on Metal3, from the channel or from a rail.
-    plan, y_gate = [], y_bottom_rail - BANK_TOP
-    for row in BANK:
-        y_top = y_gate - GATE
-        y_track = y_top - 1100
-        plan.append((row, y_gate, y_top, y_track))
-        y_gate = y_track - (len(row) - 1) * PITCH - 900
+    # The row hangs below a Metal1 gate line and runs both strips of a unit
+    # down to the unit's own track. The fp riser meets the gate line through a
+    # gap in the bottom rail. Each unit's line comes down on Metal3, from the
+    # channel or from a rail.
+    y_gate = y_bottom_rail - BANK_TOP
+    y_top = y_gate - GATE
+    y_track = y_top - int(max(width for _, width, _ in BANK) * 1000) - 900
     rails = {"VDDA": y_vdd_rail + RAIL // 2, "VSSA": y_bottom_rail + RAIL // 2}
 
     u_bank = 0
     for half in halves:
-        u_drop = U_DROP
-        for index, (row, y_gate, y_top, y_track) in enumerate(plan):
-            u = U_BANK
-            for offset, (name, fingers, line) in enumerate(row):
-                net = DUMMY[half.side] if line == "dummy" else half.net(line)
-                key = (index, net)
-                drawing.track(key, y_track - offset * PITCH)
-                cell = drawing.variant("nmos", w=f"{150 * fingers / 1000:g}u", l="0.45u", ng=fingers)
-                active = drawing.shapes(cell, "activ")[0]
-                strips, gates, (bottom, top) = half.device(cell, u + active.width(), y_top - active.top)
-                for g_in, g_out in gates:
-                    half.box("poly", g_in, top, g_out, y_gate + 150)
-                    drawing.poly_contact(half.x((g_in + g_out) // 2), y_gate)
-                for strip in strips:
-                    drawing.vertical(half.x(strip), (bottom + top) // 2, drawing.tracks[key][0])
-                    drawing.connect(key, half.x(strip))
+        u_drop, u = U_DROP, U_BANK
+        for offset, (name, width, line) in enumerate(BANK):
+            net = DUMMY[half.side] if line == "dummy" else half.net(line)
+            key = ("bank", net)
+            drawing.track(key, y_track - offset * PITCH)
+            cell = drawing.variant("nmos", w=f"{width:g}u", l="0.45u", ng=1)
+            active = drawing.shapes(cell, "activ")[0]
+            strips, gates, (bottom, top) = half.device(cell, u + active.width(), y_top - active.top)
+            for g_in, g_out in gates:
+                half.box("poly", g_in, top, g_out, y_gate + 150)
+                drawing.poly_contact(half.x((g_in + g_out) // 2), y_gate)
+            for strip in strips:
+                drawing.vertical(half.x(strip), (bottom + top) // 2, drawing.tracks[key][0])
+                drawing.connect(key, half.x(strip))
 
-                x = half.x(u_drop)
-                drawing.connect(key, x, via=False)
-                if line == "dummy":
-                    drawing.drop(x, rails[net], drawing.tracks[key][0], rail=True)
-                else:
-                    drawing.connect(half.net(line), x, via=False)
-                    drawing.drop(x, drawing.tracks[half.net(line)][0], drawing.tracks[key][0])
-                u_drop += PITCH
-                u += active.width() + BANK_GAP
-            half.box("metal1", U_GATES - RISER // 2, y_gate - 150, u - BANK_GAP, y_gate + 150)
-            u_bank = max(u_bank, u)
-        half.box("metal1", U_GATES - RISER // 2, plan[-1][1], U_GATES + RISER // 2, plan[0][1])
+            x = half.x(u_drop)
+            drawing.connect(key, x, via=False)
+            if line == "dummy":
+                drawing.drop(x, rails[net], drawing.tracks[key][0], rail=True)
+            else:
+                drawing.connect(half.net(line), x, via=False)
+                drawing.drop(x, drawing.tracks[half.net(line)][0], drawing.tracks[key][0])
+            u_drop += PITCH
+            u += active.width() + BANK_GAP
+        half.box("metal1", U_BANK, y_gate - 150, max(u - BANK_GAP, U_NODE + RISER // 2), y_gate + 150)
+        u_bank = max(u_bank, u)
 
-    u_rail = max(U_CAP + CAP, u_bank) + 700
+    u_rail = max(U_CAP + CAP, u_bank, U_DROP + (len(BANK) - 1) * PITCH) + 700
     drawing.rail(y_bottom_rail, -u_rail, u_rail, [-U_NODE, U_NODE], ptap)
     drawing.draw_tracks()
 
