@@ -3,7 +3,7 @@ comparator and ready detector in closed loop
 * comparator.sp  decision time, settle delay and energy of the loop
 * ----------------------------------------------------------------------------
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
-.option num_threads=1 method=gear reltol=1e-4 rshunt=1e12
+.option num_threads=1 method=gear reltol=1e-4 rshunt=1e12 noopiter
 .param vdd=1.2 vdiff=0.78125m qstart=0
 
 * supplies
@@ -39,7 +39,10 @@ cldr   readyl 0    2f
 cldd   decl  0     2f
 
 * defined start
-* The decision latch starts opposite to the expected answer.
+* The decision latch starts opposite to the expected answer. noopiter sends
+* the operating point straight to gmin stepping, because the direct
+* iteration failed at slow_cold with qstart=1 and the fallback dropped the
+* initial condition.
 .ic v(xdut.q)={qstart}
 
 .control
