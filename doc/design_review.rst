@@ -317,3 +317,81 @@ the cases below.
      - medium
      - They are written as section 3 above.
      - this table.
+
+5 Findings on the third landing
+===============================
+
+The third landing was run from a clean clone pinned to two cores, one sine
+deck was profiled with the extracted comparator and with its schematic, the
+convert bench was run at fast_hot with its levels unscaled, and a deck of
+eight back-to-back conversions was run at slow_cold and fast_hot. The
+extracted netlist, the circuits, the benches, the notes and the pending list
+were read. The table below gives each fault shown there and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R18
+     - The extracted comparator has 207 MOS against 63 in its schematic
+       (126 single-finger trim units, 24 dummies), so one conversion at tt
+       cost 53.8 CPU-s against 33.4 with the schematic.
+     - high
+     - Each trim weight is one wide gate (5.12 to 0.15 um), the dummy rows
+       of the quad are poly only, and 8 side dummies stay as devices.
+     - extracted netlist of 77 MOS (note "Comparator trim bank redrawn for
+       simulation time and trim range"); the sine bench of 4 decks of 8 at
+       tt took 1,032 CPU-s, 32.2 CPU-s a conversion, against 1,397 CPU-s
+       with the landed cell (hand runs of `signoff sim` under
+       /usr/bin/time, four decks at a time on 8 cores); the CI runs of the
+       README, section 4.
+   * - R19
+     - The convert bench applied its levels as code centres divided by an
+       assumed gain of 1.06, so its outer levels were ±0.677 V, 84.7 % of
+       full scale, and the fit could not see the gain or clipping.
+     - high
+     - Eight levels evenly spaced from −0.72 V to +0.72 V differential,
+       applied as input voltages in one deck that alternates between the
+       ends of the range. The bench prints the codes of the outer levels.
+     - dc_linearity at three corners and two seeds in `signoff run`. The
+       first run with the new levels, at fast_hot on the landed cell,
+       read codes 19 and 1004 and 0.465 LSB on both seeds (gain 1.069).
+   * - R20
+     - DEC settled only 0.84 ns before READY fell at fast_hot on the
+       extracted comparator, and no judged check watched it.
+     - medium
+     - The ready detector holds READY's fall about 4 ns at fast_hot
+       (xh2p 0.15/8 um, xh3 0.15/1 um), which adds 2 to 9 ns to a decision
+       cycle.
+     - row dec_setup of signoff/cassar.toml (dechold bench, fast_hot, 5
+       mismatch samples, at least 2 ns): 4.06 to 4.34 ns on the redrawn
+       cell (note "Ready detector: DEC setup too short at fast_hot").
+   * - R21
+     - The drawn wiring added 29 fF to fp and fn and cut the trim range to
+       14.2 mV at slow_cold. CLKC ran beside two fp-side control lines
+       only. The 64-code scan predated the drawn bank.
+     - medium
+     - The integrating MIMs shrank to 2.3 x 2.3 um, so with 15.8 fF of
+       wiring the node is 65 fF. CLKC runs between two VSSA shields, and
+       couples 0.25 and 0.07 fF to the fp-side and fn-side lines.
+     - trimchar scan of all 64 codes on the extracted cell, monotonic at
+       the three corners: 21.05 and 20.15 mV from code 32 down and up at
+       slow_cold, 26.7 and 25.9 mV at tt, 32.5 and 31.8 mV at fast_hot.
+       The smaller node raised the .noise estimate to 218 uV rms at
+       fast_hot against the budget of 200 uV (pending).
+   * - R22
+     - The driver bench tied every held group to the VCM rail, so the
+       return of the held groups after a move was never timed.
+     - medium
+     - A design bench (held) with every group of one array on its own
+       driver times the top plate to 1/4 LSB of each move.
+     - held bench at slow_cold, schematic, 5 seeds: the C8 move settles in
+       59.8 to 75.8 ns, C7 in 21.3 to 24.7 ns and C6 in 3.7 to 6.6 ns,
+       against about 225 ns of settle delay, so at least 149 ns of margin
+       (note "Held groups' return to VCM after a move"); the timing
+       bench's six near-edge codes.

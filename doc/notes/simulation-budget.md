@@ -26,6 +26,24 @@ with mismatch seed 1.
 | sine deck 5 (start-up and one conversion to 13 us), old drivers, alone | 4,651 / 1,970 | 26,630 | 114 s | 4.3 ms |
 | the same deck to 10.9 us, drivers without decode and 10 fF on db, alone | 4,374 / 1,973 | 24,025 | 86 s | 3.6 ms |
 
+The redrawn comparator (note "Comparator trim bank redrawn for simulation
+time and trim range") extracts to 77 MOS instead of 207, so the converter
+holds 291 MOS instead of 421. The runs below were timed whole with
+/usr/bin/time around `signoff sim`, on the machine of 8 cores with at most
+one other bench beside them, and count every process of the run.
+
+| Run | Comparator | Conversions or decisions | CPU | CPU a conversion |
+|---|---|---|---|---|
+| sine bench at tt, 4 decks of 8 conversions, four at a time | landed, 207 MOS | 32 conversions | 1,397 s | 43.7 s |
+| the same | redrawn, 77 MOS | 32 conversions | 1,032 s | 32.2 s |
+| timing bench at slow_cold, 2 decks of 4 conversions | landed | 8 conversions | 335 s | 42 s |
+| convert bench at slow_cold, two seeds side by side | redrawn | 2 x (33 or 34 trim decisions and 8 conversions) | 917 s | |
+
+The convert runs at slow_cold spent about 3 minutes of wall time on the
+trim and 4.5 minutes on the eight levels each, so a decision of the
+converter's trim costs about 5 CPU-s and a level conversion about 34 CPU-s
+there.
+
 The two conversions took almost the same timepoints and iterations, so
 most of the difference in CPU is the load of the machine. CPU figures
 taken on a loaded machine can be twice a quiet one's, and the machine's
