@@ -29,76 +29,90 @@ d_cosim. Full scale is 1.6 Vpp differential, so 1 LSB is 1.5625 mV.
 
 ## 1 Results
 
-The table below gives each row of the specification with the figure of the
-latest run and the run that made it. The comparator is drawn, and every
-converter figure below comes from the schematic of the other blocks with
-the extracted comparator. Rows that are not met, or not built, stand in
-signoff/pending, which CI prints.
+The table below gives each row of the specification, and the project's own
+row dec_setup, with the figure of the latest run and the run that made it.
+The comparator is drawn, and every converter figure below comes from the
+schematic of the other blocks with the extracted comparator. Rows that are
+not met, or not built, stand in signoff/pending, which CI prints.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| sine_tt | at least 56 dB | SNDR 62.6 dB, SFDR 66.9 dB, no deck retried | schematic with the extracted comparator, CI run of section 4 (32 single-conversion decks) |
-| decision_margin | at least 1 us | 4.44 us at slow_cold, no deck retried; two of the six near-edge codes read 1 below their ideal code (511 for 512, 509 for 510), as a converter offset between -0.05 and -0.5 LSB at trim code 32 gives | schematic with the extracted comparator, CI run of section 4 |
-| sampler_sfdr | at least 62 dB | 71.8 dB at slow_cold (SNDR 68.8 dB, Ron at most 5.45 kOhm) with the halved switches; 33.8 dB with the planted sampler fault | schematic, CI run of section 4 (the fault through `make check-sampler`) |
-| trimmed_offset | within 0.8 mV | -0.20 to +0.36 mV over 10 seeds at tt (untrimmed -7.45 to +3.35 mV, codes 18 to 38, noise estimate 165 to 169 uV rms), 54 to 60 decisions a seed, no decision timed out, no retry. Step between the found code and the next 0.32 to 0.72 mV, read with the bisection's 100 uV resolution; range from code 32 to either end estimated at 12 to 20 mV from the mean step between code 32 and the found code | extracted comparator with its ready detector load, CI run of section 4 |
-| trimmed_offset_extracted | within 0.8 mV | -0.20 to +0.36 mV over 10 seeds at tt (untrimmed -7.45 to +3.35 mV, codes 18 to 38), kit inverters in place of the ready detector; kit DRC clean, LVS matching 65 devices and 14 ports, planted layout fault caught by LVS; SIGNOFF PASS | extracted comparator alone, CI run of section 4 (`signoff run signoff/comparator.toml`) |
-| logic_reset | 0 | 0 unknown outputs | RTL in Icarus, `signoff sim signoff/cassar.toml logic` |
-| dc_linearity | at most 3 LSB | 0.58 and 0.46 LSB at tt, 0.39 and 0.49 LSB at slow_cold, 0.46 and 0.41 LSB at fast_hot (seeds 1 and 2); best-fit gain 1.061, 1.054 to 1.055 and 1.070 codes per input LSB, offset 0.00 to 0.24 LSB. Trim in the converter's own session, 47 to 51 decisions: untrimmed 4.1 and -2.7 mV, codes 39 and 27 (tt); 3.9 and -2.7 mV, codes 41 and 26 (slow_cold); 4.3 and -2.3 mV, codes 38 and 28 (fast_hot); residuals within 0.40 mV; step at the found code 0.32 to 0.80 mV, range from code 32 to either end estimated at 18.6 to 18.8, 14.2 to 14.8 and 21.5 to 21.6 mV. One level deck at slow_cold (seed 2, its first level) stopped on a too-small timestep, ngspice naming node vcm, in the settle delay before D1, and passed on its retry. The same six runs with the 8 levels in one deck, alternating between the ends of the range, gave the same codes, with the same one stop and retry | extracted comparator, `signoff sim` of the convert bench at each corner by hand through a copy of the configuration with its time-out raised, on the commit of section 4 (about 30 minutes of two cores a corner); in CI the bench is cut at 2 minutes (pending) |
-| power | at most 8 uW | 0.49 uW VDDA, 0.07 uW interface cells (input buffers and the switch-gate inverters), 0.05 uW references; the routed SAR control is not built, so no total | schematic with the extracted comparator, CI run of section 4 |
+| dc_linearity | at most 3 LSB | 0.49 and 0.55 LSB at tt, 0.47 and 0.42 LSB at slow_cold, 0.47 and 0.42 LSB at fast_hot (seeds 1 and 2), at eight levels from -0.72 V to +0.72 V; codes of the outer levels 23 and 1000 to 1001 (tt), 26 and 997 (slow_cold), 19 and 1004 (fast_hot); best-fit gain 1.061, 1.054 and 1.069 to 1.070 codes per input LSB, offset -0.12 to +0.12 LSB; no deck retried. Trim in the converter's own session, 33 to 35 decisions: codes 30 and 33 at every corner, residuals -0.1 to +0.3 mV, untrimmed -1.7 to +0.9 mV | schematic with the extracted comparator, CI run of section 4 |
+| sine_tt | at least 56 dB | SNDR 62.6 dB, SFDR 66.9 dB, 4 decks of 8 consecutive conversions, no deck retried | schematic with the extracted comparator, CI run of section 4 |
+| decision_margin | at least 1 us | 4.40 us at slow_cold, in 2 decks of full scale followed by three near-edge levels. The near-edge codes read 511, 511, 512, 509, 514 and 511 against the ideal 512, 511, 513, 510, 514 and 511, one below where a converter offset between -0.05 and -0.5 LSB at trim code 32 puts them. The first deck stopped once on a too-small timestep, 0.81 us into the conversion of the +0.05 LSB level, and passed on its retry (sim_retries 1) | schematic with the extracted comparator, CI run of section 4 |
+| sampler_sfdr | at least 62 dB | 71.2 dB at slow_cold (SNDR 67.6 dB, Ron at most 5.45 kOhm); 33.8 dB with the planted sampler fault. The operating point now converges directly, with the clock high and a nodeset on the comparator's decision latch; with the transient fallback it read 71.8 dB | schematic, CI run of section 4 (the fault through `make check-sampler`) |
+| trimmed_offset | within 0.8 mV | -0.36 to +0.68 mV over 10 seeds at tt (untrimmed -4.35 to +2.25 mV, codes 27 to 35, noise estimate 185 to 193 uV rms), 41 to 59 decisions a seed, no decision timed out, no retry. The trim session loads the raw outputs with kit inverters, as the trim of signoff/comparator.toml does, and only the noise deck of this row carries the ready detector, so the two rows gave the same codes and residuals | extracted comparator, CI run of section 4 |
+| trimmed_offset_extracted | within 0.8 mV | -0.36 to +0.68 mV over 10 seeds at tt, as above; kit DRC clean, LVS matched, planted layout fault caught by LVS; SIGNOFF PASS | extracted comparator alone, CI run of section 4 (`signoff run signoff/comparator.toml`) |
+| dec_setup (own row) | at least 2 ns | DEC settled 4.06 to 4.34 ns before READY falls at fast_hot, 5 seeds, at +-0.5 LSB about each seed's trip point | extracted comparator with the ready detector, CI run of section 4 |
+| logic_reset | 0 | 0 unknown outputs | RTL in Icarus, CI run of section 4 |
+| power | at most 8 uW | 0.47 uW VDDA, 0.07 uW interface cells (input buffers and the switch-gate inverters), 0.05 uW references; the routed SAR control is not built, so no total | schematic with the extracted comparator, CI run of section 4 |
 | model_agreement, model_sndr, model_sfdr | | the model is not built | pending |
 | logic_bench, flow rows | | not built | pending |
 
+The convert bench applies its eight levels as input voltages evenly spaced
+over +-0.72 V differential, +-90 % of full scale, which no gain scales, in
+one deck whose order alternates between the ends of the range. The line fit
+therefore sees the converter's own gain, and the outer codes show the room
+left to the ends of the range: 19 codes at fast_hot, where the code gain is
+largest. The converter's trim measures the untrimmed offset with one
+decision a bisection step, since that figure is only reported, so it carries
+the comparator's noise (about 0.2 mV rms). The search and the offsets of
+codes c and c+1, which choose the code, keep their votes of three, and the
+bisections at c and c+1 start over +-1.6 mV.
+
 The comparator trims its offset with a static bank of MOS gate capacitors
-on its integrating nodes, one device of 2^k fingers a bit and side, set by
-the static trim pins. The comparator alone reads, from its own benches on
-the schematic at tt, slow_cold and fast_hot: decision time at 0.5 LSB of
-10.4, 15.4 and 9.0 ns, settle delay of 103, 199 and 56 ns, 154, 143 and
-210 fJ a decision at code 32, and an input noise of 186, 164 and 222 uV rms
-(a .noise estimate, since ngspice has no periodic noise analysis). Its trim
-step is 0.74, 0.61 and 0.88 mV a code near code 32, with a range of -27.0
-to +26.1, -20.8 to +20.1 and -33.8 to +32.6 mV (comparator, cmpnoise and
-trimchar benches, run through a copy of the configuration before the bank
-replaced the kick-line bank, as doc/notes/comparator-trim-bank.md records;
-the settle delay is the ready detector's, from the first cut). With
-the present ready detector, whose trip stage carries 10 fF on db and dd,
-the comparator bench reads a settle delay of 120, 226 and 71 ns and a
-decision cycle of 138, 251 and 85 ns at tt, slow_cold and fast_hot
-(`signoff sim` of the comparator bench by hand on the commit of section 4,
-its window lengthened to 1.2 us at tt and 1 us at the others).
+on its integrating nodes, one gate a bit and side whose width sets its
+weight (5.12 um down to 0.15 um, 0.45 um long), set by the static trim pins.
+A scan of all 64 codes on the extracted cell without mismatch (trimchar
+bench) found the trim monotonic at the three corners, with a range from
+code 32 of 26.7 mV down and 25.9 mV up at tt, 21.1 and 20.2 mV at slow_cold
+and 32.5 and 31.8 mV at fast_hot, and steps of 0.72 to 0.90, 0.62 to 0.87
+and 0.68 to 1.10 mV (note "Comparator trim bank redrawn for simulation time
+and trim range"). Its .noise estimate is 186, 166 and 218 uV rms at tt,
+slow_cold and fast_hot, so it misses the budget of 200 uV at fast_hot
+(pending). With the ready detector, the comparator bench reads a decision
+time at 0.5 LSB of 11.7, 16.5 and 9.9 ns, a settle delay of 123, 229 and
+73 ns, a decision cycle of 140, 255 and 87 ns, 190, 164 and 253 fJ a
+decision at code 32, and DEC settled 5.3, 8.0 and 4.2 ns before READY falls
+(all from the extracted cell, `signoff sim` of the cmpnoise, trimchar and
+comparator benches by hand on the commit of section 4).
 
 The comparator layout (layout/comparator.py, plotted in
 doc/comparator_layout.png) is drawn from the kit's KLayout device PCells.
-The input pair is a common-centroid quad with dummies, and the integrating
-capacitors, latch, control-line inverters and the two trim banks are
-mirrored about the pair's axis. Each trim weight is one PCell of 2^k
-fingers, in two rows below the core. The cell measures 66.0 x 46.2 um
-(3048 um2), passes the kit's DRC with no violation and matches its
-schematic in LVS (65 devices, 14 ports). The project's own rule script
-counts no LU.b and no wide-metal spacing violation on it.
+The input pair is a common-centroid quad with active dummies at its sides
+and poly-only dummy rows above and below. The integrating capacitors, latch,
+control-line inverters and the two trim banks are mirrored about the pair's
+axis, and CLKC runs between two VSSA shield tracks. The cell measures 2677
+um2, passes the kit's DRC with no violation, matches its schematic in LVS
+and extracts to 77 MOS (207 before the bank was redrawn). The project's own
+rule script counts no LU.b and no wide-metal spacing violation on it.
+
+The ready detector holds READY's falling edge about 4 ns at fast_hot, so
+DEC has settled well before the SAR control stores it on that edge. The
+held groups of the array return to VCM after a move within 76 ns at
+slow_cold (the C8 move, held bench, schematic, 5 seeds), inside the 229 ns
+settle delay (note "Held groups' return to VCM after a move").
 
 The block benches were also run at four crossings outside the lock's
 corners (slow MOS with fast passives, fast MOS with slow passives, and fast
 and hot at 1.08 V, besides slow and cold). Their generated record,
-doc/crossings.md, lists every figure and each miss; in its last run, on
-the present circuit, every figure met its limit or budget (note "Misses at
-the corner crossings").
+doc/crossings.md, lists every figure and each miss (note "Misses at the
+corner crossings").
 
 The converter decks run Gear integration with reltol 1e-4 and a shunt of
 1 TOhm from every node to ground, which leaks under 1 pA. Without the shunt
 the floating top plates and the ready detector's dynamic nodes stopped
-decks on a too-small timestep. With it the stops were rarer but not gone:
-they fell where the ready detector's trip stage trips, inside one long
-step of its slow ramp. That stage has since lost its feedback device and
-carries 10 fF on each of its two nodes, and the sine (32 decks), timing (6
-decks) and power decks then ran with no stop (design note
-"Too-small-timestep stops of the converter decks"). One convert level deck
-at slow_cold still stops, where the time step has grown to 74 ns over the
-settle delay's ramp, and passes on its retry. A stopped deck or trim
-session is run again with a tighter tolerance (reltol 5e-5, then 3e-5),
-never a looser one, and every bench prints the number of such retries
-(sim_retries). Each converter deck still converts one sample; the decks of
-consecutive conversions that stopped before the fix have not been run
-again. The notes in doc/notes/ give the failures met and their fixes.
+decks on a too-small timestep, and the ready detector's trip stage carries
+10 fF on each of its two nodes for the same reason (design note
+"Too-small-timestep stops of the converter decks"). Every converter deck
+converts several samples in a row: the sine record in 4 decks of 8, the
+timing bench full scale before three near-edge levels, and the convert
+levels in one deck of 8. A stopped deck or trim session is run again with a
+tighter tolerance (reltol 5e-5, then 3e-5), never a looser one, and every
+bench prints the number of such retries (sim_retries). In the CI run of
+section 4 one deck stopped, the first timing deck, while the comparator
+resolved a 0.05 LSB residue, and it passed on its retry. The notes in
+doc/notes/ give the failures met and their fixes.
 
 The production trim (scripts/trim.py) drives one interactive ngspice
 session a run, so the circuit and its mismatch draw load once. It alters

@@ -147,9 +147,14 @@ dec_setup_neg_ns fails. The positive-input figures of that run are in the
 table. The same operating point also fails in that deck with the new
 schematic and with the schematic of the landed cell, and it converges by
 gmin stepping when the deck skips ngspice's first direct Newton attempt
-(option noopiter). A copy of the run with that option alone gave a decision
-time of 16.43 ns, DEC right for both inputs and DEC settled 2.49 and 2.11
-ns before READY falls. The bench itself is unchanged.
+(option noopiter). The bench now sets that option. Run so on this cell
+with the ready detector's longer READY hold (note "Ready detector: DEC
+setup too short at fast_hot"), `signoff sim signoff/cassar.toml comparator`
+gave DEC right for both inputs at the three corners, a decision time of
+11.65, 16.47 and 9.89 ns, a settle delay of 122.8, 229.4 and 72.6 ns, a
+decision cycle of 140.3, 254.5 and 87.3 ns and DEC settled 5.35, 8.00 and
+4.24 ns (the worse input) before READY falls, at tt, slow_cold and
+fast_hot.
 
 The production trim of the sign-off run on the new cell (10 mismatch seeds
 at tt, kit inverters in place of the ready detector) leaves residuals of

@@ -53,3 +53,31 @@ where the tool runs two benches at a time, took 95.5 minutes with the six
 convert runs cut at 10 minutes, and its sine bench ran past its own
 time-out. The convert bench is now cut at 6 minutes in CI, and the row
 dc_linearity stays pending until a conversion costs less.
+
+## 5 In CI
+
+Three changes brought the bench into CI. The comparator's trim bank was
+redrawn as one wide gate a weight, so the extracted cell holds 77 MOS
+instead of 207 and every timepoint of the converter is about a quarter
+cheaper (note "Comparator trim bank redrawn for simulation time and trim
+range"). The converter's trim measures the untrimmed offset, which it only
+reports, with one decision a bisection step, and starts the bisections of
+codes c and c+1 over +-1.6 mV instead of +-5.12 mV, falling back to the
+full span only when the offset lies beyond it. The search and the offsets
+at c and c+1 keep their votes of three. A trim then takes 33 to 35
+decisions instead of 47 to 51. The eight levels run in one deck in an
+order that alternates between the ends of the range, so the converter
+starts up once.
+
+The first run with these changes, at slow_cold with both seeds side by side
+(`signoff sim signoff/cassar.toml convert --corner slow_cold` under
+/usr/bin/time), took 917 CPU-s and 7.7 minutes of wall time: about 3
+minutes for the trim of a seed and 4.5 minutes for its eight levels. The
+bench now has 15 minutes (30 with the configuration's patience).
+
+With 3 to 4 mV of untrimmed offset the single decisions read the untrimmed
+offset up to about 0.8 mV away from a voted reading (-1.5 mV at fast_hot
+seed 2 of the landed cell, where a voted trim of an earlier run had read
+-2.3 mV), and the range that the trim estimates from it moves by the same
+share. The trim range itself comes from the 64-code scan of the trimchar
+bench.

@@ -125,3 +125,17 @@ xtrtol sets it back. On one conversion at tt with mismatch seed 1:
 At 7 the settle delays of one conversion spread from 84 to 108 ns where
 trtol 1 gives 109 to 115 ns, and the deck stopped again even with the shunt.
 The decks therefore keep the XSPICE default of 1.
+
+## 6 Consecutive decks in CI
+
+With the redrawn comparator (77 MOS, note "Comparator trim bank redrawn for
+simulation time and trim range") and the longer READY hold, the consecutive
+decks replaced the single ones: the sine record runs in 4 decks of 8, the
+timing bench in 2 decks of full scale and three near-edge levels, and the
+convert levels in one deck of 8. The slow_cold stop of section 4 did not
+come back: neither convert run at slow_cold stopped, in their trim
+sessions or their level decks. In the CI run on 8 cores the first timing
+deck stopped once at 14.814 us, 0.81 us into the conversion of its +0.05
+LSB level after full scale, with ngspice recording no cause, and passed on
+its retry at reltol 5e-5 (sim_retries 1). The sine decks, the other
+timing deck, the six convert runs and the power deck ran with no stop.
