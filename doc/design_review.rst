@@ -29,8 +29,8 @@ covers it. A cover marked
        same instance order as its linearity deck. The trim bench trims the
        comparator alone. No code or offset passes between decks.
      - convert bench (dc_linearity), which prints the untrimmed offset, code
-       and residual of each run, though it does not yet finish within its
-       time (pending); trim bench (trimmed_offset).
+       and residual of each run and runs whole in CI; trim bench
+       (trimmed_offset).
        model_agreement is not built yet.
    * - R2
      - READY taken from latched outputs never falls, and DEC read on READY
@@ -103,8 +103,9 @@ covers it. A cover marked
      - Two seeds a corner for the convert rows, short benches for the faults,
        minutes stated for every bench, converter records split into decks of
        one conversion that run side by side.
-     - the bench times recorded in the README. No whole run finished in time
-       yet, and the convert bench exceeds its budget (pending).
+     - the bench times recorded in the README. The first whole runs did not
+       finish in time. The job now runs whole, with the convert bench,
+       within its time (R11).
    * - R10
      - The model_sfdr stretch is marginal with a 2 x 2 um unit, and an ideal
        noiseless quantiser at 21.00 kHz reads 67 to 71 dB.
@@ -172,9 +173,12 @@ table below gives each fault shown there and where it stands.
        inverters (277 transistors instead of 362) and the decks end before
        the next track phase, which cut a conversion at tt from 114 to 86
        CPU-s. The whole CI job took 21.7 min on 8 cores and 66.7 min
-       (114 CPU-min) pinned to 2 cores (README, run time). Open: the
-       convert bench, 25 to 30 CPU-min a run, still runs past its CI
-       time-out, and a conversion costs 86 to 97 CPU-s against 45.
+       (114 CPU-min) pinned to 2 cores (README, run time). With the redrawn
+       comparator (R18) and a converter trim of 33 to 35 decisions, the
+       convert bench runs whole in CI, about 7.6 CPU-min a run at
+       slow_cold, and a conversion at tt costs 32.2 CPU-s in a deck of 8.
+       The whole CI job took 12.8 min and 85.6 CPU-min on 8 cores, and
+       @@TWO@@ pinned to 2 cores (README, run time).
    * - R12
      - No deck converts two samples in a row, so no row shows the array's
        return to VCM or the loop's recovery between conversions.
@@ -182,23 +186,15 @@ table below gives each fault shown there and where it stands.
      - The sine record in decks of at least 8 conversions, the convert
        levels alternating between the ends of the range, and a timing case
        of full scale followed by a near-edge level at slow_cold.
-     - open. Decks of 8 conversions (sine), of full scale and three
-       near-edge levels (timing) and of the 8 levels in alternating order
-       (convert) were written and run. They stopped on a too-small timestep
-       in 3 of 4 sine decks at tt and 1 of 2 timing decks at slow_cold, so
-       the benches keep single-conversion decks (R15). After the ready
-       detector's trip stage was mended (R15), the same decks were run again
-       by hand through a copy of the configuration: the 4 sine decks of 8
-       at tt with no stop and the 32 codes of the single decks (SNDR 62.6
-       dB), the 2 timing decks at slow_cold with no stop (margin 4.44 us,
-       the near-edge level after full scale read 510, its ideal code). The
-       convert deck of alternating levels gave the single decks' codes at
-       the three corners and both seeds, but stopped once at slow_cold seed
-       2 in the settle delay before its first D1, as the single deck of that
-       level does, and passed on its retry. They have not replaced the
-       single decks in CI, whose time was measured with the single decks.
-       The trim sessions take up to 150 conversions in a row at the
-       product's track phase, but read D1 alone.
+     - sine bench in 4 decks of 8 conversions (SNDR 62.6 dB, the codes of
+       the single decks), timing bench in 2 decks of full scale and three
+       near-edge levels (margin 4.40 us at slow_cold), convert bench with
+       its 8 levels in one alternating deck at three corners and two seeds,
+       all in `signoff run` (CI runs of the README, section 4). The first
+       attempts stopped on a too-small timestep (R15) and waited for the
+       ready detector's trip stage to be mended. The trim sessions take up
+       to 150 conversions in a row at the product's track phase, but read
+       D1 alone.
    * - R13
      - The VCM switch reads 129 kOhm near VCM at slow_cold and needs about
        1.4 us of the 3 us track phase to return the 128-unit group.
@@ -210,7 +206,9 @@ table below gives each fault shown there and where it stands.
        switch needed 1.47 us at slow_cold and, with mismatch, 1.51 us on
        one of three seeds. At 1.2/0.5 um it needs 0.32 us (0.30 to 0.32 us
        over the seeds), for 3.3 fJ more a move at tt (note "Driver return
-       to VCM"). The consecutive decks are not built yet.
+       to VCM"). The consecutive decks of R12 show the return between
+       conversions, and the held bench the return of the held groups
+       within a conversion (R22).
    * - R14
      - About 120 of the comparator's 150 devices are trim, 96 of them
        switch at every decision, and each binary weight shares one mismatch
@@ -236,9 +234,10 @@ table below gives each fault shown there and where it stands.
        ramp; with its feedback device removed and 10 fF on db and dd, the
        sine bench (32 decks), the timing bench (6 decks, the same six codes)
        and the power deck ran with no stop (note "Too-small-timestep
-       stops"). Open: one convert level deck at slow_cold still stops after
-       the step has grown to 74 ns over the settle delay's ramp, and passes
-       on its retry; the long decks of R12 then stop at the same place.
+       stops"). With the redrawn comparator the slow_cold convert stop did
+       not come back. In the CI run on 8 cores the first timing deck stopped
+       once, 0.81 us into the conversion of a +0.05 LSB level, and passed
+       on its retry (sim_retries 1); no other deck stopped.
    * - R16
      - The top-plate parasitic is 6 to 8 % of Ctot against a budget of 5 %,
        so the code gain is 1.062 (slow_cold) to 1.082 (fast_hot) and the
@@ -281,20 +280,18 @@ the cases below.
      - high
      - As R11, with the whole CI job held to 85 min on two cores.
      - budget table; the CI runs recorded in the README: 66.7 min pinned
-       to 2 cores and 21.7 min on 8, with the convert bench cut at its
-       time-out.
+       to 2 cores and 21.7 min on 8 with the convert bench cut at its
+       time-out, then 12.8 min on 8 cores and @@TWO@@ pinned to 2 with
+       the convert bench whole.
    * - P2
      - Decks of 8 conversions would stop about 40 % of the time at the first
        cut's rate of stops.
      - high
      - The cause of the stops is found before long decks replace single
        ones (R15).
-     - open. The long decks were tried and stopped. After the trip stage
-       of the ready detector was mended (R15), the sine and timing decks of
-       consecutive conversions ran with no stop; the convert deck stopped
-       once at slow_cold seed 2, in the settle delay before its first D1,
-       where the single deck of that level stops too. The long decks have
-       not replaced the single ones (R12).
+     - the consecutive decks of R12 in CI. Of the 7 long decks and 6
+       convert runs of the CI run on 8 cores, one timing deck stopped once
+       and passed on its retry (R15).
    * - P3
      - A CI target set for each configuration, before the model's share,
        breaks the 120 min limit.

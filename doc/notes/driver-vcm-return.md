@@ -74,8 +74,8 @@ and the VCM switch's channel charge put up to 2.1 fC a move into the VCM
 rail (fast_hot), against 0.56 fC before. The bottom plate is driven by the
 reference switch at that moment, so the charge costs no accuracy. It passes
 between the reference rails and decays in the 0.1 ns of the rail's 1 kOhm
-and 100 fF. The return inside consecutive conversions (R12) is not shown
-yet, because no converter deck converts several samples in a row.
+and 100 fF. The converter decks now convert several samples in a row, so
+the return between conversions is part of every converter row.
 
 After the drivers lost their decode, the driver bench was run again at
 slow_cold and tt on the schematic, through a copy of the configuration: settling to VRT and
