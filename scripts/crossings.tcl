@@ -397,7 +397,7 @@ proc crossings::document {lines cpu_min} {
         }
     }
     if {$sources eq "schematic"} {
-        append text "Every figure comes from the schematic with estimated wire loads. "
+        append text "Every figure comes from the schematics with estimated wire loads and the extracted comparator, which the tool labels schematic as well. "
     } elseif {[llength $sources]} {
         append text "The figures come from the [join $sources " and the "], as the tool names them. "
     }

@@ -17,115 +17,118 @@ The lock's corners move MOS, supply, temperature and passives together. The cros
 
 ## 2 Runs
 
-Each crossing is run by `signoff sim` on build/crossings/crossings.toml, a scratch configuration that includes signoff/cassar.toml, adds the crossings as its corners and adds each budget as a stretch row, so the tool itself measures and judges every figure. The benches run are ron, sampler, driver, comparator, cmpnoise and trim. The trimchar bench and the whole-converter benches are not run, because they take ten minutes or more a corner, so the trim step is not measured at the crossings. Devices are nominal except in the trim bench, which runs 2 mismatch seeds from seed 1 at every crossing and shows the range of its figures over them. A seeded row reads no value when one of its seeds fails, as the tool judges a row over all its samples. Every figure comes from the schematic with estimated wire loads. The run took 20.2 CPU-min.
+Each crossing is run by `signoff sim` on build/crossings/crossings.toml, a scratch configuration that includes signoff/cassar.toml, adds the crossings as its corners and adds each budget as a stretch row, so the tool itself measures and judges every figure. The benches run are ron, sampler, driver, comparator, cmpnoise and trim. The trimchar bench and the whole-converter benches are not run, because they take ten minutes or more a corner, so the trim step is not measured at the crossings. Devices are nominal except in the trim bench, which runs 2 mismatch seeds from seed 1 at every crossing and shows the range of its figures over them. A seeded row reads no value when one of its seeds fails, as the tool judges a row over all its samples. Every figure comes from the schematics with estimated wire loads and the extracted comparator, which the tool labels schematic as well. The run took 6.7 CPU-min.
 
 ## 3 Results
 
 A limit is a row of the specification, held here at crossings that it does not name. A budget is a design target from the cassar architecture, section 5. A function check shows that the block still works. A bench that gave no value is shown as failed to run. The figures of every crossing are given in the table below.
 
-| Bench              | Figure              | Crossing   | Value            | Limit or budget                                                              | Result        |
-| ------------------ | ------------------- | ---------- | ---------------- | ---------------------------------------------------------------------------- | ------------- |
-| ron                | ron_max_ohm         | ss_cold    | 3702.856 Ohm     | no limit or budget                                                           | figure        |
-| ron                | ron_max_ohm         | ff_hot_low | 424.8128 Ohm     | no limit or budget                                                           | figure        |
-| ron                | ron_max_ohm         | ss_bcs     | 3702.856 Ohm     | no limit or budget                                                           | figure        |
-| ron                | ron_max_ohm         | ff_wcs     | 216.8934 Ohm     | no limit or budget                                                           | figure        |
-| sampler            | sfdr_db             | ss_cold    | 71.797 dB        | at least 62 dB, row sampler_sfdr                                             | pass          |
-| sampler            | sfdr_db             | ff_hot_low | 74.329 dB        | at least 62 dB, row sampler_sfdr                                             | pass          |
-| sampler            | sfdr_db             | ss_bcs     | 73.12 dB         | at least 62 dB, row sampler_sfdr                                             | pass          |
-| sampler            | sfdr_db             | ff_wcs     | 72.237 dB        | at least 62 dB, row sampler_sfdr                                             | pass          |
-| sampler            | sfdr_db             | ss_cold    | 71.797 dB        | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget |
-| sampler            | sfdr_db             | ff_hot_low | 74.329 dB        | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget |
-| sampler            | sfdr_db             | ss_bcs     | 73.12 dB         | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget |
-| sampler            | sfdr_db             | ff_wcs     | 72.237 dB        | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget |
-| sampler            | sndr_db             | ss_cold    | 68.826 dB        | no limit or budget                                                           | figure        |
-| sampler            | sndr_db             | ff_hot_low | 73.218 dB        | no limit or budget                                                           | figure        |
-| sampler            | sndr_db             | ss_bcs     | 70.207 dB        | no limit or budget                                                           | figure        |
-| sampler            | sndr_db             | ff_wcs     | 71.005 dB        | no limit or budget                                                           | figure        |
-| sampler            | ron_max_ohm         | ss_cold    | 5448.46 Ohm      | no limit or budget                                                           | figure        |
-| sampler            | ron_max_ohm         | ff_hot_low | 442.603 Ohm      | no limit or budget                                                           | figure        |
-| sampler            | ron_max_ohm         | ss_bcs     | 5448.46 Ohm      | no limit or budget                                                           | figure        |
-| sampler            | ron_max_ohm         | ff_wcs     | 216.893 Ohm      | no limit or budget                                                           | figure        |
-| driver             | settle_up_ns        | ss_cold    | 7.9986 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
-| driver             | settle_up_ns        | ff_hot_low | 5.4179 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
-| driver             | settle_up_ns        | ss_bcs     | 6.4617 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
-| driver             | settle_up_ns        | ff_wcs     | 6.9645 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
-| driver             | settle_dn_ns        | ss_cold    | 8.419 ns         | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
-| driver             | settle_dn_ns        | ff_hot_low | 5.712 ns         | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
-| driver             | settle_dn_ns        | ss_bcs     | 6.852 ns         | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
-| driver             | settle_dn_ns        | ff_wcs     | 6.212 ns         | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget |
-| driver             | vcm_return_sum_lsb  | ss_cold    | 5.5693e-06       | at most 0.1, budget (return to VCM within half the track phase)              | within budget |
-| driver             | vcm_return_sum_lsb  | ff_hot_low | 0.002952824      | at most 0.1, budget (return to VCM within half the track phase)              | within budget |
-| driver             | vcm_return_sum_lsb  | ss_bcs     | 5.570588e-06     | at most 0.1, budget (return to VCM within half the track phase)              | within budget |
-| driver             | vcm_return_sum_lsb  | ff_wcs     | 0.0001846483     | at most 0.1, budget (return to VCM within half the track phase)              | within budget |
-| comparator         | tdec_ns             | ss_cold    | 22.8026 ns       | at most 60 ns, budget (decision at 0.5 LSB)                                  | within budget |
-| comparator         | tdec_ns             | ff_hot_low | 13.5623 ns       | at most 60 ns, budget (decision at 0.5 LSB)                                  | within budget |
-| comparator         | tdec_ns             | ss_bcs     | 21.7756 ns       | at most 60 ns, budget (decision at 0.5 LSB)                                  | within budget |
-| comparator         | tdec_ns             | ff_wcs     | 13.6692 ns       | at most 60 ns, budget (decision at 0.5 LSB)                                  | within budget |
-| comparator         | tsettle_ns          | ss_cold    | 225.7535 ns      | at most 250 ns, budget (settle delay)                                        | within budget |
-| comparator         | tsettle_ns          | ff_hot_low | 103.7616 ns      | at most 250 ns, budget (settle delay)                                        | within budget |
-| comparator         | tsettle_ns          | ss_bcs     | 188.024 ns       | at most 250 ns, budget (settle delay)                                        | within budget |
-| comparator         | tsettle_ns          | ff_wcs     | 84.4514 ns       | at most 250 ns, budget (settle delay)                                        | within budget |
-| comparator         | tcycle_ns           | ss_cold    | 251.4324 ns      | at most 500 ns, budget (decision cycle)                                      | within budget |
-| comparator         | tcycle_ns           | ff_hot_low | 119.1802 ns      | at most 500 ns, budget (decision cycle)                                      | within budget |
-| comparator         | tcycle_ns           | ss_bcs     | 212.6785 ns      | at most 500 ns, budget (decision cycle)                                      | within budget |
-| comparator         | tcycle_ns           | ff_wcs     | 99.4597 ns       | at most 500 ns, budget (decision cycle)                                      | within budget |
-| comparator         | dec_pos             | ss_cold    | 1                | at least 1, function (DEC high for +0.5 LSB)                                 | pass          |
-| comparator         | dec_pos             | ff_hot_low | 1                | at least 1, function (DEC high for +0.5 LSB)                                 | pass          |
-| comparator         | dec_pos             | ss_bcs     | 1                | at least 1, function (DEC high for +0.5 LSB)                                 | pass          |
-| comparator         | dec_pos             | ff_wcs     | 1                | at least 1, function (DEC high for +0.5 LSB)                                 | pass          |
-| comparator         | dec_neg             | ss_cold    | 0                | at most 0, function (DEC low for -0.5 LSB)                                   | pass          |
-| comparator         | dec_neg             | ff_hot_low | 0                | at most 0, function (DEC low for -0.5 LSB)                                   | pass          |
-| comparator         | dec_neg             | ss_bcs     | 0                | at most 0, function (DEC low for -0.5 LSB)                                   | pass          |
-| comparator         | dec_neg             | ff_wcs     | 0                | at most 0, function (DEC low for -0.5 LSB)                                   | pass          |
-| comparator         | dec_setup_pos_ns    | ss_cold    | 2.4977 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
-| comparator         | dec_setup_pos_ns    | ff_hot_low | 1.5271 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
-| comparator         | dec_setup_pos_ns    | ss_bcs     | 2.5027 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
-| comparator         | dec_setup_pos_ns    | ff_wcs     | 1.0535 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
-| comparator         | dec_setup_neg_ns    | ss_cold    | 2.1164 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
-| comparator         | dec_setup_neg_ns    | ff_hot_low | 1.2798 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
-| comparator         | dec_setup_neg_ns    | ss_bcs     | 2.123 ns         | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
-| comparator         | dec_setup_neg_ns    | ff_wcs     | 0.8332 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass          |
-| comparator         | energy_fj           | ss_cold    | 218.6463 fJ      | no limit or budget                                                           | figure        |
-| comparator         | energy_fj           | ff_hot_low | 194.863 fJ       | no limit or budget                                                           | figure        |
-| comparator         | energy_fj           | ss_bcs     | 209.5704 fJ      | no limit or budget                                                           | figure        |
-| comparator         | energy_fj           | ff_wcs     | 327.1868 fJ      | no limit or budget                                                           | figure        |
-| comparator         | energy_rdy_fj       | ss_cold    | 134.4548 fJ      | no limit or budget                                                           | figure        |
-| comparator         | energy_rdy_fj       | ff_hot_low | 153.8301 fJ      | no limit or budget                                                           | figure        |
-| comparator         | energy_rdy_fj       | ss_bcs     | 124.7779 fJ      | no limit or budget                                                           | figure        |
-| comparator         | energy_rdy_fj       | ff_wcs     | 282.556 fJ       | no limit or budget                                                           | figure        |
-| driver, comparator | settle_margin_ns    | ss_cold    | 217.3 ns         | at least 0 ns, budget (settle delay covers the driver)                       | within budget |
-| driver, comparator | settle_margin_ns    | ff_hot_low | 98.05 ns         | at least 0 ns, budget (settle delay covers the driver)                       | within budget |
-| driver, comparator | settle_margin_ns    | ss_bcs     | 181.2 ns         | at least 0 ns, budget (settle delay covers the driver)                       | within budget |
-| driver, comparator | settle_margin_ns    | ff_wcs     | 77.49 ns         | at least 0 ns, budget (settle delay covers the driver)                       | within budget |
-| cmpnoise           | noise_uv_rms        | ss_cold    | 147.96 uV        | at most 200 uV, budget (comparator noise, .noise estimate)                   | within budget |
-| cmpnoise           | noise_uv_rms        | ff_hot_low | 197.1842 uV      | at most 200 uV, budget (comparator noise, .noise estimate)                   | within budget |
-| cmpnoise           | noise_uv_rms        | ss_bcs     | 150.294 uV       | at most 200 uV, budget (comparator noise, .noise estimate)                   | within budget |
-| cmpnoise           | noise_uv_rms        | ff_wcs     | 191.3974 uV      | at most 200 uV, budget (comparator noise, .noise estimate)                   | within budget |
-| cmpnoise           | tint_ns             | ss_cold    | 15.4356 ns       | no limit or budget                                                           | figure        |
-| cmpnoise           | tint_ns             | ff_hot_low | 8.47029 ns       | no limit or budget                                                           | figure        |
-| cmpnoise           | tint_ns             | ss_bcs     | 14.6791 ns       | no limit or budget                                                           | figure        |
-| cmpnoise           | tint_ns             | ff_wcs     | 8.06165 ns       | no limit or budget                                                           | figure        |
-| trim               | residual_mv         | ss_cold    | -0.2 to -0.12 mV | at least -0.8, at most 0.8 mV, row trimmed_offset                            | pass          |
-| trim               | residual_mv         | ff_hot_low | -0.2 to 0.12 mV  | at least -0.8, at most 0.8 mV, row trimmed_offset                            | pass          |
-| trim               | residual_mv         | ss_bcs     | -0.12 to 0.04 mV | at least -0.8, at most 0.8 mV, row trimmed_offset                            | pass          |
-| trim               | residual_mv         | ff_wcs     | -0.2 to 0.12 mV  | at least -0.8, at most 0.8 mV, row trimmed_offset                            | pass          |
-| trim               | trim_code           | ss_cold    | 15 to 37         | at least 1 and at most 62, function (untrimmed offset within the trim range) | pass          |
-| trim               | trim_code           | ff_hot_low | 20 to 35         | at least 1 and at most 62, function (untrimmed offset within the trim range) | pass          |
-| trim               | trim_code           | ss_bcs     | 16 to 37         | at least 1 and at most 62, function (untrimmed offset within the trim range) | pass          |
-| trim               | trim_code           | ff_wcs     | 20 to 35         | at least 1 and at most 62, function (untrimmed offset within the trim range) | pass          |
-| trim               | offset_untrimmed_mv | ss_cold    | -7.25 to 2.25 mV | no limit or budget                                                           | figure        |
-| trim               | offset_untrimmed_mv | ff_hot_low | -7.85 to 2.05 mV | no limit or budget                                                           | figure        |
-| trim               | offset_untrimmed_mv | ss_bcs     | -7.15 to 2.25 mV | no limit or budget                                                           | figure        |
-| trim               | offset_untrimmed_mv | ff_wcs     | -7.85 to 2.25 mV | no limit or budget                                                           | figure        |
-| trim               | timeouts            | ss_cold    | 0                | no limit or budget                                                           | figure        |
-| trim               | timeouts            | ff_hot_low | 0                | no limit or budget                                                           | figure        |
-| trim               | timeouts            | ss_bcs     | 0                | no limit or budget                                                           | figure        |
-| trim               | timeouts            | ff_wcs     | 0                | no limit or budget                                                           | figure        |
-| trim               | sim_retries         | ss_cold    | 0                | no limit or budget                                                           | figure        |
-| trim               | sim_retries         | ff_hot_low | 0                | no limit or budget                                                           | figure        |
-| trim               | sim_retries         | ss_bcs     | 0                | no limit or budget                                                           | figure        |
-| trim               | sim_retries         | ff_wcs     | 0                | no limit or budget                                                           | figure        |
+| Bench              | Figure              | Crossing   | Value            | Limit or budget                                                              | Result         |
+| ------------------ | ------------------- | ---------- | ---------------- | ---------------------------------------------------------------------------- | -------------- |
+| ron                | ron_max_ohm         | ss_cold    | 3702.856 Ohm     | no limit or budget                                                           | figure         |
+| ron                | ron_max_ohm         | ff_hot_low | 424.8128 Ohm     | no limit or budget                                                           | figure         |
+| ron                | ron_max_ohm         | ss_bcs     | 3702.856 Ohm     | no limit or budget                                                           | figure         |
+| ron                | ron_max_ohm         | ff_wcs     | 216.8934 Ohm     | no limit or budget                                                           | figure         |
+| sampler            | sfdr_db             | ss_cold    | 71.191 dB        | at least 62 dB, row sampler_sfdr                                             | pass           |
+| sampler            | sfdr_db             | ff_hot_low | 74.024 dB        | at least 62 dB, row sampler_sfdr                                             | pass           |
+| sampler            | sfdr_db             | ss_bcs     | 73.262 dB        | at least 62 dB, row sampler_sfdr                                             | pass           |
+| sampler            | sfdr_db             | ff_wcs     | 72.041 dB        | at least 62 dB, row sampler_sfdr                                             | pass           |
+| sampler            | sfdr_db             | ss_cold    | 71.191 dB        | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget  |
+| sampler            | sfdr_db             | ff_hot_low | 74.024 dB        | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget  |
+| sampler            | sfdr_db             | ss_bcs     | 73.262 dB        | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget  |
+| sampler            | sfdr_db             | ff_wcs     | 72.041 dB        | at least 66 dB, budget (sampler distortion of -66 dBc)                       | within budget  |
+| sampler            | sndr_db             | ss_cold    | 67.645 dB        | no limit or budget                                                           | figure         |
+| sampler            | sndr_db             | ff_hot_low | 72.792 dB        | no limit or budget                                                           | figure         |
+| sampler            | sndr_db             | ss_bcs     | 70.294 dB        | no limit or budget                                                           | figure         |
+| sampler            | sndr_db             | ff_wcs     | 70.224 dB        | no limit or budget                                                           | figure         |
+| sampler            | ron_max_ohm         | ss_cold    | 5448.46 Ohm      | no limit or budget                                                           | figure         |
+| sampler            | ron_max_ohm         | ff_hot_low | 442.603 Ohm      | no limit or budget                                                           | figure         |
+| sampler            | ron_max_ohm         | ss_bcs     | 5448.46 Ohm      | no limit or budget                                                           | figure         |
+| sampler            | ron_max_ohm         | ff_wcs     | 216.893 Ohm      | no limit or budget                                                           | figure         |
+| driver             | settle_up_ns        | ss_cold    | 7.9986 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
+| driver             | settle_up_ns        | ff_hot_low | 5.4179 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
+| driver             | settle_up_ns        | ss_bcs     | 6.4617 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
+| driver             | settle_up_ns        | ff_wcs     | 6.9645 ns        | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
+| driver             | settle_dn_ns        | ss_cold    | 8.419 ns         | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
+| driver             | settle_dn_ns        | ff_hot_low | 5.712 ns         | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
+| driver             | settle_dn_ns        | ss_bcs     | 6.852 ns         | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
+| driver             | settle_dn_ns        | ff_wcs     | 6.212 ns         | at most 250 ns, budget (settle delay of the decision cycle)                  | within budget  |
+| driver             | vcm_return_sum_lsb  | ss_cold    | 5.5693e-06       | at most 0.1, budget (return to VCM within half the track phase)              | within budget  |
+| driver             | vcm_return_sum_lsb  | ff_hot_low | 0.002952824      | at most 0.1, budget (return to VCM within half the track phase)              | within budget  |
+| driver             | vcm_return_sum_lsb  | ss_bcs     | 5.570588e-06     | at most 0.1, budget (return to VCM within half the track phase)              | within budget  |
+| driver             | vcm_return_sum_lsb  | ff_wcs     | 0.0001846483     | at most 0.1, budget (return to VCM within half the track phase)              | within budget  |
+| comparator         | tdec_ns             | ss_cold    | 16.4657 ns       | at most 60 ns, budget (decision at 0.5 LSB)                                  | within budget  |
+| comparator         | tdec_ns             | ff_hot_low | 10.3799 ns       | at most 60 ns, budget (decision at 0.5 LSB)                                  | within budget  |
+| comparator         | tdec_ns             | ss_bcs     | 16.1556 ns       | at most 60 ns, budget (decision at 0.5 LSB)                                  | within budget  |
+| comparator         | tdec_ns             | ff_wcs     | 10.0672 ns       | at most 60 ns, budget (decision at 0.5 LSB)                                  | within budget  |
+| comparator         | tsettle_ns          | ss_cold    | 229.3935 ns      | at most 250 ns, budget (settle delay)                                        | within budget  |
+| comparator         | tsettle_ns          | ff_hot_low | 106.2119 ns      | at most 250 ns, budget (settle delay)                                        | within budget  |
+| comparator         | tsettle_ns          | ss_bcs     | 191.6322 ns      | at most 250 ns, budget (settle delay)                                        | within budget  |
+| comparator         | tsettle_ns          | ff_wcs     | 86.4626 ns       | at most 250 ns, budget (settle delay)                                        | within budget  |
+| comparator         | tcycle_ns           | ss_cold    | 254.5207 ns      | at most 500 ns, budget (decision cycle)                                      | within budget  |
+| comparator         | tcycle_ns           | ff_hot_low | 122.9103 ns      | at most 500 ns, budget (decision cycle)                                      | within budget  |
+| comparator         | tcycle_ns           | ss_bcs     | 216.5867 ns      | at most 500 ns, budget (decision cycle)                                      | within budget  |
+| comparator         | tcycle_ns           | ff_wcs     | 101.2545 ns      | at most 500 ns, budget (decision cycle)                                      | within budget  |
+| comparator         | dec_pos             | ss_cold    | 1                | at least 1, function (DEC high for +0.5 LSB)                                 | pass           |
+| comparator         | dec_pos             | ff_hot_low | 1                | at least 1, function (DEC high for +0.5 LSB)                                 | pass           |
+| comparator         | dec_pos             | ss_bcs     | 1                | at least 1, function (DEC high for +0.5 LSB)                                 | pass           |
+| comparator         | dec_pos             | ff_wcs     | 1                | at least 1, function (DEC high for +0.5 LSB)                                 | pass           |
+| comparator         | dec_neg             | ss_cold    | 0                | at most 0, function (DEC low for -0.5 LSB)                                   | pass           |
+| comparator         | dec_neg             | ff_hot_low | 0                | at most 0, function (DEC low for -0.5 LSB)                                   | pass           |
+| comparator         | dec_neg             | ss_bcs     | 0                | at most 0, function (DEC low for -0.5 LSB)                                   | pass           |
+| comparator         | dec_neg             | ff_wcs     | 0                | at most 0, function (DEC low for -0.5 LSB)                                   | pass           |
+| comparator         | dec_setup_pos_ns    | ss_cold    | 8.3911 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass           |
+| comparator         | dec_setup_pos_ns    | ff_hot_low | 5.8884 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass           |
+| comparator         | dec_setup_pos_ns    | ss_bcs     | 8.3658 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass           |
+| comparator         | dec_setup_pos_ns    | ff_wcs     | 4.4736 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass           |
+| comparator         | dec_setup_neg_ns    | ss_cold    | 7.9987 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass           |
+| comparator         | dec_setup_neg_ns    | ff_hot_low | 5.645 ns         | at least 0 ns, function (DEC settled before READY falls)                     | pass           |
+| comparator         | dec_setup_neg_ns    | ss_bcs     | 7.9988 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass           |
+| comparator         | dec_setup_neg_ns    | ff_wcs     | 4.2853 ns        | at least 0 ns, function (DEC settled before READY falls)                     | pass           |
+| comparator         | energy_fj           | ss_cold    | 163.779 fJ       | no limit or budget                                                           | figure         |
+| comparator         | energy_fj           | ff_hot_low | 157.0228 fJ      | no limit or budget                                                           | figure         |
+| comparator         | energy_fj           | ss_bcs     | 161.268 fJ       | no limit or budget                                                           | figure         |
+| comparator         | energy_fj           | ff_wcs     | 258.3289 fJ      | no limit or budget                                                           | figure         |
+| comparator         | energy_rdy_fj       | ss_cold    | 146.764 fJ       | no limit or budget                                                           | figure         |
+| comparator         | energy_rdy_fj       | ff_hot_low | 172.5427 fJ      | no limit or budget                                                           | figure         |
+| comparator         | energy_rdy_fj       | ss_bcs     | 137.5595 fJ      | no limit or budget                                                           | figure         |
+| comparator         | energy_rdy_fj       | ff_wcs     | 312.9651 fJ      | no limit or budget                                                           | figure         |
+| driver, comparator | settle_margin_ns    | ss_cold    | 221 ns           | at least 0 ns, budget (settle delay covers the driver)                       | within budget  |
+| driver, comparator | settle_margin_ns    | ff_hot_low | 100.5 ns         | at least 0 ns, budget (settle delay covers the driver)                       | within budget  |
+| driver, comparator | settle_margin_ns    | ss_bcs     | 184.8 ns         | at least 0 ns, budget (settle delay covers the driver)                       | within budget  |
+| driver, comparator | settle_margin_ns    | ff_wcs     | 79.5 ns          | at least 0 ns, budget (settle delay covers the driver)                       | within budget  |
+| cmpnoise           | noise_uv_rms        | ss_cold    | 165.9145 uV      | at most 200 uV, budget (comparator noise, .noise estimate)                   | within budget  |
+| cmpnoise           | noise_uv_rms        | ff_hot_low | 221.2708 uV      | at most 200 uV, budget (comparator noise, .noise estimate)                   | outside budget |
+| cmpnoise           | noise_uv_rms        | ss_bcs     | 167.2822 uV      | at most 200 uV, budget (comparator noise, .noise estimate)                   | within budget  |
+| cmpnoise           | noise_uv_rms        | ff_wcs     | 216.5577 uV      | at most 200 uV, budget (comparator noise, .noise estimate)                   | outside budget |
+| cmpnoise           | tint_ns             | ss_cold    | 10.6769 ns       | no limit or budget                                                           | figure         |
+| cmpnoise           | tint_ns             | ff_hot_low | 6.15217 ns       | no limit or budget                                                           | figure         |
+| cmpnoise           | tint_ns             | ss_bcs     | 10.4436 ns       | no limit or budget                                                           | figure         |
+| cmpnoise           | tint_ns             | ff_wcs     | 5.7187 ns        | no limit or budget                                                           | figure         |
+| trim               | residual_mv         | ss_cold    | -0.12 to 0.12 mV | at least -0.8, at most 0.8 mV, row trimmed_offset                            | pass           |
+| trim               | residual_mv         | ff_hot_low | 0.12 to 0.2 mV   | at least -0.8, at most 0.8 mV, row trimmed_offset                            | pass           |
+| trim               | residual_mv         | ss_bcs     | -0.12 to 0.12 mV | at least -0.8, at most 0.8 mV, row trimmed_offset                            | pass           |
+| trim               | residual_mv         | ff_wcs     | 0.2 to 0.36 mV   | at least -0.8, at most 0.8 mV, row trimmed_offset                            | pass           |
+| trim               | trim_code           | ss_cold    | 30 to 35         | at least 1 and at most 62, function (untrimmed offset within the trim range) | pass           |
+| trim               | trim_code           | ff_hot_low | 30 to 33         | at least 1 and at most 62, function (untrimmed offset within the trim range) | pass           |
+| trim               | trim_code           | ss_bcs     | 30 to 35         | at least 1 and at most 62, function (untrimmed offset within the trim range) | pass           |
+| trim               | trim_code           | ff_wcs     | 30 to 33         | at least 1 and at most 62, function (untrimmed offset within the trim range) | pass           |
+| trim               | offset_untrimmed_mv | ss_cold    | -1.45 to 1.65 mV | no limit or budget                                                           | figure         |
+| trim               | offset_untrimmed_mv | ff_hot_low | -1.45 to 1.15 mV | no limit or budget                                                           | figure         |
+| trim               | offset_untrimmed_mv | ss_bcs     | -1.45 to 1.65 mV | no limit or budget                                                           | figure         |
+| trim               | offset_untrimmed_mv | ff_wcs     | -1.45 to 1.45 mV | no limit or budget                                                           | figure         |
+| trim               | timeouts            | ss_cold    | 0                | no limit or budget                                                           | figure         |
+| trim               | timeouts            | ff_hot_low | 0                | no limit or budget                                                           | figure         |
+| trim               | timeouts            | ss_bcs     | 0                | no limit or budget                                                           | figure         |
+| trim               | timeouts            | ff_wcs     | 0                | no limit or budget                                                           | figure         |
+| trim               | sim_retries         | ss_cold    | 0                | no limit or budget                                                           | figure         |
+| trim               | sim_retries         | ff_hot_low | 0                | no limit or budget                                                           | figure         |
+| trim               | sim_retries         | ss_bcs     | 0                | no limit or budget                                                           | figure         |
+| trim               | sim_retries         | ff_wcs     | 0                | no limit or budget                                                           | figure         |
 
 ## 4 Misses
 
-Every figure met its limit or budget and every bench ran.
+The figures that missed a limit or budget, and the benches that gave no value, are listed below.
+
+- cmpnoise noise_uv_rms at ff_hot_low: outside budget with 221.2708 uV
+- cmpnoise noise_uv_rms at ff_wcs: outside budget with 216.5577 uV

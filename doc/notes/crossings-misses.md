@@ -85,3 +85,15 @@ budget and every bench ran, at all four crossings: the comparator bench
 ran at ss_bcs with no stop, the noise estimate read 197.2 and 191.4 uV rms
 at ff_hot_low and ff_wcs (misses 1 and 2 above no longer show), and the
 trim ran at ff_wcs for both seeds (miss 3).
+
+## 5 Run again on the redrawn comparator
+
+`make crossings` was run once more after the comparator's trim bank was
+redrawn as one wide gate a weight and the ready detector's READY hold was
+lengthened (6.7 CPU-min). Every bench ran at all four crossings, and every
+figure met its limit or budget but one. The comparator's .noise estimate
+reads 221.3 uV rms at ff_hot_low and 216.6 uV rms at ff_wcs against the
+budget of 200 uV, as it reads 218 uV at fast_hot, because the redrawn cell's
+integrating nodes carry 65 fF instead of 97 fF. That miss stays open in
+signoff/pending (comparator_noise_budget). The trimmed residuals read
+-0.12 to +0.36 mV over the two seeds at the four crossings.
