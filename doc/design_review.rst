@@ -178,7 +178,7 @@ table below gives each fault shown there and where it stands.
        convert bench runs whole in CI, about 7.6 CPU-min a run at
        slow_cold, and a conversion at tt costs 32.2 CPU-s in a deck of 8.
        The whole CI job took 12.8 min and 85.6 CPU-min on 8 cores, and
-       @@TWO@@ pinned to 2 cores (README, run time).
+       43.0 min (83.9 CPU-min) pinned to 2 cores (README, run time).
    * - R12
      - No deck converts two samples in a row, so no row shows the array's
        return to VCM or the loop's recovery between conversions.
@@ -281,8 +281,8 @@ the cases below.
      - As R11, with the whole CI job held to 85 min on two cores.
      - budget table; the CI runs recorded in the README: 66.7 min pinned
        to 2 cores and 21.7 min on 8 with the convert bench cut at its
-       time-out, then 12.8 min on 8 cores and @@TWO@@ pinned to 2 with
-       the convert bench whole.
+       time-out, then 12.8 min on 8 cores and 43.0 min (83.9 CPU-min)
+       pinned to 2 with the convert bench whole.
    * - P2
      - Decks of 8 conversions would stop about 40 % of the time at the first
        cut's rate of stops.

@@ -159,55 +159,51 @@ The tree below shows where each part lives.
 ## 4 Run time
 
 The whole CI job, `.ci/run` in a fresh clone with an empty HOME, was timed
-twice on 2026-12-25 on the commit "Drivers without decode, gate inverters
-in the SAR control, ready detector trip stage without feedback; decks end
-before the next track phase", each under `/usr/bin/time -v`:
+twice on 2026-12-25, each under `/usr/bin/time -v`: on eight cores on the
+commit "Comparator bench: operating point through gmin stepping so the
+latch keeps its initial condition; pending: dc_linearity and consecutive
+decks leave, noise and parasitic budgets listed", and on two cores on the
+commit after it, "Review table: findings R18 to R22; budget note: runs on
+the redrawn comparator", which changes only those two documents.
 
 | Command | Cores | Wall time | CPU | Result |
 |---|---|---|---|---|
-| `bash .ci/run`, alone on the machine | 8 | 21.7 min | 119.7 CPU-min | `make test` "7 passed, 0 failed"; SIGNOFF OPEN on signoff/cassar.toml (every failing row pending), SIGNOFF PASS on signoff/comparator.toml |
-| `taskset -c 0,1 bash .ci/run`, while hand runs of the convert bench used the other six cores | 2 | 66.7 min | 114.3 CPU-min | the same |
+| `bash .ci/run`, alone on the machine | 8 | 12.8 min | 85.6 CPU-min | `make test` "7 passed, 0 failed"; SIGNOFF OPEN on signoff/cassar.toml (every failing row pending), SIGNOFF PASS on signoff/comparator.toml |
+| `taskset -c 0,1 bash .ci/run`, while `make crossings` used cores 2 to 7 for its first 15 minutes | 2 | 43.0 min | 83.9 CPU-min | the same, with the same figures and the same one retry |
 
 Both are within the targets of 30 minutes on 8 cores and 85 minutes on 2.
-The commits after the timed one change documents, comments of
-circuit/sar.spice and circuit/readydet.spice, the generated crossings record and the comparator
-bench's window; no bench of `make test` runs the comparator bench, so the
-job is the one that was timed. `bash .ci/run` was run once more, alone on
-the 8 cores, on the commit "README and driver note: what changed after the
-timed commit; driver figures are schematic": it passed in 19.2 minutes and
-103 CPU-min with the same verdicts and the same sine, timing and power
-figures; after it only a README commit and a comment of
-circuit/readydet.spice changed.
-With four cores or more `make test` runs the two configurations side by
-side; on two it runs them in turn. The convert bench, which cannot finish
-in CI yet (pending), is cut at 2 minutes (1 minute times the
-configuration's patience of 2) in each of its six runs.
+The commits after the two-core run change documents, the text of one
+pending row that has no colon, and the generated crossings record with one
+sentence of its generator (scripts/crossings.tcl, whose tests pass); none
+changes a bench, circuit or gate. With four
+cores or more `make test` runs the two configurations side by side; on two
+it runs them in turn.
 
 The CPU of each bench in the two-core run is given below. It was read from
 /proc every 2 s for every process working in the clone; those figures add
-up to 110 of the 114 CPU-min. Processes that had ended before the sampling
-began (the build, the unit tests and the first two convert runs) and the
-fault runs, which work in a copy of the tree, are not in the table.
+up to 81.2 of the 83.9 CPU-min. The fault runs, which work in a copy of the
+tree, are not in the table.
 
 | Configuration | Bench | Runs | CPU |
 |---|---|---|---|
-| signoff/cassar.toml | sine | 32 single-conversion decks at tt | 51.6 CPU-min |
-| signoff/cassar.toml | trim | 10 seeds at tt | 15.2 CPU-min |
-| signoff/comparator.toml | trim | 10 seeds at tt, extracted comparator alone | 15.5 CPU-min |
-| signoff/cassar.toml | timing | 6 decks at slow_cold | 10.0 CPU-min |
-| signoff/cassar.toml | power | one deck of five periods at tt | 7.8 CPU-min |
-| signoff/cassar.toml | convert | 6 runs cut at 2 minutes (4 of them sampled) | 6.5 CPU-min |
-| signoff/cassar.toml | sampler | one deck at slow_cold | 2.3 CPU-min |
-| signoff/comparator.toml | DRC, LVS, extraction | once | 0.4 CPU-min |
+| signoff/cassar.toml | convert | 3 corners x 2 seeds, each a trim of 33 to 35 decisions and one deck of 8 levels | 46.0 CPU-min |
+| signoff/cassar.toml | sine | 4 decks of 8 conversions at tt | 17.4 CPU-min |
+| signoff/cassar.toml | timing | 2 decks of 4 conversions at slow_cold | 5.6 CPU-min |
+| signoff/cassar.toml | trim | 10 seeds at tt | 3.4 CPU-min |
+| signoff/comparator.toml | trim | 10 seeds at tt, extracted comparator alone | 3.3 CPU-min |
+| signoff/cassar.toml | power | one deck of five periods at tt | 2.7 CPU-min |
+| signoff/cassar.toml | dechold | 5 seeds at fast_hot | 1.6 CPU-min |
+| signoff/cassar.toml | sampler | one deck at slow_cold | 0.6 CPU-min |
+| both | build, tests, DRC, LVS and extraction | once | 0.6 CPU-min |
 
 `signoff run` printed these wall times for its checks in the two-core run:
-spec of signoff/cassar.toml 52.7 min, its faults (the sampler bench clean
-and with the planted fault) 4.5 min, spec of signoff/comparator.toml 8.8
-min and its DRC, LVS and extraction 0.4 min. In the eight-core run they
-were 17.1, 3.9, 9.6 (beside the other configuration) and 0.7 min.
+spec of signoff/cassar.toml 39.4 min, its faults (the sampler bench clean
+and with the planted fault) 1.3 min, spec of signoff/comparator.toml 1.9
+min and its DRC 0.5 min. In the eight-core run they were 11.1, 1.3, 1.6
+(beside the other configuration) and 0.2 min.
 
-The converter decks run Gear with reltol 1e-4, and the simulation budget
-note breaks their cost into decisions, timepoints and CPU a timepoint. One
-conversion costs about 86 CPU-s at tt run alone and 97 CPU-s in the
-two-core job, against the budget's 45 CPU-s, and one trim about 1.5 CPU-min
-a seed in CI against 1 CPU-min.
+One conversion costs 32.2 CPU-s at tt in a deck of eight (the sine bench,
+1,032 CPU-s for 32 conversions, run by hand under /usr/bin/time), against
+the budget's 35 CPU-s, and a trim search about 20 CPU-s a seed on the
+comparator alone against 1 CPU-min. The simulation budget note breaks the
+benches into conversions or decisions, timepoints and CPU a timepoint.

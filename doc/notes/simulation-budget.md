@@ -77,22 +77,22 @@ comparator alone.
 
 The table below gives each bench of `signoff run` with its runs in CI and
 their CPU in the two-core CI run of the README (section 4), read from /proc
-every 2 s.
+every 2 s. The comparator is the redrawn cell of 77 MOS.
 
 | Bench | Runs in CI | Count a run | CPU in CI |
 |---|---|---|---|
-| sine | 32 decks at tt | one conversion and its start-up | 51.6 CPU-min, 97 CPU-s a deck |
-| trim, both configurations | 20 seeds at tt | 54 to 60 decisions and a noise deck | 30.7 CPU-min, 1.5 CPU-min a seed |
-| timing | 6 decks at slow_cold | one conversion and its start-up | 10.0 CPU-min |
-| power | 1 deck at tt | five periods | 7.8 CPU-min |
-| convert | 3 corners x 2 seeds | cut at its 2-minute time-out | about 10 CPU-min, of which 6.5 sampled |
-| sampler | 1 deck at slow_cold, and twice more for the fault | 128 samples | 2.3 CPU-min a deck |
+| convert | 3 corners x 2 seeds | a trim of 33 to 35 decisions, then one deck of 8 levels | 46.0 CPU-min, 7.7 CPU-min a run |
+| sine | 4 decks at tt | 8 conversions and one start-up | 17.4 CPU-min, 32.6 CPU-s a conversion |
+| timing | 2 decks at slow_cold | 4 conversions and one start-up | 5.6 CPU-min |
+| trim, both configurations | 20 seeds at tt | 41 to 59 decisions and a noise deck | 6.7 CPU-min, 20 CPU-s a seed |
+| power | 1 deck at tt | five periods | 2.7 CPU-min |
+| dechold | 5 seeds at fast_hot | a trip-point bisection of 8 short transients and two decisions | 1.6 CPU-min |
+| sampler | 1 deck at slow_cold, and twice more for the fault | 128 samples | 0.6 CPU-min sampled for the first |
 
-The whole job took 114 CPU-min and 66.7 minutes on two cores, and 21.7
-minutes on eight. The convert bench run in full takes 47 to 51 decisions
-of the converter and 8 conversions a run, about 25 to 30 CPU-min, so its
-six runs alone would need some 170 CPU-min, the whole budget of the job.
-Its cost is the converter's decision, about 950 points at 14 to 20 ms, and
-the levels' conversions. The levers left are the timepoints of a decision
-(about 195 of them fall in the 20 ns after the comparator resets), a
-cheaper offset measurement in the converter trim, and fewer PSP devices.
+The whole job took 83.9 CPU-min and 43.0 minutes on two cores, and 12.8
+minutes on eight, against the budget of 170 CPU-min and the targets of 85
+and 30 minutes. The convert bench is now about half of it. Its levers are
+the trim's decisions, of which 6 votes of the search and two bisections of
+4 steps at codes c and c+1 choose the code and 8 single decisions read the
+untrimmed offset, and the level conversions, each about 34 CPU-s at
+slow_cold.
