@@ -74,8 +74,10 @@ slow_cold and fast_hot, so it misses the budget of 200 uV at fast_hot
 time at 0.5 LSB of 11.7, 16.5 and 9.9 ns, a settle delay of 123, 229 and
 73 ns, a decision cycle of 140, 255 and 87 ns, 190, 164 and 253 fJ a
 decision at code 32, and DEC settled 5.3, 8.0 and 4.2 ns before READY falls
-(all from the extracted cell, `signoff sim` of the cmpnoise, trimchar and
-comparator benches by hand on the commit of section 4).
+(all from the extracted cell, by hand with `signoff sim`: the cmpnoise and
+trimchar benches on the redrawn cell before READY's hold was lengthened,
+which changes neither, and the comparator bench with the lengthened hold
+and the bench as it stands on the commits of section 4).
 
 The comparator layout (layout/comparator.py, plotted in
 doc/comparator_layout.png) is drawn from the kit's KLayout device PCells.

@@ -171,15 +171,16 @@ reads between the found code and the next, through the injected noise at
 - The input noise at fast_hot is 218 uV rms, over the 200 uV budget. A
   larger node with a proportionally larger bank would keep the trim range
   at lower noise, at more energy a decision.
-- The comparator bench at slow_cold needs an operating point that does not
-  drop the latch's .ic.
+- The comparator bench at slow_cold needed an operating point that does not
+  drop the latch's .ic. It now sets noopiter (section 7).
 - The trimmed residual reaches 0.68 mV of the 0.8 mV limit at tt, since
   the step there is 0.82 mV.
 - The 64-code scan takes about 9.5 CPU-min a corner on an unloaded core,
   against the bench's time-out of 10 minutes times the configuration's
   patience of 2.
-- The CPU of a whole-converter conversion with the new cell has not been
-  measured.
+- The CPU of a whole-converter conversion with the new cell was measured
+  after this note's runs: 32.2 CPU-s at tt in a deck of eight (note
+  "Simulation budget of the benches").
 
 ## 9 Runs
 
