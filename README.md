@@ -76,7 +76,9 @@ time at 0.5 LSB of 11.7, 16.5 and 9.9 ns, a settle delay of 123, 229 and
 decision at code 32, and DEC settled 5.3, 8.0 and 4.2 ns before READY falls
 (all from the extracted cell, by hand with `signoff sim`: the cmpnoise and
 trimchar benches on the redrawn cell before READY's hold was lengthened,
-which changes neither, and the comparator bench with the lengthened hold
+a change that leaves the ready detector's input devices as they were and
+was not rerun in those two benches, and the comparator bench with the
+lengthened hold
 and the bench as it stands on the commits of section 4).
 
 The comparator layout (layout/comparator.py, plotted in
