@@ -8,10 +8,11 @@ GROUPS  := measure trim cosim logic rules crossings signoff
 
 .PHONY: all cdac test convert crossings check-sampler measure-speed clean $(addprefix test-,$(GROUPS))
 
-all: cdac cosim layout
+all: cdac cosim layout model
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
+include model/Makefile.inc
 
 # ============================================================================
 # Array netlist
