@@ -6,7 +6,7 @@ SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GROUPS  := measure trim cosim logic rules crossings signoff
 
-.PHONY: all cdac test convert crossings check-sampler measure-speed clean $(addprefix test-,$(GROUPS))
+.PHONY: all cdac test convert crossings check-sampler measure-speed plots clean $(addprefix test-,$(GROUPS))
 
 all: cdac cosim layout model
 
@@ -112,6 +112,27 @@ convert: all
 # Not part of test or CI: about 11 CPU-min, two simulations at a time
 crossings: cdac
 	tclsh scripts/crossings.tcl
+
+# ============================================================================
+# Datasheet plots
+# ============================================================================
+
+# From the model and wave benches at tt, run here, and the convert runs of
+# the last whole sign-off run (make test), which must exist. matplotlib is
+# not on the machine image, so it goes into a venv under build/.
+PLOT_ENV := build/plotenv
+
+$(PLOT_ENV)/bin/python:
+	python3 -m venv $(PLOT_ENV)
+	$(PLOT_ENV)/bin/pip install -q matplotlib numpy
+
+plots: all $(PLOT_ENV)/bin/python
+	@test -d build/signoff/cassar/spec/convert || { echo "no convert runs: run make test first"; exit 1; }
+	signoff sim signoff/cassar.toml model --corner tt --samples 1 --out build/plots/model
+	signoff sim signoff/cassar.toml wave --corner tt --out build/plots/wave
+	$(PLOT_ENV)/bin/python scripts/plots.py --model-codes build/plots/model/spec/model/tt_sample_1/codes.txt \
+	    --levels build/signoff/cassar/spec/convert --wave build/plots/wave/spec/wave/tt/wave_0/wave.txt
+	$(MAKE) layout-png
 
 clean:
 	rm -rf build
