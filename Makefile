@@ -6,7 +6,7 @@ SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GROUPS  := measure trim cosim logic rules crossings signoff
 
-.PHONY: all cdac test convert crossings check-sampler measure-speed clean $(addprefix test-,$(GROUPS))
+.PHONY: all cdac test convert crossings check-sampler check-logic model-test measure-speed clean $(addprefix test-,$(GROUPS))
 
 all: cdac cosim layout model
 
@@ -51,7 +51,11 @@ test-crossings:
 
 test-cosim: cosim-test
 
-test-logic: logic-test
+test-logic: logic-test model-test
+
+# The model's record harness rejects bad parameters and inputs
+model-test: $(MODEL_VVP)
+	sh tests/logic/model_inputs.sh
 
 test-rules: rules-test rules
 
@@ -96,6 +100,13 @@ measure-speed:
 check-sampler:
 	@signoff sim signoff/cassar.toml sampler --corner slow_cold | tee build/check-sampler.log
 	@grep -q '^row sampler_sfdr, met' build/check-sampler.log || { echo "sampler_sfdr is not met"; exit 1; }
+
+# Logic rows alone, for the planted logic fault
+check-logic:
+	@mkdir -p build
+	@signoff sim signoff/cassar.toml logic --out build/check-logic | tee build/check-logic.log
+	@grep -q '^row logic_bench, met' build/check-logic.log || \
+	    { grep -q '^row logic_bench, missed' build/check-logic.log && echo "logic_bench is not met"; exit 1; }
 
 # ============================================================================
 # Whole converter at typical
