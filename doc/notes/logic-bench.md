@@ -38,7 +38,7 @@ The ideal codes of the fixed inputs are listed below, in LSB of input and code.
 
 ## 3 Result
 
-On the commit that adds the bench, `signoff sim signoff/cassar.toml logic --out build/sim-logic` printed `conversions = 166` and `failures = 0` with `unknown_outputs = 0`, and both rows met. The whole command, both compilations and both runs took 0.17 s (0.16 CPU-s) under /usr/bin/time. The figures come from the model around the RTL.
+On the commit that adds the bench, `signoff sim signoff/cassar.toml logic --out build/sim-logic` printed `conversions = 166` and `failures = 0` with `unknown_outputs = 0`, and both rows met. Under /usr/bin/time, `sh benches/logic.sh` (both compilations and both runs) took 0.17 s and 0.14 CPU-s, and the signoff sim command 1.1 CPU-s. The figures come from the model around the RTL.
 
 The planted fault tests/faults/sar_pending_bit.patch sets the pending bit to 0 after the second and later decisions. `make check-logic` on a patched copy printed `failures = 48` (stall_d3 to stall_d10, 4 of 4 each, early_clk and clk_in_decision, 8 of 11 each) and "logic_bench is not met". Full conversions stay right under it, so only the stall and early CLK cases see it.
 
