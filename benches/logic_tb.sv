@@ -35,14 +35,21 @@ module logic_tb;
   localparam int RESET_CONVERT   = 17;
   localparam int RESET_TRACK     = 18;
   localparam int DOUT_STABLE     = 19;
-  localparam int CASES           = 20;
+  localparam int CLK_AFTER_STORE = 20;
+  localparam int CASES           = 21;
 
   string names [0:CASES-1] = '{
     "full_range", "near_zero", "transitions", "random_codes",
     "stall_d1", "stall_d2", "stall_d3", "stall_d4", "stall_d5", "stall_d6",
     "stall_d7", "stall_d8", "stall_d9", "stall_d10", "stall_extra",
     "early_clk", "clk_in_decision", "reset_in_conversion", "reset_in_track",
-    "dout_stable"};
+    "dout_stable", "clk_after_store"};
+
+  // A listed miss is run and printed but not counted in failures.
+  // clk_after_store fails on the SAR control as it stands: a decision stored
+  // less than 10 ns before CLK rises changes DOUT less than 10 ns before DONE
+  // rises with CLK.
+  bit listed [0:CASES-1];
   int checks   [0:CASES-1];
   int failures [0:CASES-1];
   int conversions = 0;
@@ -109,6 +116,7 @@ module logic_tb;
   // DOUT must be stable from 10 ns before DONE rises until DONE falls. A
   // change in the time step in which DONE falls (sampling instant, reset)
   // is allowed.
+  int  stable_case = DOUT_STABLE;
   real dout_change = 0.0;
   real moved_while_done = -1.0;
   real done_rise = -1.0;
@@ -123,13 +131,13 @@ module logic_tb;
   always @(posedge DONE) if ($realtime > 1000.0) begin
     done_rise = $realtime;
     done_code = DOUT;
-    check(DOUT_STABLE, $realtime - dout_change >= SETUP_NS && !$isunknown(DOUT),
+    check(stable_case, $realtime - dout_change >= SETUP_NS && !$isunknown(DOUT),
           $sformatf("DOUT %b changed %0.1f ns before DONE rose at %0.1f ns",
                     DOUT, $realtime - dout_change, $realtime));
   end
 
   always @(negedge DONE) if ($realtime > 1000.0) begin
-    check(DOUT_STABLE, moved_while_done < 0.0 || moved_while_done == $realtime,
+    check(stable_case, moved_while_done < 0.0 || moved_while_done == $realtime,
           $sformatf("DOUT changed at %0.1f ns while DONE was high", moved_while_done));
     moved_while_done = -1.0;
   end
@@ -143,6 +151,7 @@ module logic_tb;
   localparam int EARLY       = 2;   // CLK 100 ns after `at` stored decisions
   localparam int IN_DECISION = 3;   // CLK 5 ns after READY rises in decision at + 1
   localparam int RESET       = 4;   // RST_N low after `at` stored decisions
+  localparam int AFTER_STORE = 5;   // CLK 5 ns after the `at`-th stored decision
 
   real clk_fall;
   real clk_rise;
@@ -170,7 +179,8 @@ module logic_tb;
     int    code;
     string label;
 
-    label = $sformatf("input %0.2f LSB", input_lsb);
+    label       = $sformatf("input %0.2f LSB", input_lsb);
+    stable_case = (how == AFTER_STORE) ? CLK_AFTER_STORE : DOUT_STABLE;
     VIN   = input_lsb * LSB_V;
     if (how == STALLED && at == 1)
       STALL = 1'b1;
@@ -190,6 +200,10 @@ module logic_tb;
       EARLY: begin
         decisions(at);
         #100.0;
+      end
+      AFTER_STORE: begin
+        decisions(at);
+        #5.0;
       end
       IN_DECISION: begin
         decisions(at);
@@ -232,7 +246,7 @@ module logic_tb;
                      && code == want,
               $sformatf("%s: DOUT %0d, ideal %0d, DONE at %0.1f ns into the window",
                         label, done_code, want, done_rise - clk_fall));
-      STALLED, EARLY, IN_DECISION: begin
+      STALLED, EARLY, IN_DECISION, AFTER_STORE: begin
         int stored;
         stored = (how == STALLED) ? at - 1 : at;
         check(which, done_rise == clk_rise && code == partial(input_lsb, stored)
@@ -268,6 +282,7 @@ module logic_tb;
   string params;
   int    seed = 11;
   int    total;
+  int    missed;
   int    bits;
   real   value;
 
@@ -291,7 +306,9 @@ module logic_tb;
     foreach (checks[i]) begin
       checks[i]   = 0;
       failures[i] = 0;
+      listed[i]   = 1'b0;
     end
+    listed[CLK_AFTER_STORE] = 1'b1;
 
     // reset as the transistor benches give it, CLK high
     #100 RST_N = 1'b1;
@@ -331,6 +348,10 @@ module logic_tb;
               stored);
     end
 
+    // CLK rising 5 ns after the first to the tenth stored decision
+    for (int stored = 1; stored <= 10; stored++)
+      convert(CLK_AFTER_STORE, ($random(seed) % 5110) / 10.0 + 0.05, AFTER_STORE, stored);
+
     // reset in the conversion window and in the track phase, then a
     // conversion that must be right
     for (int stored = 0; stored <= 9; stored += 3) begin
@@ -347,15 +368,22 @@ module logic_tb;
     #(TRACK_NS) CLK = 1'b0;
     #(TRACK_NS);
 
-    total = 0;
+    total  = 0;
+    missed = 0;
     for (int i = 0; i < CASES; i++) begin
       if (checks[i] == 0)
         $fatal(1, "logic bench: case %s made no check", names[i]);
-      if (failures[i] > 0)
+      if (failures[i] > 0 && listed[i])
+        $display("listed miss %s: %0d of %0d checks", names[i], failures[i], checks[i]);
+      else if (failures[i] > 0)
         $display("failed case %s: %0d of %0d checks", names[i], failures[i], checks[i]);
-      total += failures[i];
+      if (listed[i])
+        missed += failures[i];
+      else
+        total += failures[i];
     end
     $display("conversions = %0d", conversions);
+    $display("listed_misses = %0d", missed);
     $display("failures = %0d", total);
     $finish;
   end

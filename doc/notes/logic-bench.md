@@ -25,6 +25,7 @@ The bench runs the cases below. Each case counts its failed checks, a failure pr
 | reset_in_conversion | 4, and 4 after them | RST_N low for 200 ns after 0, 3, 6 or 9 stored decisions: DOUT 512, DONE low, EN low and no plate moved, during and after the pulse; the next conversion gives the ideal code |
 | reset_in_track | 2, and 2 after them | RST_N low for 100 ns while DONE is high: as above |
 | dout_stable | every DONE edge | DOUT known and unchanged for 10 ns before DONE rises, and unchanged until DONE falls |
+| clk_after_store (listed miss) | 10 | CLK rises 5 ns after the first to the tenth stored decision: DONE rises with CLK, the code is the partial code, and DOUT is unchanged for 10 ns before DONE rises |
 
 The stall inputs are chosen so that the residue at decision k is +-0.3 LSB. They lie at the comparison level of decision k after a prefix of earlier decisions (all 0, all 1, or random) plus or minus 0.3 LSB. A stall at D1 with +0.3 LSB reads 512 (ideal 512), and with -0.3 LSB also 512 (ideal 511).
 
@@ -38,10 +39,10 @@ The ideal codes of the fixed inputs are listed below, in LSB of input and code.
 
 ## 3 Result
 
-On the commit that adds the bench, `signoff sim signoff/cassar.toml logic --out build/sim-logic` printed `conversions = 166` and `failures = 0` with `unknown_outputs = 0`, and both rows met. Under /usr/bin/time, `sh benches/logic.sh` (both compilations and both runs) took 0.17 s and 0.14 CPU-s, and the signoff sim command 1.1 CPU-s. The figures come from the model around the RTL.
+On the commit that adds the bench, `signoff sim signoff/cassar.toml logic --out build/sim-logic` printed `conversions = 166` and `failures = 0` with `unknown_outputs = 0`, and both rows met. With the listed miss added it prints `conversions = 176`, `listed_misses = 10` and `failures = 0` (`sh benches/logic.sh`). Under /usr/bin/time, `sh benches/logic.sh` (both compilations and both runs) took 0.17 s and 0.14 CPU-s, and the signoff sim command 1.1 CPU-s. The figures come from the model around the RTL.
 
 The planted fault tests/faults/sar_pending_bit.patch sets the pending bit to 0 after the second and later decisions. `make check-logic` on a patched copy printed `failures = 48` (stall_d3 to stall_d10, 4 of 4 each, early_clk and clk_in_decision, 8 of 11 each) and "logic_bench is not met". Full conversions stay right under it, so only the stall and early CLK cases see it.
 
 ## 4 Limits
 
-The conversions that CLK ends are ended 100 ns after a stored decision or 5 ns after READY rises. When CLK rises less than 10 ns after READY falls, the stored decision changes DOUT less than 10 ns before DONE rises with CLK. In a copy of the bench with the early CLK 5 ns after READY falls, the dout_stable check failed in all 11 such conversions. In the converter this needs a conversion still running at the end of the window with a decision stored within 10 ns of CLK rising, which the decision margin of at least 1 us rules out unless a stalled decision resolves just then. The RTL does not guard against it, and the bench does not include that timing.
+The conversions of early_clk are ended 100 ns after a stored decision, and those of clk_in_decision 5 ns after READY rises. When CLK rises less than 10 ns after READY falls, the stored decision changes DOUT less than 10 ns before DONE rises with CLK. The case clk_after_store raises CLK 5 ns after the first to the tenth stored decision: its codes are right, and its DOUT check fails in all 10 conversions. It stays in the bench as a listed miss, printed as listed_misses and not counted in failures, and it stands in signoff/pending. In the converter it needs a conversion still running at the end of the window with a decision stored within 10 ns of CLK rising, which the decision margin of at least 1 us rules out unless a stalled decision resolves just then. The SAR control has no delay between CLK and DONE that would guard against it, and synthesisable logic clocked by CLK and READY alone cannot add one.
