@@ -4,9 +4,9 @@
 
 SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GROUPS  := measure trim cosim logic rules crossings signoff
+GROUPS  := measure trim model cosim logic rules crossings signoff
 
-.PHONY: all cdac test convert crossings check-sampler measure-speed plots clean $(addprefix test-,$(GROUPS))
+.PHONY: all cdac test convert crossings check-sampler check-model measure-speed plots clean $(addprefix test-,$(GROUPS))
 
 all: cdac cosim layout model
 
@@ -45,6 +45,9 @@ test-measure:
 
 test-trim:
 	python3 tests/test_trim.py
+
+test-model: model
+	python3 tests/test_model.py
 
 test-crossings:
 	tclsh tests/test_crossings.tcl
@@ -96,6 +99,16 @@ measure-speed:
 check-sampler:
 	@signoff sim signoff/cassar.toml sampler --corner slow_cold | tee build/check-sampler.log
 	@grep -q '^row sampler_sfdr, met' build/check-sampler.log || { echo "sampler_sfdr is not met"; exit 1; }
+
+# Model bench alone at tt, for the planted array fault. The tool runs at
+# least two mismatch draws. The array netlist is written again first, since
+# the fault patches its generator.
+check-model: layout model
+	tclsh circuit/cdac.tcl circuit/cdac.spice
+	@signoff sim signoff/cassar.toml model --corner tt --samples 2 -j 1 --out build/check-model | tee build/check-model.log
+	@if grep -q '^row model_sndr, met' build/check-model.log; then :; \
+	elif grep -q '^row model_sndr, missed' build/check-model.log; then echo "model_sndr is not met"; exit 1; \
+	else echo "the model bench gave no model_sndr"; exit 2; fi
 
 # ============================================================================
 # Whole converter at typical

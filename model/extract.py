@@ -311,6 +311,11 @@ def run_frontend(folder, header, netlist, units, values):
     fields["CIRCUIT"] = folder
     output = benchrun.run("frontend", benchrun.body(os.path.join(HERE, "frontend.tpl"), fields),
                           folder, header, netlist)
+    return frontend_readings(output)
+
+
+def frontend_readings(output):
+    """Every reading of the front-end deck; a missing, repeated or garbled one fails."""
     names = ([f"cap_{side}_{group}" for side in "pn" for group in GROUPS]
              + [f"held_{index}" for index in range(len(LEVELS))]
              + [f"{prefix}{name}" for prefix in ("", "eval_") for name in STEP_NAMES]
