@@ -9,10 +9,14 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
 import benchrun
+import extract
+import model_bench
 import trim
 
 ROOT = benchrun.ROOT
+LSB  = 1.6 / 1024
 
 # clock of the trim session
 CLOCK_START = 1e-6          # first rising edge of CLK in the frame
@@ -105,7 +109,52 @@ def main():
     if fit.returncode != 0:
         raise benchrun.BenchError("line fit failed")
     sys.stdout.write(fit.stdout)
+
+    # model on the same levels
+    levels_v = [float(level) * LSB for _, level, _ in pairs]
+    codes = [int(code_read) for _, _, code_read in pairs]
+    model_codes, model_gain = agreement(folder, header, netlist, seed, noise_uv, result, levels_v)
+    for level, code_read, code_model in zip(levels_v, codes, model_codes):
+        print(f"# level {level * 1e3:8.3f} mV  transistor code {code_read}  model code {code_model}")
+    fit_gain = benchrun.figure(fit.stdout, "fit_gain")
+    print(f"model_error_lsb = {max(abs(a - b) for a, b in zip(codes, model_codes))}")
+    print(f"model_gain = {model_gain:.5f}")
+    print(f"model_gain_error_pct = {(model_gain / fit_gain - 1) * 100:.4f}")
     print(f"sim_retries = {benchrun.retries + result['sim_retries']}")
+
+
+def agreement(folder, header, netlist, seed, noise_uv, result, levels):
+    """Model codes and line-fit gain on the levels, with this session's own trim.
+
+    The trim's offsets are referred to the converter's input and already
+    hold the front end's offset, so the model's front end gets none and its
+    comparator takes the trimmed trip point through the front-end gain.
+    """
+    params, _ = extract.extract(folder, header, netlist, seed, noise_uv=noise_uv, bisect=False)
+    gain = params["frontend_gain"]
+    chosen = result["trim_code"]
+    step = -gain * result["step_mv"] * 1e-3
+    params["frontend_offset_v"] = 0.0
+    params["trim_code"] = chosen
+    params["trim_step_v"] = step
+    params["comparator_offset_v"] = -gain * result["residual_mv"] * 1e-3 + (chosen - trim.MIDDLE) * step
+    path = os.path.join(folder, "model_params.txt")
+    extract.write(path, params, ["offset and trim step from the production trim of this convert run",
+                                 "noise_v is a .noise estimate of the comparator (cmpnoise deck)"])
+
+    inputs = os.path.join(folder, "model_inputs.txt")
+    with open(inputs, "w") as handle:
+        handle.writelines(f"{level:.9f}\n" for level in levels)
+    model_codes = model_bench.run_model(path, inputs, os.path.join(folder, "model_codes.txt"), folder)
+    pairs = os.path.join(folder, "model_levels.txt")
+    with open(pairs, "w") as handle:
+        handle.writelines(f"{level / LSB:.6f} {code}\n" for level, code in zip(levels, model_codes))
+    fit = subprocess.run(["tclsh", os.path.join(ROOT, "scripts/measure.tcl"), "linefit", pairs],
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    sys.stderr.write(fit.stderr)
+    if fit.returncode != 0:
+        raise benchrun.BenchError("line fit of the model codes failed")
+    return model_codes, benchrun.figure(fit.stdout, "fit_gain")
 
 
 if __name__ == "__main__":

@@ -466,19 +466,26 @@ def read(path):
     return params
 
 
-def extract(folder, header, netlist, seed):
-    """Every parameter of the model at the run's corner and seed, and the figures behind them."""
+def extract(folder, header, netlist, seed, noise_uv=None, bisect=True):
+    """Every parameter of the model at the run's corner and seed, and the figures behind them.
+
+    A caller that has its own noise estimate or its own trim passes the one
+    and skips the other; without the bisection the comparator's two
+    parameters are left out.
+    """
     values = header_values(header)
     units = array_units(netlist)
     front = frontend_figures(run_frontend(folder, header, netlist, units, values), values)
-    bisection = offsets(folder, header, netlist, values, front)
+    bisection = offsets(folder, header, netlist, values, front) if bisect else {"retries": 0}
 
-    noise_text = benchrun.run("cmpnoise", benchrun.body(os.path.join(ROOT, "benches/cmpnoise.sp"), {}),
-                              folder, header, netlist)
-    noise_uv = benchrun.figure(noise_text, "noise_uv_rms")
+    if noise_uv is None:
+        noise_text = benchrun.run("cmpnoise", benchrun.body(os.path.join(ROOT, "benches/cmpnoise.sp"), {}),
+                                  folder, header, netlist)
+        noise_uv = benchrun.figure(noise_text, "noise_uv_rms")
 
     params = {name: front[name] for name in front if name in NAMES}
-    params.update(comparator_figures(bisection))
+    if bisect:
+        params.update(comparator_figures(bisection))
     params.update({"vrt": values["vrt"], "vcm": values["vcm"], "vrb": values["vrb"],
                    "trim_code": -1, "noise_v": noise_uv * 1e-6,
                    "temperature_k": values["temp"] + 273.15, "seed": int(seed)})
