@@ -67,6 +67,10 @@ and ready detector with the extracted comparator, by
 | settle, READY to CLKC, ns | 121 | 226 to 248 | 72 to 80 |
 | decide, large input, ns | 5.1 | 8.4 to 8.7 | 4.6 to 4.8 |
 
+At tt with ten seeds (`--samples 10 -j 1`) the model reads an SNDR of
+59.7 to 60.8 dB and an SFDR of 69.5 to 73.6 dB, three seeds below the 72 dB
+stretch, at 193 CPU-s for the ten runs.
+
 The code gain estimate is the front-end gain times the evaluation load
 over the array. It equals the convert bench's best-fit gain of the
 converter at each corner (1.061, 1.054 and 1.069 to 1.070). One bench run
