@@ -78,6 +78,14 @@ costs 19 CPU-s at tt (measured with /usr/bin/time on seed 1), 20 at
 fast_hot and 25 at slow_cold, within the 30 CPU-s that the model's share of
 CI allows. The offset bisection takes 15 decisions.
 
+The convert bench gives the model the trim of its own session and the
+front end of this extraction. At tt on seed 1
+(`signoff sim signoff/cassar.toml convert --corner tt --samples 2 -j 1`,
+stopped after its first seed) seven of the eight levels read the same code
+in the model and on transistors, and the -514 mV level read 163 against
+162, so model_error_lsb is 1. The model's best-fit gain is 1.06084 against
+the converter's 1.06129, 0.042 % low.
+
 The planted array fault (tests/faults/cdac_group_swap.patch, C4 and C3
 typed the wrong way round in circuit/cdac.tcl) reads 33.4 dB through
 `make check-model`.
