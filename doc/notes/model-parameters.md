@@ -50,9 +50,10 @@ since its offset is input-referred with the opposite sign.
 The figures below come from the schematic of the sampler, array, drivers
 and ready detector with the extracted comparator, by
 `signoff sim signoff/cassar.toml model --corner CORNER --samples 2 -j 1`
-(seeds 1 and 2), and at tt by the bench run by hand on seed 1.
+(seeds 1 and 2), and at tt by the bench run by hand under /usr/bin/time on
+the sign-off header of seed 10001, the first draw of `--seed 1`.
 
-| Figure | tt, seed 1 | slow_cold, seeds 1 and 2 | fast_hot, seeds 1 and 2 |
+| Figure | tt, seed 10001 | slow_cold, seeds 1 and 2 | fast_hot, seeds 1 and 2 |
 |---|---|---|---|
 | model.sndr_db | 60.2 | 60.2, 60.4 | 59.6, 60.4 |
 | model.sfdr_db | 73.1 | 69.2 to 71.5 | 67.7 to 70.1 |
@@ -74,7 +75,7 @@ stretch, at 193 CPU-s for the ten runs.
 The code gain estimate is the front-end gain times the evaluation load
 over the array. It equals the convert bench's best-fit gain of the
 converter at each corner (1.061, 1.054 and 1.069 to 1.070). One bench run
-costs 19 CPU-s at tt (measured with /usr/bin/time on seed 1), 20 at
+costs 19 CPU-s at tt (the hand run on seed 10001), 20 at
 fast_hot and 25 at slow_cold, within the 30 CPU-s that the model's share of
 CI allows. The offset bisection takes 15 decisions.
 
