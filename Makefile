@@ -4,14 +4,15 @@
 
 SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GROUPS  := measure trim cosim logic rules crossings signoff
+GROUPS  := measure trim cosim logic rules crossings flow signoff
 
 .PHONY: all cdac test convert crossings check-sampler measure-speed clean $(addprefix test-,$(GROUPS))
 
-all: cdac cosim layout
+all: cdac cosim layout flow
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
+include flow/Makefile.inc
 
 # ============================================================================
 # Array netlist
@@ -51,6 +52,10 @@ test-crossings:
 test-cosim: cosim-test
 
 test-logic: logic-test
+
+test-flow:
+	tclsh tests/test_flowcheck.tcl
+	python3 tests/test_gatepower.py
 
 test-rules: rules-test rules
 

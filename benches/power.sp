@@ -31,7 +31,13 @@ vt0   trim0 0 0
 .control
 set num_threads=1
 save vdda#branch vddd#branch vrt#branch vcm#branch vrb#branch vdda vddd vrt_s vcm_s vrb_s
+save clk rst_n xadc.ready xadc.dec
 tran 100n 51u
+
+* inputs of the SAR control, replayed in its gate-level simulation
+set wr_singlescale
+set wr_vecnames
+wrdata logic_inputs.txt v(vddd) v(clk) v(rst_n) v(xadc.ready) v(xadc.dec)
 * window of three whole periods, from one CLK rise to the third after it
 let t0 = 21u
 let t1 = 51u
@@ -48,5 +54,7 @@ let reference = -qref/span*1e6
 echo "analog_uw = $&analog"
 echo "interface_uw = $&interface"
 echo "reference_uw = $&reference"
+echo "window_start_s = $&t0"
+echo "window_stop_s = $&t1"
 .endc
 .end
