@@ -36,8 +36,8 @@ set_input_delay -clock CLK 10 [get_ports RST_N]
 # ============================================================================
 
 # Every output drives one kit inverter or the host's input and its wire. It
-# must settle within 15 ns of the edge that launched it, the logic's share of
-# the decision cycle, so the output delay is READY's high phase less 15 ns.
+# must settle within 15 ns of a READY fall, the logic's share of the decision
+# cycle, so the output delay is READY's high phase less 15 ns.
 set_load 0.010 [all_outputs]
 
 set switch_gates [get_ports {UP[*] DN[*] UP_N[*] DN_N[*] MOVE[*]}]

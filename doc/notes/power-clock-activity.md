@@ -1,0 +1,23 @@
+# Gate-level power: clock activity taken from the timing clock
+
+## 1 Failure
+
+The first power session of the routed SAR control read the VCD of its
+gate-level run, annotated all 1007 pins and still reported 58 uW, most of
+it internal power of the flops and the READY tree. OpenSTA warned that the
+VCD period of READY, 902 ns, differed from the 50 ns of the timing
+constraints.
+
+## 2 Cause
+
+OpenSTA takes the activity of a clock net from the period of its clock
+(two transitions a period) and not from the VCD. The timing constraints
+give READY a period of 50 ns on purpose, so the power session clocked every
+flop at 20 MHz instead of the 1.1 MHz mean rate of the conversions.
+
+## 3 Fix
+
+The power session does not read the timing constraints. It defines READY
+and CLK with the mean period and high time of their recorded edges inside
+the power window (909 ns and 6 ns for READY, 10 us and 3 us for CLK at tt).
+The logic then reads 4.46 uW.
