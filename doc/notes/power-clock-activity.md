@@ -20,4 +20,4 @@ flop at 20 MHz instead of the 1.1 MHz mean rate of the conversions.
 The power session does not read the timing constraints. It defines READY
 and CLK with the mean period and high time of their recorded edges inside
 the power window (909 ns and 6 ns for READY, 10 us and 3 us for CLK at tt).
-The logic then reads 4.46 uW.
+The logic then read 4.46 uW with that clock tree of sg13g2_buf_4.

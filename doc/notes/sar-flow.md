@@ -12,17 +12,18 @@ global-routing scripts and the make rules.
 Synthesis gives 191 cells of 3317 um2, of which 36 are sg13g2_dfrbpq_1
 flops (1764 um2). The kit has no falling-edge flop, so each flop of READY
 or CLK gets its own clock inverter. After clock tree, repair and buffering
-of the ports the routed block holds 347 cells of 4641 um2.
+of the ports the routed block holds 348 cells of 4306 um2.
 
 The floorplan and flow settings are listed below.
 
 | Setting | Value | Reason |
 |---|---|---|
 | Die | 126 x 126 um | core at 40 % of the synthesized area, square, inside the platform's 17.5 um ring margin |
-| Core | 7887 um2, 59 % filled when routed | placement density 0.6 |
+| Core | 7887 um2, 55 % filled when routed | placement density 0.6 |
 | Pins | top and bottom edges only | the core ring's via stacks on the left and right edges blocked a pin (note "SAR control: detailed routing held by a pin beside the core ring") |
 | Corners | slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty of the platform, hold margin 0.1 ns | the flow repairs both corners |
 | Clock tree | cluster size 8, buffer distance 100 um | the Liberty fanout limit of 8 |
+| Clock buffers | sg13g2_buf_1 only | READY averages about 1 MHz and CLK 100 kHz, and the default sg13g2_buf_4 tree cost 0.43 uW more |
 | Tracks | 0.48 um in x and 0.42 um in y on Metal1 to Metal5 | the platform's tracks miss the cells' grid |
 | Global routing | capacity adjustment 0.3 on Metal2 to Metal5 | |
 | Fill | sg13g2_fill_1 and sg13g2_fill_2, no decap cells | |
@@ -66,24 +67,23 @@ report, which must agree with its log, and the antenna violations that
 check_antennas finds on 6_final.odb.
 
 The figures of `signoff sim signoff/cassar.toml flow` on the routed netlist
-are listed below. A clean clone run under `env -i` gave the same figures.
+are listed below.
 
 | Figure | Slow | Fast |
 |---|---|---|
-| worst setup slack | 1.259 ns, DEC to UP[8] | 1.693 ns, DEC to result[8] |
-| worst hold slack | 0.444 ns, UP[1] through its own enable | 0.187 ns, the same path |
-| slack_slow_ns, slack_fast_ns | 0.444 ns | 0.187 ns |
-| recovery of clear_n against READY | 23.9 ns | |
+| worst setup slack | 1.406 ns, DEC to UP[6] | 1.752 ns, DEC to UP[6] |
+| worst hold slack | 0.445 ns, step[2] through its own enable | 0.187 ns, step[2] and UP[1] |
+| slack_slow_ns, slack_fast_ns | 0.445 ns | 0.187 ns |
+| recovery against READY | 14.2 ns from RST_N, 23.8 ns from CLK through clear_n | |
 | routing violations | 0 | |
 | antenna violations | 0 | |
 
 The flow's own final report, with both corners in one session, gives a
-setup slack of 1.259 ns and a hold slack of 0.182 ns. Without the derate
-the slow corner reads 1.326 ns setup and 0.464 ns hold.
+setup slack of 1.406 ns and a hold slack of 0.182 ns. Without the derate
+the slow corner reads 1.482 ns setup and 0.466 ns hold.
 
-`make flow` took 106 s wall and 110 CPU-s (98 s user, 12 s system) under
-/usr/bin/time on one thread, and 103 s wall and 106 CPU-s in the clean
-clone. Detailed routing takes about 66 s of it.
+`make flow` took 114 s wall and 117 CPU-s (108 s user, 9 s system) under
+/usr/bin/time on one thread. Detailed routing takes 75 s of it.
 
 ## 4 Gate-level power
 
@@ -118,15 +118,14 @@ all 1007 pins took their activity from the VCD.
 | analog_uw (VDDA) | 0.467 uW |
 | interface_uw (VDDD: input buffers and switch-gate inverters) | 0.074 uW |
 | reference_uw | 0.049 uW |
-| logic_uw (routed SAR control) | 4.456 uW |
-| total_uw | 5.045 uW |
+| logic_uw (routed SAR control) | 4.030 uW |
+| total_uw | 4.620 uW |
 
 The total meets the specification's 8 uW (row power) and misses the
 stretch goal of 4 uW (row power_stretch). Of the logic, OpenSTA gives
-2.48 uW to the flops, 1.40 uW to the clock network and 0.57 uW to the
-rest. READY clocks 34 flops at a mean 1.1 MHz, and its tree alone (one
-root and eight leaf sg13g2_buf_4 and the flops' clock inverters) takes
-about 1.0 uW.
+2.47 uW to the flops, 0.99 uW to the clock network and 0.57 uW to the
+rest. READY clocks 34 flops at a mean 1.1 MHz, and its tree (one root and
+eight leaf buffers and the flops' clock inverters) takes 0.76 uW.
 
 Each flop's clock pin has six internal-power groups with a condition and
 one without, whose energy lies close to their mean. OpenSTA adds all seven,
@@ -135,5 +134,5 @@ library's default counted on top of the others. Across the READY flops
 that is about 1.2 uW of the logic figure, which is kept as OpenSTA reports
 it.
 
-The whole bench took 167 CPU-s (2 min 46 s wall), almost all of it the
-ngspice run. The same figures came from the clean clone.
+The whole bench took 164 CPU-s (2 min 44 s wall), almost all of it the
+ngspice run.
