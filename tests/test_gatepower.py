@@ -83,13 +83,13 @@ class Waveforms(unittest.TestCase):
 class Stimulus(unittest.TestCase):
 
     def test_events_in_time_order(self):
-        # the later edge is listed first, in both signals' orders
+        # the later edge belongs to the signal listed first, in both orders
         for order in (("A", "B"), ("B", "A")):
             signals = {order[0]: [(0.0, 0), (30e-9, 1)], order[1]: [(0.0, 1), (10e-9, 0)]}
             block = gatepower.stimulus(signals, 50e-9)
             lines = [line.strip() for line in block.splitlines()]
             body = lines[lines.index("#10.0000;"):]
-            expected = ["#10.0000;", f"{'A' if order[1] == 'A' else 'B'} = 1'b0;", "#20.0000;",
+            expected = ["#10.0000;", f"{order[1]} = 1'b0;", "#20.0000;",
                         f"{order[0]} = 1'b1;", "#20.0000;", "finished = 1'b1;", "end"]
             self.assertEqual(body, expected)
 

@@ -83,7 +83,10 @@ setup slack of 1.406 ns and a hold slack of 0.182 ns. Without the derate
 the slow corner reads 1.482 ns setup and 0.466 ns hold.
 
 `make flow` took 114 s wall and 117 CPU-s (108 s user, 9 s system) under
-/usr/bin/time on one thread. Detailed routing takes 75 s of it.
+/usr/bin/time on one thread. Detailed routing takes 75 s of it. A clean
+clone run with only PATH and PDK_ROOT set (`env -i`, through the set-up of
+.ci/run) took 114 s and 117 CPU-s and gave the same slack, violations and
+power figures.
 
 ## 4 Gate-level power
 
