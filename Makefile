@@ -4,15 +4,16 @@
 
 SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-GROUPS  := measure trim model cosim logic rules crossings signoff
+GROUPS  := measure trim model cosim logic rules crossings flow signoff
 
 .PHONY: all cdac test convert crossings check-sampler check-logic check-model model-test measure-speed plots clean $(addprefix test-,$(GROUPS))
 
-all: cdac cosim layout model
+all: cdac cosim layout model flow
 
 include rtl/Makefile.inc
 include layout/Makefile.inc
 include model/Makefile.inc
+include flow/Makefile.inc
 
 # ============================================================================
 # Array netlist
@@ -59,6 +60,10 @@ test-logic: logic-test model-test
 # The model's record harness rejects bad parameters and inputs
 model-test: $(MODEL_VVP)
 	sh tests/logic/model_inputs.sh
+
+test-flow:
+	tclsh tests/test_flowcheck.tcl
+	python3 tests/test_gatepower.py
 
 test-rules: rules-test rules
 
