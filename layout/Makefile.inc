@@ -15,9 +15,12 @@ COMPARATOR_LAYOUT := build/layout/cassar_comparator.gds
 
 layout: $(COMPARATOR_LAYOUT)
 
+# The kit's PCell library writes preprocessed modules under fixed names in
+# the temporary folder and deletes them after import, so two builds on one
+# machine collide. Each build gets a temporary folder of its own.
 $(COMPARATOR_LAYOUT): layout/comparator.py
-	mkdir -p $(dir $@)
-	$(PYTHON_EXE) layout/comparator.py $@
+	mkdir -p $(dir $@) build/layout/tmp
+	TMPDIR=$(abspath build/layout/tmp) $(PYTHON_EXE) layout/comparator.py $@
 
 layout-png: $(COMPARATOR_LAYOUT) layout/plot.py
 	$(PYTHON_EXE) layout/plot.py $(COMPARATOR_LAYOUT) doc/comparator_layout.png \
