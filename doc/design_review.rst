@@ -30,8 +30,8 @@ covers it. A cover marked
        comparator alone. No code or offset passes between decks.
      - convert bench (dc_linearity), which prints the untrimmed offset, code
        and residual of each run and runs whole in CI; trim bench
-       (trimmed_offset).
-       model_agreement is not built yet.
+       (trimmed_offset); model_agreement, where the model takes the offset
+       and step that the converter's own trim measured.
    * - R2
      - READY taken from latched outputs never falls, and DEC read on READY
        rising reads a stale 1 at small residues.
@@ -49,7 +49,10 @@ covers it. A cover marked
      - On a stall the pending bit reads 1 and the later bits 0, and DONE
        rises with CLK. The sine record puts no sample at exactly zero.
      - Icarus logic bench (READY withheld at each decision k = 1 to 11);
-       cosim stall deck (hangs at D1 twice, D4 and D10).
+       logic bench around the model (logic_bench: READY withheld at each
+       decision, four inputs each with a residue of 0.3 LSB there, code
+       within 1 LSB and DONE with CLK); cosim stall deck (hangs at D1
+       twice, D4 and D10).
    * - R4
      - A binary trim search leaves up to a whole step of residual, the 31 to
        32 carry sits where offsets cluster, and silent devices repeat one
@@ -67,11 +70,16 @@ covers it. A cover marked
      - The model carried no sampled-input gain, so at the 90 % levels it
        would be off by about 14 LSB.
      - high
-     - The model will carry the DAC attenuation and an end-to-end gain,
-       offset and cubic term from a front-end transient at the same corner
-       and seed. The transmission gate is sized at slow_cold.
-     - sampler bench prints Ron over 0.2 V to 1.0 V at slow_cold. The model
-       and its gain test are not built yet.
+     - The model carries each side's top-plate parasitic and an end-to-end
+       gain, offset and cubic term from a front-end transient at the same
+       corner and seed, with the parasitic taken with the comparator in
+       evaluation and in reset. The transmission gate is sized at
+       slow_cold.
+     - sampler bench prints Ron over 0.2 V to 1.0 V at slow_cold;
+       model_agreement, where the convert bench prints the model's gain
+       against the best-fit slope of its own levels: -0.05 to 0.00 % at
+       the three corners and two seeds (signoff sim of the convert bench,
+       the same as in CI); model tests of the fit and of the parasitic.
    * - R6
      - The 21.09 kHz record over 128 samples is not coherent, so a
        rectangular spectrum of a perfect sine reads 46 dB.
@@ -94,9 +102,13 @@ covers it. A cover marked
      - medium
      - After D10 the loop runs one more comparator cycle and DONE rises on
        its READY falling edge, about one cycle after DOUT settles.
-     - Icarus logic bench (DOUT stable from 10 ns before DONE rises until it
-       falls); cosim reset deck (300 ns seen). The converter benches read
-       DOUT at DONE rising.
+     - Icarus logic bench and the logic bench around the model (DOUT stable
+       from 10 ns before DONE rises until it falls); cosim reset deck
+       (300 ns seen). The converter benches read DOUT at DONE rising.
+       Open: when CLK ends a conversion within 10 ns of a stored decision,
+       DONE rises with CLK less than 10 ns after DOUT changes. The logic
+       bench keeps that case (clk_after_store) as a listed miss, and it
+       stands in the pending list.
    * - R9
      - On the plan's run times CI did not fit its 120 minutes on two cores.
      - high
@@ -104,15 +116,17 @@ covers it. A cover marked
        minutes stated for every bench, converter records split into decks of
        one conversion that run side by side.
      - the bench times recorded in the README. The first whole runs did not
-       finish in time. The job now runs whole, with the convert bench,
-       within its time (R11).
+       finish in time. The job now runs whole, with the convert bench, the
+       model's 30 runs, the flow and the gate-level power, in 51.1 min and
+       99.2 CPU-min pinned to two cores and 19.9 min on six (R11).
    * - R10
      - The model_sfdr stretch is marginal with a 2 x 2 um unit, and an ideal
        noiseless quantiser at 21.00 kHz reads 67 to 71 dB.
      - medium
      - The model's noise stays on in its spectrum. The unit stays 2 x 2 um.
-     - measurement test with an ideal quantiser at 21.00 kHz (67.6 dB SFDR).
-       The model is not built yet.
+     - measurement test with an ideal quantiser at 21.00 kHz (67.6 dB SFDR);
+       model_sfdr (stretch), which misses 72 dB on some seeds at every
+       corner (pending, with its figures).
 
 2 Findings of the second review
 ===============================
@@ -250,7 +264,8 @@ table below gives each fault shown there and where it stands.
        the sampling instant and 90 fF with the comparator at integration,
        and the code gain to 1.051 (slow_cold) to 1.065 (fast_hot), 50
        codes from the ends. Open: the rest over 80 fF lies in the 60 fF of
-       wire estimates, which wait for the drawn array and top level.
+       wire estimates, which wait for the drawn array and top level. The
+       datasheet gives the gain error and outer codes at each corner.
    * - R17
      - A measurement test held the 1024-point spectrum to 0.5 s of wall
        time, which a loaded CI machine can miss.
@@ -297,7 +312,10 @@ the cases below.
        breaks the 120 min limit.
      - medium
      - One target for the whole CI job.
-     - the run times recorded in the README.
+     - the run times recorded in the README: with the model, the logic
+       bench, the flow and the gate-level power added, the whole job took
+       51.1 min pinned to two cores and 19.9 min on six, with SIGNOFF PASS
+       on both configurations.
    * - P4
      - The comparator would be drawn while its trim bank is redesigned, and
        its ideal wire-load capacitors fail LVS.

@@ -32,8 +32,11 @@ d_cosim. Full scale is 1.6 Vpp differential, so 1 LSB is 1.5625 mV.
 The table below gives each row of the specification, and the project's own
 row dec_setup, with the figure of the latest run and the run that made it.
 The comparator is drawn, and every converter figure below comes from the
-schematic of the other blocks with the extracted comparator. Rows that are
-not met, or not built, stand in signoff/pending, which CI prints.
+schematic of the other blocks with the extracted comparator. Every row of
+the specification is built and run, and `signoff run` gives SIGNOFF PASS on
+both configurations. The two stretch rows, which gate nothing, are not met
+and stand in signoff/pending with the project's other open items, which CI
+prints.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
@@ -45,9 +48,14 @@ not met, or not built, stand in signoff/pending, which CI prints.
 | trimmed_offset_extracted | within 0.8 mV | -0.36 to +0.68 mV over 10 seeds at tt, as above; kit DRC clean, LVS matched, planted layout fault caught by LVS; SIGNOFF PASS | extracted comparator alone, CI run of section 4 (`signoff run signoff/comparator.toml`) |
 | dec_setup (own row) | at least 2 ns | DEC settled 4.06 to 4.34 ns before READY falls at fast_hot, 5 seeds, at +-0.5 LSB about each seed's trip point | extracted comparator with the ready detector, CI run of section 4 |
 | logic_reset | 0 | 0 unknown outputs | RTL in Icarus, CI run of section 4 |
-| power | at most 8 uW | 0.47 uW VDDA, 0.07 uW interface cells (input buffers and the switch-gate inverters), 0.05 uW references; the routed SAR control is not built, so no total | schematic with the extracted comparator, CI run of section 4 |
-| model_agreement, model_sndr, model_sfdr | | the model is not built | pending |
-| logic_bench, flow rows | | not built | pending |
+| power | at most 8 uW | total 4.62 uW: analog blocks 0.467 uW (VDDA), interface cells 0.074 uW (input buffers and switch-gate inverters), reference charge 0.049 uW, routed SAR control 4.030 uW (its routed netlist replayed in Icarus on the run's own READY, DEC, CLK and RST_N edges, read by OpenSTA with the typical Liberty and routed parasitics) | schematic with the extracted comparator, and the routed SAR control at gate level, CI run of section 4 |
+| power_stretch (stretch) | at most 4 uW | not met, 4.62 uW (pending, with its figures) | as power |
+| model_agreement | at most 1 LSB | 0 to 1 LSB: 1 and 0 LSB at tt, 1 and 1 at slow_cold, 1 and 1 at fast_hot (seeds 1 and 2); the model's gain is within -0.051 to +0.034 % of each run's best-fit slope | model with the convert run's own trim against the schematic with the extracted comparator, CI run of section 4 |
+| model_sndr | at least 58 dB | 59.1 to 60.8 dB over 3 corners x 10 seeds: 59.7 to 60.8 dB at tt, 59.4 to 60.8 dB at slow_cold, 59.1 to 60.4 dB at fast_hot; the planted array fault (unit counts of C4 and C3 swapped in the array generator) reads 33.4 dB | model, parameters from the schematic with the extracted comparator, CI run of section 4 |
+| model_sfdr (stretch) | at least 72 dB | not met: 67.7 to 73.7 dB, 18 of the 30 runs below 72 dB (pending, with its figures) | model, as model_sndr |
+| logic_bench | 0 | 0 failures in 176 conversions of 20 cases; a further case, CLK rising 5 ns after a stored decision, is a listed miss (DOUT changes 5 ns before DONE rises, pending); the planted pending-bit fault gives 48 failures | RTL with the model, CI run of section 4 |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.445 ns at the slow corner (1.08 V, 125 C) and 0.187 ns at the fast (1.32 V, -40 C), both hold; worst setup slack 1.406 and 1.752 ns; 5 % derate | routed SAR control, CI run of section 4 |
+| flow_violations | 0 | 0 routing and 0 antenna violations; 348 cells, 126 x 126 um | routed SAR control, CI run of section 4 |
 
 The convert bench applies its eight levels as input voltages evenly spaced
 over +-0.72 V differential, +-90 % of full scale, which no gain scales, in
@@ -118,6 +126,39 @@ section 4 one deck stopped, the first timing deck, while the comparator
 resolved a 0.05 LSB residue, and it passed on its retry. The notes in
 doc/notes/ give the failures met and their fixes.
 
+The real-number model (model/cassar_model.sv) describes the sampler, both
+arrays and the comparator as equations around the SAR control's own RTL,
+and Icarus runs it from a build made once by `make`. The model bench takes
+every parameter from transistor runs at its own corner and seed in about
+20 CPU-s: each array group's capacitance as the kit drew it, the front
+end's gain, offset and cubic term and each side's top-plate parasitic from
+one short front-end transient, the comparator's trip point and trim step
+from a bisection in one ngspice session, and its noise from a .noise run
+(an estimate, and labelled as one). It then converts a -1 dBFS 21.00 kHz
+tone over 1024 samples. The convert bench runs the model on its own eight
+levels with the offset and step that its trim measured, so model_agreement
+compares codes of one part. The planted array fault swaps the unit counts
+of C4 and C3 in the array generator, and the model bench reads it through
+the drawn capacitances (note "Model parameters from the blocks").
+
+A self-checking logic bench drives the model and the SAR control through
+codes across the range, both signs near zero, READY withheld at each
+decision, resets in and between conversions and CLK rising mid-conversion,
+and counts wrong codes (note "Logic bench around the model"). The SAR
+control goes through the stock OpenROAD flow on ihp-sg13g2 with the slow
+and fast corners, READY as a clock of 50 ns, CLK of 10 us and a derate of
+5 %, and the flow bench times the routed netlist at each corner (note "SAR
+control through the OpenROAD flow"). The power bench replays the READY,
+DEC, CLK and RST_N edges of its own transistor run into the routed netlist
+in Icarus and reads the logic's power with OpenSTA, so the total holds the
+routed SAR control. The routed control takes most of the total, and its
+flops and clock tree most of that.
+
+The datasheet (doc/datasheet.md) gives pins, timing, conditions, every
+figure with its limit and margin, gain error, power by part and area. Its
+figure tables are written by scripts/datasheet.py from the CI run, and its
+plots by `make plots`.
+
 The production trim (scripts/trim.py) drives one interactive ngspice
 session a run, so the circuit and its mismatch draw load once. It alters
 the trim and offset sources between decisions, and a vote of three ends as
@@ -128,22 +169,25 @@ the 3 us track phase and ends each conversion shortly after D1.
 ## 2 Use
 
 Three commands cover the work. Each builds what it needs from source first
-(the array netlist from circuit/cdac.tcl and the d_cosim library of the SAR
-control).
+(the array netlist from circuit/cdac.tcl, the d_cosim library of the SAR
+control, the comparator layout, the model and the routed SAR control).
 
 | Command | What it does |
 |---|---|
 | `make convert` | runs the whole converter on transistors at typical on the 32-sample sine record and prints its codes, SNDR and SFDR |
-| `make test` | runs the measurement, trim, crossings record, d_cosim, logic and layout rule tests and the rule measurement on the comparator layout, then `signoff run` on each configuration in signoff/, and closes with a line `N passed, N failed` |
+| `make test` | runs the measurement, trim, model, crossings record, d_cosim, logic, layout rule and flow-report tests and the rule measurement on the comparator layout, then `signoff run` on each configuration in signoff/, and closes with a line `N passed, N failed` |
 | `make crossings` | runs the block benches once at four crossings of process, supply, temperature and passives outside the lock's corners, and writes the record doc/crossings.md (about 11 CPU-min, not part of `make test` or CI) |
+| `make plots` | runs the model and wave benches at tt and draws the datasheet's plots into doc/ from them and from the convert runs of the last `make test` (installs matplotlib into a venv under build/, not part of CI) |
 
 The project needs the `signoff` command, which is installed on the
 project's machines and is its sign-off. Only a last line of `SIGNOFF PASS`
 from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing
 item stands in signoff/pending, which `make test` prints. The tools used
 besides it are ngspice 45 with d_cosim, Verilator, Icarus Verilog,
+Yosys, OpenROAD with OpenSTA and OpenROAD-flow-scripts (in $FLOW_HOME),
 tclsh with tcllib, Python 3 and KLayout's Python module (in $PYTHON_EXE),
-all from the machine image or Debian's packages.
+all from the machine image or Debian's packages, and matplotlib from PyPI
+for the plots alone.
 
 ## 3 Files
 
@@ -153,61 +197,71 @@ The tree below shows where each part lives.
 |---|---|
 | circuit/ | one block a file, the top level (cassar.spice), the array generator (cdac.tcl) and its output |
 | rtl/ | SAR control, its d_cosim wrapper, build and test rules |
-| benches/ | ngspice decks, trim templates and command benches |
-| scripts/ | spectrum and line-fit measurements and the crossings record (Tcl), production trim and deck runner (Python) |
+| model/ | real-number model, its record harness and its parameter extraction |
+| flow/ | OpenROAD flow configuration, constraints and make rules of the SAR control |
+| benches/ | ngspice decks, trim templates, command benches and the logic testbenches |
+| scripts/ | spectrum and line-fit measurements, the crossings record and the flow report readers (Tcl), production trim, deck runner, gate-level power, datasheet tables and plots (Python) |
 | layout/ | comparator layout script, own LU.b and wide-metal rule measurement, layout plot |
 | signoff/ | configuration, locked limits copies, pending list |
-| tests/ | measurement, trim and crossings-record tests, d_cosim and logic tests, planted faults, cases/ written here |
-| doc/ | design review table, design notes, layout plot |
+| tests/ | measurement, trim, crossings-record, model, flow-report and gate-level power tests, d_cosim and logic tests, planted faults, cases/ written here |
+| doc/ | datasheet and its plots, design review table, design notes, layout plot |
 
 ## 4 Run time
 
 The whole CI job, `.ci/run` in a fresh clone with an empty HOME, was timed
-twice on 2026-12-25, each under `/usr/bin/time -v`: on eight cores on the
-commit "Comparator bench: operating point through gmin stepping so the
-latch keeps its initial condition; pending: dc_linearity and consecutive
-decks leave, noise and parasitic budgets listed", and on two cores on the
-commit after it, "Review table: findings R18 to R22; budget note: runs on
-the redrawn comparator", which changes only those two documents.
+twice on 2026-12-25 on the commit "Layout build: the kit's PCell library
+gets a temporary folder of its own, since two builds at once collided
+there", each under `/usr/bin/time -v`. The two runs went side by side on
+disjoint cores of one eight-core machine, one pinned to two cores and one
+to the other six.
 
 | Command | Cores | Wall time | CPU | Result |
 |---|---|---|---|---|
-| `bash .ci/run`, alone on the machine | 8 | 12.8 min | 85.6 CPU-min | `make test` "7 passed, 0 failed"; SIGNOFF OPEN on signoff/cassar.toml (every failing row pending), SIGNOFF PASS on signoff/comparator.toml |
-| `taskset -c 0,1 bash .ci/run`, while `make crossings` used cores 2 to 7 for its first 15 minutes | 2 | 43.0 min | 83.9 CPU-min | the same, with the same figures and the same one retry |
+| `taskset -c 0,1 bash .ci/run` | 2 | 51.1 min | 99.2 CPU-min | `make test` "9 passed, 0 failed"; SIGNOFF PASS on signoff/cassar.toml and on signoff/comparator.toml |
+| `taskset -c 2-7 bash .ci/run`, started 20 s later | 6 | 19.9 min | 101.3 CPU-min | the same |
 
-Both are within the targets of 30 minutes on 8 cores and 85 minutes on 2.
-The commits after the two-core run change documents, the text of one
-pending row that has no colon, and the generated crossings record with one
-sentence of its generator (scripts/crossings.tcl, whose tests pass); none
-changes a bench, circuit or gate. With four
-cores or more `make test` runs the two configurations side by side; on two
-it runs them in turn.
+Both gave the same values.csv. The two-core run is within CI's 120
+minutes, and the six-core run within the goal of 30 minutes set for eight
+cores. The commits after these runs change documents, the datasheet's
+plots and tables, and signoff/pending, whose remaining rows have no colon
+and so leave the verdict as it was. With four cores or more `make test`
+runs the two configurations side by side; on two it runs them in turn.
 
-The CPU of each bench in the two-core run is given below. It was read from
-/proc every 2 s for every process working in the clone; those figures add
-up to 81.2 of the 83.9 CPU-min. The fault runs, which work in a copy of the
-tree, are not in the table.
+The CPU of each simulation bench in the two-core run is given below. It
+was read from /proc every 2 s for every process working in the clone, and
+the benches of the table add up to 90.7 of the 99.2 CPU-min. The rest is
+the build, with the stock flow at 1.9 CPU-min by its own timing
+(build/flow/time.txt), the tests, the logic and flow benches, DRC, LVS and
+extraction, and the fault runs, which work in a copy of the tree.
 
 | Configuration | Bench | Runs | CPU |
 |---|---|---|---|
-| signoff/cassar.toml | convert | 3 corners x 2 seeds, each a trim of 33 to 35 decisions and one deck of 8 levels | 46.0 CPU-min |
-| signoff/cassar.toml | sine | 4 decks of 8 conversions at tt | 17.4 CPU-min |
-| signoff/cassar.toml | timing | 2 decks of 4 conversions at slow_cold | 5.6 CPU-min |
+| signoff/cassar.toml | convert | 3 corners x 2 seeds, each a trim of 33 to 35 decisions, one deck of 8 levels and the model's parameters | 47.0 CPU-min |
+| signoff/cassar.toml | sine | 4 decks of 8 conversions at tt | 17.7 CPU-min |
+| signoff/cassar.toml | model | 3 corners x 10 seeds | 8.6 CPU-min |
+| signoff/cassar.toml | timing | 2 decks of 4 conversions at slow_cold | 5.8 CPU-min |
 | signoff/cassar.toml | trim | 10 seeds at tt | 3.4 CPU-min |
 | signoff/comparator.toml | trim | 10 seeds at tt, extracted comparator alone | 3.3 CPU-min |
-| signoff/cassar.toml | power | one deck of five periods at tt | 2.7 CPU-min |
+| signoff/cassar.toml | power | one deck of five periods at tt and the gate-level replay | 2.7 CPU-min |
 | signoff/cassar.toml | dechold | 5 seeds at fast_hot | 1.6 CPU-min |
 | signoff/cassar.toml | sampler | one deck at slow_cold | 0.6 CPU-min |
-| both | build, tests, DRC, LVS and extraction | once | 0.6 CPU-min |
 
 `signoff run` printed these wall times for its checks in the two-core run:
-spec of signoff/cassar.toml 39.4 min, its faults (the sampler bench clean
-and with the planted fault) 1.3 min, spec of signoff/comparator.toml 1.9
-min and its DRC 0.5 min. In the eight-core run they were 11.1, 1.3, 1.6
-(beside the other configuration) and 0.2 min.
+spec of signoff/cassar.toml 45.4 min, its faults (the sampler, logic and
+array faults, each run clean and patched) 1.4 min, spec of
+signoff/comparator.toml 1.9 min and its DRC 0.5 min. In the six-core run
+they were 16.2, 1.3, 1.4 (beside the other configuration) and 0.2 min.
+
+In both runs every bench printed sim_retries 0 except the timing bench,
+whose first deck stopped once on a too-small timestep 0.81 us into the
++0.05 LSB conversion after full scale and passed on its retry at reltol
+5e-5, as in the runs before (note "Too-small-timestep stops of the
+converter decks").
 
 One conversion costs 32.2 CPU-s at tt in a deck of eight (the sine bench,
 1,032 CPU-s for 32 conversions, run by hand under /usr/bin/time), against
-the budget's 35 CPU-s, and a trim search about 20 CPU-s a seed on the
-comparator alone against 1 CPU-min. The simulation budget note breaks the
-benches into conversions or decisions, timepoints and CPU a timepoint.
+the budget's 35 CPU-s, a trim search about 20 CPU-s a seed on the
+comparator alone against 1 CPU-min, and a model bench run about 17 CPU-s
+(8.6 CPU-min for 30 runs) against 30 CPU-s. The simulation budget note
+breaks the benches into conversions or decisions, timepoints and CPU a
+timepoint.

@@ -81,17 +81,19 @@ every 2 s. The comparator is the redrawn cell of 77 MOS.
 
 | Bench | Runs in CI | Count a run | CPU in CI |
 |---|---|---|---|
-| convert | 3 corners x 2 seeds | a trim of 33 to 35 decisions, then one deck of 8 levels | 46.0 CPU-min, 7.7 CPU-min a run |
-| sine | 4 decks at tt | 8 conversions and one start-up | 17.4 CPU-min, 32.6 CPU-s a conversion |
-| timing | 2 decks at slow_cold | 4 conversions and one start-up | 5.6 CPU-min |
+| convert | 3 corners x 2 seeds | a trim of 33 to 35 decisions, one deck of 8 levels, the model's front-end deck and the model | 47.0 CPU-min, 7.8 CPU-min a run |
+| sine | 4 decks at tt | 8 conversions and one start-up | 17.7 CPU-min, 33 CPU-s a conversion |
+| model | 3 corners x 10 seeds, and twice more for the fault | a front-end deck, an offset bisection of 15 decisions, a .noise run and the model | 8.6 CPU-min, 17 CPU-s a run |
+| timing | 2 decks at slow_cold | 4 conversions and one start-up | 5.8 CPU-min |
 | trim, both configurations | 20 seeds at tt | 41 to 59 decisions and a noise deck | 6.7 CPU-min, 20 CPU-s a seed |
-| power | 1 deck at tt | five periods | 2.7 CPU-min |
+| power | 1 deck at tt | five periods, then the routed SAR control replayed at gate level | 2.7 CPU-min |
 | dechold | 5 seeds at fast_hot | a trip-point bisection of 8 short transients and two decisions | 1.6 CPU-min |
 | sampler | 1 deck at slow_cold, and twice more for the fault | 128 samples | 0.6 CPU-min sampled for the first |
 
-The whole job took 83.9 CPU-min and 43.0 minutes on two cores, and 12.8
-minutes on eight, against the budget of 170 CPU-min and the targets of 85
-and 30 minutes. The convert bench is now about half of it. Its levers are
+The whole job took 99.2 CPU-min and 51.1 minutes on two cores, and 19.9
+minutes on six, against the budget of 170 CPU-min and the limit of 120
+minutes. The stock flow of the SAR control adds 1.9 CPU-min to the build.
+The convert bench is about half of it. Its levers are
 the trim's decisions, of which 6 votes of the search and two bisections of
 4 steps at codes c and c+1 choose the code and 8 single decisions read the
 untrimmed offset, and the level conversions, each about 34 CPU-s at
