@@ -20,6 +20,7 @@ The table below lists how each parameter is taken.
 | frontend_gain, frontend_offset_v, frontend_cubic | front-end deck, first transient | seven levels from -0.72 V to +0.72 V are sampled as in a conversion, the held top-plate difference is read in reset and fitted by least squares, then scaled by the ratio of the loads in reset and in evaluation |
 | comparator_offset_v, trim_step_v | offset session | bisection of the P side's C8 bottom plate, one decision a step, at code 32 and at the code nearest balance, in one interactive ngspice session |
 | noise_v | cmpnoise deck | the comparator's input-referred .noise estimate, labelled as one wherever it is printed |
+| trim_code | none | -1 in the model bench, so the model takes the code of a perfect production trim (the smallest trip point at its own step); the convert bench gives the code that its own trim chose |
 | settle_s, decide_s | front-end deck, first transient | EN rises with +0.72 V sampled, and the run stops at the second rise of CLKC; settle is READY falling to that rise, decide is CLKC rising to READY rising |
 | vrt, vcm, vrb, temperature_k, seed | sign-off header | corner parameters and temperature |
 
