@@ -100,17 +100,19 @@ def replay(folder, recording, start, stop):
 # =============================================================================
 
 def logic_power(folder, signals, start, stop):
-    # OpenSTA takes a clock net's activity from its clock's period and not
-    # from the VCD, so each clock is given its mean rate in the window.
-    ready_period, ready_high = gatepower.clock_period_ns(signals["READY"], start, stop)
-    clk_period, clk_high = gatepower.clock_period_ns(signals["CLK"], start, stop)
+    # OpenSTA gives a clock net, and every net that the clock reaches through
+    # gates, the activity of its clock's period and not that of the VCD. The
+    # sequence flops' clocks are READY gated by their own next change, so a
+    # clock on READY would lend its rate to all of them. The session defines
+    # only a virtual clock, which report_power needs, and every net takes
+    # its activity from the VCD.
+    ready_period, _ = gatepower.clock_period_ns(signals["READY"], start, stop)
+    clk_period, _ = gatepower.clock_period_ns(signals["CLK"], start, stop)
     script = f"""
 read_liberty {need(LIBERTY)}
 read_verilog {need(os.path.join(RESULTS, "6_final.v"))}
 link_design cassar_sar
-create_clock -name READY -period {ready_period:.4f} -waveform {{0 {ready_high:.4f}}} [get_ports READY]
-create_clock -name CLK   -period {clk_period:.4f} -waveform {{0 {clk_high:.4f}}} [get_ports CLK]
-set_propagated_clock [all_clocks]
+create_clock -name conversion -period {clk_period:.4f}
 read_spef {need(os.path.join(RESULTS, "6_final.spef"))}
 read_vcd -scope power_tb/routed activity.vcd
 report_activity_annotation

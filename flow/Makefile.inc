@@ -8,7 +8,8 @@ FLOW_HOME    ?= /opt/orfs/flow
 FLOW_WORK    := build/flow
 FLOW_RESULTS := $(FLOW_WORK)/results/ihp-sg13g2/cassar_sar/base
 FLOW_FINAL   := $(FLOW_RESULTS)/6_final.odb
-FLOW_INPUTS  := flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl $(SAR_RTL)
+FLOW_INPUTS  := flow/config.mk flow/constraint.sdc flow/make_tracks.tcl flow/fastroute.tcl \
+                flow/cts_off.tcl flow/cts_on.tcl $(SAR_RTL)
 
 .PHONY: flow
 

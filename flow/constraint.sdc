@@ -7,12 +7,20 @@ current_design cassar_sar
 # Clocks
 # ============================================================================
 
-# Both clocks store on their falling edges. CLK is high for the 3 us track
+# READY and CLK act on their falling edges. CLK is high for the 3 us track
 # phase. READY is far faster than the comparator can clock it (its decision
 # cycle is 87 ns at the fast corner), and its 25 ns high phase is the window
 # within which every crossing between the two clocks is timed.
 create_clock -name READY -period 50    -waveform {0 25}   [get_ports READY]
 create_clock -name CLK   -period 10000 -waveform {0 3000} [get_ports CLK]
+
+# The decision latches open and close through a decode of the sequence,
+# which moves on READY's fall, so their enables take READY's waveform. The
+# real closing edge comes about a nanosecond after READY falls, which only
+# adds to DEC's setup, and DEC holds for 25 ns beyond it.
+set latches [get_cells -filter "ref_name == sg13g2_dlhq_1" *]
+create_clock -name STORE -period 50 -waveform {0 25} \
+    [get_pins -of_objects $latches -filter "direction == input && name == GATE"]
 
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
