@@ -44,8 +44,6 @@ module cassar_sar #(
   logic               run_clock;
   logic               run_clear;
   logic               sequence_clear;
-  // kept Gray-coded, so synthesis must not encode the states again
-  (* fsm_encoding = "none" *)
   logic [3:0]         position;
   logic [3:0]         flip;
   logic [BITS:1]      open;
@@ -102,14 +100,17 @@ module cassar_sar #(
 
   for (genvar i = 0; i < 4; i++) begin : sequence_bit
     logic bit_clock_n;
+    logic state;
 
     assign bit_clock_n = ~(READY & flip[i]);
 
     always_ff @(posedge bit_clock_n or posedge sequence_clear)
       if (sequence_clear)
-        position[i] <= START[i];
+        state <= START[i];
       else
-        position[i] <= position[i] ^ run;
+        state <= state ^ run;
+
+    assign position[i] = state;
   end
 
   always_comb
