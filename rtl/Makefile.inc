@@ -42,3 +42,7 @@ logic-test:
 	    tests/logic/cassar_sar_tb.sv $(SAR_RTL)
 	vvp -n $(SAR_LOGIC_DIR)/sar_tb.vvp | tee $(SAR_LOGIC_DIR)/sar_tb.log
 	@grep -q '^[0-9]* passed, 0 failed$$' $(SAR_LOGIC_DIR)/sar_tb.log
+	iverilog -g2012 -Wall -Wno-timescale -o $(SAR_LOGIC_DIR)/sar12_tb.vvp \
+	    tests/logic/cassar_sar12_tb.sv $(SAR_RTL)
+	vvp -n $(SAR_LOGIC_DIR)/sar12_tb.vvp | tee $(SAR_LOGIC_DIR)/sar12_tb.log
+	@grep -q '^[0-9]* passed, 0 failed$$' $(SAR_LOGIC_DIR)/sar12_tb.log
