@@ -17,7 +17,10 @@ LOW    = 25e-9      # reset, inputs and trim pins settle
 HIGH   = 31e-9      # evaluation, 16 ns at 0.5 LSB at slow_cold
 EDGE   = 2e-9
 PERIOD = LOW + HIGH + 2 * EDGE
-SLOTS  = 240
+SLOTS  = 256
+
+# fresh decisions for the residual at the chosen code, about 70 uV rms at tt
+RESIDUAL_DECISIONS = 16
 
 # ready detector in the noise deck, and its stand-in without one
 READY_DETECTOR = "xrdy   outp outn vdda clkr ready vdda 0 cassar_readydet"
@@ -52,8 +55,11 @@ def main():
     reader = trim.ClockedReader("outp", "outn", "dec", LOW + EDGE + HIGH - 1e-9, vdd / 2)
     session = trim.Session(deck, folder, START, PERIOD, SLOTS, 0.5e-9, reader,
                            ["vt5", "vt4", "vt3", "vt2", "vt1", "vt0"], "voff", vdd)
+    # The injected draws are the session's only noise, so their sigma is the
+    # decision noise that the residual fit assumes.
     try:
-        result = trim.run(session, count=3, resolution=100, span=25600)
+        result = trim.run(session, count=3, resolution=100, span=25600,
+                          residual_decisions=RESIDUAL_DECISIONS, noise_uv=noise_uv)
     except trim.TrimError as error:
         raise benchrun.BenchError(f"trim: {error}") from None
     print(f"sim_retries = {benchrun.retries + result['sim_retries']}")

@@ -20,6 +20,10 @@ SPAN        = 40960.0   # uV each side, so every bisection point is a whole uV
 NEAR_SPAN   = 5120.0    # uV each side, first try at the trimmed codes
 MAX_STEPS   = 20
 
+# re-measurement of the chosen code, inputs in noise sigmas about the trip point
+PAIR        = (-0.5, +0.5)
+MOVE        = 2.0       # sigmas, while every decision so far agrees
+
 # A decision of 1 means the positive input looked higher. With POLARITY +1 a
 # higher code lowers the positive side, so a majority of 1 keeps the bit.
 POLARITY    = +1
@@ -172,7 +176,7 @@ def step_and_range(offsets, found, polarity=POLARITY):
 
 
 def trim(decide, count=COUNT, polarity=POLARITY, resolution=RESOLUTION, span=SPAN, log=None,
-         untrimmed_count=None, near_span=NEAR_SPAN):
+         untrimmed_count=None, near_span=NEAR_SPAN, residual_decisions=None, noise_uv=None):
     """The production trim on decide(code, vin_uv, count).
 
     untrimmed_count sets the decisions of each bisection step at code 32 when
@@ -180,6 +184,12 @@ def trim(decide, count=COUNT, polarity=POLARITY, resolution=RESOLUTION, span=SPA
     a single decision a step will do there; it then carries the comparator's
     input noise. near_span is the first bisection span at c and c+1, whose
     offsets lie within a step or so of zero.
+
+    With residual_decisions set, the chosen code's offset is measured again
+    from that many fresh decisions, fitted with the input noise noise_uv
+    (rms), and becomes residual_mv. The reading that chose the code stays as
+    residual_choice_mv. It is the smaller of two noisy readings, so it is
+    biased towards zero.
     """
     voter = Voter(decide, count, log)
 
@@ -208,16 +218,133 @@ def trim(decide, count=COUNT, polarity=POLARITY, resolution=RESOLUTION, span=SPA
         chosen = 0
 
     step, reach = step_and_range(offsets, found, polarity)
-    return {
+    result = {
         "offset_untrimmed_mv": offsets[MIDDLE],
         "trim_code":           chosen,
         "residual_mv":         offsets[chosen],
+        "residual_choice_mv":  offsets[chosen],
         "step_mv":             step,
         "range_mv":            reach,
         "timeouts":            voter.timeouts + (untrimmed.timeouts if untrimmed is not voter else 0),
         "in_range":            0 < chosen < TOP,
         "runs":                voter.calls + (untrimmed.calls if untrimmed is not voter else 0),
     }
+
+    # Residual again, apart from the choice
+    if residual_decisions and result["in_range"]:
+        residual, uncertainty, timeouts = measure_residual(decide, chosen, offsets[chosen],
+                                                           noise_uv, residual_decisions)
+        result["residual_mv"] = residual
+        result["residual_uncertainty_mv"] = uncertainty
+        result["residual_decisions"] = residual_decisions
+        result["timeouts"] += timeouts
+    return result
+
+
+# =============================================================================
+#  Residual at the chosen code
+# =============================================================================
+
+def normal_cdf(z):
+    return 0.5 * math.erfc(-z / math.sqrt(2.0))
+
+
+def normal_pdf(z):
+    return math.exp(-0.5 * z * z) / math.sqrt(2.0 * math.pi)
+
+
+def information(z):
+    """Fisher information of one decision about the trip point, times sigma squared."""
+    p = normal_cdf(z)
+    return normal_pdf(z) ** 2 / max(p * (1.0 - p), 1e-300)
+
+
+def trip_fit(points, sigma_uv):
+    """Maximum-likelihood trip point and its standard error, in uV.
+
+    points holds (input in uV, decision 0 or 1). A decision of 1 is taken
+    with probability Phi((input - trip) / sigma), sigma being the known input
+    noise. The fit has no solution while every decision agrees, and then
+    returns None.
+    """
+    if sigma_uv <= 0:
+        raise TrimError(f"the noise sigma must be positive, got {sigma_uv:g} uV")
+    ones = [x for x, d in points if d == 1]
+    zeros = [x for x, d in points if d == 0]
+    if not ones or not zeros:
+        return None
+
+    # The score falls as the trip point rises, so a bisection finds its zero
+    def score(trip):
+        total = 0.0
+        for x, d in points:
+            z = (x - trip) / sigma_uv
+            if d == 1:
+                total -= normal_pdf(z) / max(normal_cdf(z), 1e-300)
+            else:
+                total += normal_pdf(z) / max(normal_cdf(-z), 1e-300)
+        return total
+
+    low = min(ones + zeros) - 10.0 * sigma_uv
+    high = max(ones + zeros) + 10.0 * sigma_uv
+    for _ in range(60):
+        middle = 0.5 * (low + high)
+        if score(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    trip = 0.5 * (low + high)
+
+    fisher = sum(information((x - trip) / sigma_uv) for x, _ in points)
+    return trip, sigma_uv / math.sqrt(fisher)
+
+
+def measure_residual(decide, code, start_mv, sigma_uv, decisions):
+    """Offset at one code from fresh single decisions, fitted with the known noise.
+
+    Decisions come in pairs at half a sigma either side of the trip point
+    fitted so far, starting from start_mv. The start only places the inputs,
+    so the figure does not inherit the noise of the reading that chose the
+    code. Returns the offset in mV, its standard error in mV and the
+    timeouts.
+    """
+    if decisions < 2 or decisions % 2:
+        raise TrimError(f"the residual needs an even number of decisions, got {decisions}")
+    if sigma_uv is None or sigma_uv <= 0:
+        raise TrimError(f"the residual needs the input noise sigma, got {sigma_uv}")
+
+    centre = -1000.0 * start_mv
+    points = []
+    timeouts = 0
+    for _ in range(decisions // 2):
+        for level in PAIR:
+            vin_uv = round(centre + level * sigma_uv, 1)
+            answer = list(decide(code, vin_uv, 1))
+            if len(answer) != 1 or answer[0] not in (0, 1, None) or isinstance(answer[0], bool):
+                raise TrimError(f"code {code}, {vin_uv:g} uV: {answer!r} is not one decision "
+                                "of 0, 1 or None")
+            if answer[0] is None:
+                timeouts += 1
+            else:
+                points.append((vin_uv, answer[0]))
+
+        fit = trip_fit(points, sigma_uv)
+        if fit is not None:
+            centre = fit[0]
+        elif points:
+            centre += MOVE * sigma_uv * (-1 if points[-1][1] == 1 else 1)
+
+    # A hang means an input near the trip point, yet it carries no answer
+    if 2 * timeouts > decisions:
+        raise TrimError(f"code {code}: {timeouts} of {decisions} residual decisions timed out")
+    fit = trip_fit(points, sigma_uv)
+    if fit is None:
+        raise TrimError(f"code {code}: all {len(points)} residual decisions agree, so the trip "
+                        f"point lies beyond {abs(centre + 1000.0 * start_mv) / 1000.0:.3g} mV "
+                        "of the choosing reading")
+    trip, error = fit
+    return -trip / 1000.0, error / 1000.0, timeouts
+
 
 # =============================================================================
 #  ngspice session
@@ -461,6 +588,10 @@ def report(result, stream=sys.stdout):
     print(f"offset_untrimmed_mv = {result['offset_untrimmed_mv']:.4f}", file=stream)
     print(f"trim_code = {result['trim_code']}", file=stream)
     print(f"residual_mv = {result['residual_mv']:.4f}", file=stream)
+    if "residual_uncertainty_mv" in result:
+        print(f"residual_uncertainty_mv = {result['residual_uncertainty_mv']:.4f}", file=stream)
+        print(f"residual_choice_mv = {result['residual_choice_mv']:.4f}", file=stream)
+        print(f"residual_decisions = {result['residual_decisions']}", file=stream)
     if result.get("step_mv") is not None:
         print(f"trim_step_mv = {result['step_mv']:.4f}", file=stream)
         print(f"trim_range_mv = {result['range_mv']:.4f}", file=stream)
@@ -470,11 +601,12 @@ def report(result, stream=sys.stdout):
 
 
 def run(session, count=3, polarity=POLARITY, resolution=RESOLUTION, span=SPAN, stream=sys.stdout,
-        untrimmed_count=None, near_span=NEAR_SPAN):
+        untrimmed_count=None, near_span=NEAR_SPAN, residual_decisions=None, noise_uv=None):
     """The whole trim on a session, reported; an error or a code out of range fails."""
     try:
         result = trim(session, count, polarity, resolution, span,
-                      untrimmed_count=untrimmed_count, near_span=near_span)
+                      untrimmed_count=untrimmed_count, near_span=near_span,
+                      residual_decisions=residual_decisions, noise_uv=noise_uv)
     finally:
         session.close()
     result["decisions"] = session.decisions

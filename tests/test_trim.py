@@ -337,6 +337,164 @@ class EarlyVoteTest(unittest.TestCase):
 
 
 # =============================================================================
+#  Residual measured apart from the choice
+# =============================================================================
+
+NOISE_UV = 190.0
+BENCH = dict(count=3, resolution=100, span=25600)
+
+
+def garbled(answer, every=1):
+    """Comparator whose every nth single decision, one of the residual's, comes back as answer."""
+    comparator = Comparator(5.0, noise_mv=0.19, seed=2)
+    singles = []
+
+    def decide(code, vin_uv, count):
+        if count == 1:
+            singles.append(vin_uv)
+            if len(singles) % every == 0:
+                return list(answer)
+        return comparator(code, vin_uv, count)
+    return decide
+
+
+class TripFitTest(unittest.TestCase):
+
+    def test_balanced_decisions(self):
+        # Four ones and four zeros at one input: the trip point is that input
+        # and the error is sigma over the square root of 8 times 2/pi
+        points = [(-250.0, 1)] * 4 + [(-250.0, 0)] * 4
+        trip, error = trim.trip_fit(points, 190.0)
+        self.assertAlmostEqual(trip, -250.0, delta=0.01)
+        self.assertAlmostEqual(error, 190.0 / (8 * 2 / trim.math.pi) ** 0.5, delta=0.01)
+
+    def test_shift_and_mirror(self):
+        points = [(-100.0, 0), (-100.0, 1), (0.0, 0), (0.0, 1), (0.0, 1), (100.0, 1), (100.0, 1)]
+        trip, _ = trim.trip_fit(points, 150.0)
+        self.assertLess(trip, -10.0)
+        shifted, _ = trim.trip_fit([(x + 700.0, d) for x, d in points], 150.0)
+        self.assertAlmostEqual(shifted, trip + 700.0, delta=0.01)
+        mirrored, _ = trim.trip_fit([(-x, 1 - d) for x, d in points], 150.0)
+        self.assertAlmostEqual(mirrored, -trip, delta=0.01)
+
+    def test_agreeing_decisions_have_no_fit(self):
+        self.assertIsNone(trim.trip_fit([(0.0, 1), (50.0, 1)], 190.0))
+        self.assertIsNone(trim.trip_fit([], 190.0))
+
+    def test_bad_sigma_fails(self):
+        with self.assertRaises(trim.TrimError):
+            trim.trip_fit([(0.0, 1), (0.0, 0)], 0.0)
+
+
+class ResidualTest(unittest.TestCase):
+
+    def check(self, offset_mv, code, residual_mv):
+        comparator = Comparator(offset_mv, noise_mv=NOISE_UV / 1000.0, seed=1)
+        result = trim.trim(comparator, residual_decisions=16, noise_uv=NOISE_UV, **BENCH)
+        self.assertEqual(result["trim_code"], code)
+        self.assertAlmostEqual(comparator.offset_at(code), residual_mv, delta=1e-9)
+        self.assertLessEqual(abs(result["residual_mv"] - residual_mv), result["residual_uncertainty_mv"])
+        self.assertEqual(result["residual_decisions"], 16)
+        return result
+
+    def test_positive_offset_negative_residual(self):
+        # Code 40 leaves -0.20 mV
+        self.check(5.0, 40, -0.20)
+
+    def test_negative_offset_positive_residual(self):
+        # Code 27 leaves +0.25 mV
+        self.check(-3.0, 27, 0.25)
+
+    def test_uncertainty_is_the_spread(self):
+        # Sixteen decisions at 190 uV rms of noise leave about 65 uV
+        errors, stated = [], []
+        for seed in range(1, 201):
+            comparator = Comparator(3.3, noise_mv=NOISE_UV / 1000.0, seed=seed)
+            result = trim.trim(comparator, residual_decisions=16, noise_uv=NOISE_UV, **BENCH)
+            errors.append(result["residual_mv"] - comparator.offset_at(result["trim_code"]))
+            stated.append(result["residual_uncertainty_mv"])
+        spread = (sum(e * e for e in errors) / len(errors)) ** 0.5
+        typical = sum(stated) / len(stated)
+        self.assertGreater(typical, 0.055)
+        self.assertLess(typical, 0.080)
+        self.assertGreater(spread / typical, 0.8)
+        self.assertLess(spread / typical, 1.25)
+        self.assertLess(abs(sum(errors) / len(errors)), 0.015)
+
+    def test_more_decisions_less_uncertainty(self):
+        comparator = Comparator(3.3, noise_mv=NOISE_UV / 1000.0, seed=4)
+        result = trim.trim(comparator, residual_decisions=64, noise_uv=NOISE_UV, **BENCH)
+        self.assertGreater(result["residual_uncertainty_mv"], 0.025)
+        self.assertLess(result["residual_uncertainty_mv"], 0.040)
+
+    def test_choice_biased_measurement_not(self):
+        # Codes 37 and 38 leave +0.325 and -0.325 mV, so the smaller of two
+        # noisy readings understates the residual and a fresh one does not
+        chosen, measured = [], []
+        for seed in range(1, 201):
+            comparator = Comparator(3.575, noise_mv=NOISE_UV / 1000.0, seed=seed)
+            result = trim.trim(comparator, residual_decisions=16, noise_uv=NOISE_UV, **BENCH)
+            self.assertIn(result["trim_code"], (37, 38))
+            chosen.append(abs(result["residual_choice_mv"]))
+            measured.append(abs(result["residual_mv"]))
+        self.assertLess(sum(chosen) / len(chosen), 0.325 - 0.03)
+        self.assertAlmostEqual(sum(measured) / len(measured), 0.325, delta=0.015)
+
+    def test_fresh_single_decisions_at_the_chosen_code(self):
+        calls = []
+        comparator = Comparator(5.0, noise_mv=0.19, seed=3)
+
+        def decide(code, vin_uv, count):
+            calls.append((code, vin_uv, count))
+            return comparator(code, vin_uv, count)
+        plain = trim.trim(Comparator(5.0, noise_mv=0.19, seed=3), **BENCH)
+        result = trim.trim(decide, residual_decisions=16, noise_uv=NOISE_UV, **BENCH)
+        self.assertEqual(result["residual_choice_mv"], plain["residual_mv"])
+        singles = [call for call in calls if call[2] == 1]
+        self.assertEqual(len(singles), 16)
+        self.assertEqual(calls[-16:], singles)
+        self.assertEqual({code for code, _, _ in singles}, {result["trim_code"]})
+
+    def test_off_by_default(self):
+        result = trim.trim(Comparator(5.0, noise_mv=0.19, seed=3), **BENCH)
+        self.assertEqual(result["residual_mv"], result["residual_choice_mv"])
+        self.assertNotIn("residual_uncertainty_mv", result)
+        output = io.StringIO()
+        trim.report(result, output)
+        self.assertNotIn("residual_choice_mv", output.getvalue())
+
+    def test_report_prints_both_readings(self):
+        result = trim.trim(Comparator(5.0, noise_mv=0.19, seed=3), residual_decisions=16,
+                           noise_uv=NOISE_UV, **BENCH)
+        output = io.StringIO()
+        trim.report(result, output)
+        text = output.getvalue()
+        self.assertIn(f"residual_mv = {result['residual_mv']:.4f}\n", text)
+        self.assertRegex(text, r"residual_uncertainty_mv = 0\.0\d+\n")
+        self.assertIn(f"residual_choice_mv = {result['residual_choice_mv']:.4f}\n", text)
+        self.assertIn("residual_decisions = 16\n", text)
+
+    def test_garbled_or_dropped_decisions_fail(self):
+        for answer in ([], [1, 0], [2], ["1"], [True], [0.5]):
+            for every in (1, 5):
+                with self.assertRaisesRegex(trim.TrimError, "not one decision", msg=f"{answer!r} {every}"):
+                    trim.trim(garbled(answer, every), residual_decisions=16, noise_uv=NOISE_UV, **BENCH)
+
+    def test_hanging_decisions_fail(self):
+        with self.assertRaisesRegex(trim.TrimError, "timed out"):
+            trim.trim(garbled([None]), residual_decisions=16, noise_uv=NOISE_UV, **BENCH)
+
+    def test_agreeing_decisions_fail(self):
+        with self.assertRaisesRegex(trim.TrimError, "agree"):
+            trim.trim(garbled([1]), residual_decisions=16, noise_uv=NOISE_UV, **BENCH)
+
+    def test_missing_noise_or_odd_count_fails(self):
+        for decisions, noise_uv in ((16, None), (16, 0.0), (15, NOISE_UV), (1, NOISE_UV)):
+            with self.assertRaises(trim.TrimError, msg=f"{decisions} {noise_uv}"):
+                trim.trim(Comparator(5.0), residual_decisions=decisions, noise_uv=noise_uv, **BENCH)
+
+
+# =============================================================================
 #  ngspice session on a behavioural comparator
 # =============================================================================
 
@@ -385,6 +543,17 @@ class SessionTest(unittest.TestCase):
         self.assertEqual(result["trim_code"], 27)
         self.assertAlmostEqual(result["offset_untrimmed_mv"], -3.003, delta=0.011)
         self.assertAlmostEqual(result["residual_mv"], 0.247, delta=0.011)
+
+    def test_residual_in_the_session(self):
+        # The noiseless deck splits every pair, so the fit lands within a pair's half width
+        plain, _ = self.run_trim(session(self.folder))
+        output = io.StringIO()
+        result = trim.run(session(self.folder), stream=output, residual_decisions=8, noise_uv=100.0)
+        self.assertEqual(result["trim_code"], 40)
+        self.assertEqual(result["decisions"], plain["decisions"] + 8)
+        self.assertAlmostEqual(result["residual_choice_mv"], -0.193, delta=0.011)
+        self.assertAlmostEqual(result["residual_mv"], -0.193, delta=0.05)
+        self.assertIn("residual_decisions = 8\n", output.getvalue())
 
     def test_out_of_range_fails(self):
         with self.assertRaisesRegex(trim.TrimError, "out of range"):
