@@ -21,3 +21,13 @@ The power session does not read the timing constraints. It defines READY
 and CLK with the mean period and high time of their recorded edges inside
 the power window (909 ns and 6 ns for READY, 10 us and 3 us for CLK at tt).
 The logic then read 4.46 uW with that clock tree of sg13g2_buf_4.
+
+## 4 Gated clocks
+
+The redrawn SAR control clocks each sequence flop from READY gated by the
+bit's next change. With READY defined as a clock, OpenSTA propagated its
+period through the NAND gates and gave all four flops READY's rate, though
+each toggles only two to six times a conversion: the logic read 0.674 uW.
+The power session now defines only a virtual clock, which report_power
+needs, and every net, READY and CLK included, takes its activity from the
+VCD. The same routed netlist and VCD then read 0.596 uW.
