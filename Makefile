@@ -131,7 +131,9 @@ check-model: layout model
 # Whole converter at typical
 # ============================================================================
 
-convert: all
+# The sine run needs the array netlist, the d_cosim library and the drawn
+# comparator, and neither the model nor the routed SAR control
+convert: cdac cosim layout
 	signoff sim signoff/cassar.toml sine --corner tt
 	@echo "codes:"; tr '\n' ' ' < build/signoff/cassar.sim.sine/spec/sine/tt/codes.txt; echo
 
