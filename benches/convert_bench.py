@@ -113,33 +113,34 @@ def main():
     # model on the same levels
     levels_v = [float(level) * LSB for _, level, _ in pairs]
     codes = [int(code_read) for _, _, code_read in pairs]
-    model_codes, model_gain = agreement(folder, header, netlist, seed, noise_uv, result, levels_v)
+    model_codes, model_gain, reading, figures = agreement(folder, header, netlist, seed, noise_uv, code,
+                                                          levels_v)
     for level, code_read, code_model in zip(levels_v, codes, model_codes):
         print(f"# level {level * 1e3:8.3f} mV  transistor code {code_read}  model code {code_model}")
+    print(f"model_offset_untrimmed_mv = {reading['offset_untrimmed_mv']:.4f}")
+    print(f"model_residual_mv = {reading['residual_mv']:.4f}")
+    print(f"model_trim_step_mv = {reading['step_mv']:.4f}")
+    print(f"model_step_code = {figures['code']}")
     fit_gain = benchrun.figure(fit.stdout, "fit_gain")
     print(f"model_error_lsb = {max(abs(a - b) for a, b in zip(codes, model_codes))}")
     print(f"model_gain = {model_gain:.5f}")
     print(f"model_gain_error_pct = {(model_gain / fit_gain - 1) * 100:.4f}")
-    print(f"sim_retries = {benchrun.retries + result['sim_retries']}")
+    print(f"sim_retries = {benchrun.retries + result['sim_retries'] + figures['retries']}")
 
 
-def agreement(folder, header, netlist, seed, noise_uv, result, levels):
-    """Model codes and line-fit gain on the levels, with this session's own trim.
+def agreement(folder, header, netlist, seed, noise_uv, chosen, levels):
+    """Model codes and line-fit gain on the levels, and the offsets that the trim would read on it.
 
-    The trim's offsets are referred to the converter's input and already
-    hold the front end's offset, so the model's front end gets none and its
-    comparator takes the trimmed trip point through the front-end gain.
+    The model takes every parameter from its own extraction, with the
+    bisection made at this run's trim code, so only that code passes from
+    the trim. The extraction works in a folder of its own, since its offset
+    session would overwrite the trim session's deck and log.
     """
-    params, _ = extract.extract(folder, header, netlist, seed, noise_uv=noise_uv, bisect=False)
-    gain = params["frontend_gain"]
-    chosen = result["trim_code"]
-    step = -gain * result["step_mv"] * 1e-3
-    params["frontend_offset_v"] = 0.0
-    params["trim_code"] = chosen
-    params["trim_step_v"] = step
-    params["comparator_offset_v"] = -gain * result["residual_mv"] * 1e-3 + (chosen - trim.MIDDLE) * step
+    place = os.path.join(folder, "extract")
+    os.makedirs(place, exist_ok=True)
+    params, figures = extract.extract(place, header, netlist, seed, noise_uv=noise_uv, chosen=chosen)
     path = os.path.join(folder, "model_params.txt")
-    extract.write(path, params, ["offset and trim step from the production trim of this convert run",
+    extract.write(path, params, ["trim_code from the production trim of this convert run",
                                  "noise_v is a .noise estimate of the comparator (cmpnoise deck)"])
 
     inputs = os.path.join(folder, "model_inputs.txt")
@@ -154,7 +155,8 @@ def agreement(folder, header, netlist, seed, noise_uv, result, levels):
     sys.stderr.write(fit.stderr)
     if fit.returncode != 0:
         raise benchrun.BenchError("line fit of the model codes failed")
-    return model_codes, benchrun.figure(fit.stdout, "fit_gain")
+    reading = extract.input_offsets(params, chosen)
+    return model_codes, benchrun.figure(fit.stdout, "fit_gain"), reading, figures
 
 
 if __name__ == "__main__":

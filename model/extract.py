@@ -3,6 +3,7 @@
 #  extract.py   model parameters from block simulations
 # =============================================================================
 
+import math
 import os
 import re
 import sys
@@ -110,8 +111,18 @@ def parasitic(moved_cap, plate_step, top_step, groups_cap):
     return total_load(moved_cap, plate_step, top_step) - groups_cap
 
 
-def second_code(offset_mv):
-    """Code near the trimmed balance for an offset in mV at the top plate, at least one from 32."""
+def second_code(offset_mv, chosen=None):
+    """Second code of the bisection, at least one from 32.
+
+    A caller that has trimmed the converter passes its chosen code, which is
+    taken unless it is 32. Otherwise the code lies near the trimmed balance
+    for an offset in mV at the top plate.
+    """
+    if chosen is not None:
+        if not isinstance(chosen, int) or isinstance(chosen, bool) or not 0 <= chosen <= trim.TOP:
+            raise ExtractError(f"trim code {chosen!r} is not a code from 0 to {trim.TOP}")
+        if chosen != trim.MIDDLE:
+            return chosen
     code = trim.MIDDLE + int(round(offset_mv / STEP_GUESS))
     if code == trim.MIDDLE:
         code += 1
@@ -374,8 +385,8 @@ def frontend_figures(read, values):
 #  Offset bisection
 # =============================================================================
 
-def offsets(folder, header, netlist, values, front):
-    """Trip point in V of TOPP - TOPN at code 32 and at a code near balance.
+def offsets(folder, header, netlist, values, front, chosen=None):
+    """Trip point in V of TOPP - TOPN at code 32 and at a second code.
 
     The bisection moves the P side's C8 bottom plate, so the top-plate
     difference is the sampled offset plus C8 times the plate offset over the
@@ -401,7 +412,7 @@ def offsets(folder, header, netlist, values, front):
             middle = trim.offset(voter, trim.MIDDLE, RESOLUTION, SPAN)
         except trim.BeyondSpan:
             middle = trim.offset(voter, trim.MIDDLE, RESOLUTION, WIDE_SPAN)
-        code = second_code(-trip(middle) * 1e3)
+        code = second_code(-trip(middle) * 1e3, chosen)
         try:
             near = trim.offset(voter, code, RESOLUTION, NEAR_SPAN)
         except trim.BeyondSpan:
@@ -426,6 +437,33 @@ def comparator_figures(bisection):
     return {"comparator_offset_v": bisection["trip_middle_v"],
             "trim_step_v": (bisection["trip_middle_v"] - bisection["trip_code_v"])
                            / (bisection["code"] - trim.MIDDLE)}
+
+
+def input_offsets(params, code):
+    """Offsets in mV that the production trim would read on the model, and its step.
+
+    They are referred to the converter's input with trim.py's sign, so the
+    decision turns to 1 as the input rises through minus the offset. The
+    step is the offset at code c less the offset at c+1.
+    """
+    names = ("frontend_gain", "frontend_offset_v", "comparator_offset_v", "trim_step_v")
+    missing = [name for name in names if name not in params]
+    if missing:
+        raise ExtractError("parameters missing: " + ", ".join(missing))
+    gain, front, middle, step = (params[name] for name in names)
+    for name in names:
+        if not isinstance(params[name], (int, float)) or not math.isfinite(params[name]):
+            raise ExtractError(f"{name} is not a finite number: {params[name]!r}")
+    if gain <= 0:
+        raise ExtractError(f"front-end gain {gain:g} is not positive")
+    if not isinstance(code, int) or isinstance(code, bool) or not 0 <= code <= trim.TOP:
+        raise ExtractError(f"trim code {code!r} is not a code from 0 to {trim.TOP}")
+
+    def offset_mv(k):
+        return (front - (middle - (k - trim.MIDDLE) * step)) / gain * 1e3
+
+    return {"offset_untrimmed_mv": offset_mv(trim.MIDDLE), "residual_mv": offset_mv(code),
+            "step_mv": -step / gain * 1e3}
 
 
 def write(path, params, notes=()):
@@ -466,17 +504,17 @@ def read(path):
     return params
 
 
-def extract(folder, header, netlist, seed, noise_uv=None, bisect=True):
+def extract(folder, header, netlist, seed, noise_uv=None, chosen=None):
     """Every parameter of the model at the run's corner and seed, and the figures behind them.
 
-    A caller that has its own noise estimate or its own trim passes the one
-    and skips the other; without the bisection the comparator's two
-    parameters are left out.
+    A caller with its own noise estimate passes it. A caller that has trimmed
+    the converter passes its chosen code, which the bisection then measures
+    and the model takes; the model otherwise picks its own code.
     """
     values = header_values(header)
     units = array_units(netlist)
     front = frontend_figures(run_frontend(folder, header, netlist, units, values), values)
-    bisection = offsets(folder, header, netlist, values, front) if bisect else {"retries": 0}
+    bisection = offsets(folder, header, netlist, values, front, chosen)
 
     if noise_uv is None:
         noise_text = benchrun.run("cmpnoise", benchrun.body(os.path.join(ROOT, "benches/cmpnoise.sp"), {}),
@@ -484,10 +522,9 @@ def extract(folder, header, netlist, seed, noise_uv=None, bisect=True):
         noise_uv = benchrun.figure(noise_text, "noise_uv_rms")
 
     params = {name: front[name] for name in front if name in NAMES}
-    if bisect:
-        params.update(comparator_figures(bisection))
+    params.update(comparator_figures(bisection))
     params.update({"vrt": values["vrt"], "vcm": values["vcm"], "vrb": values["vrb"],
-                   "trim_code": -1, "noise_v": noise_uv * 1e-6,
+                   "trim_code": -1 if chosen is None else chosen, "noise_v": noise_uv * 1e-6,
                    "temperature_k": values["temp"] + 273.15, "seed": int(seed)})
     figures = dict(front)
     figures.update(bisection)

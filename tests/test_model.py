@@ -20,6 +20,7 @@ sys.dont_write_bytecode = True
 import benchrun      # noqa: E402
 import extract       # noqa: E402
 import model_bench   # noqa: E402
+import trim          # noqa: E402
 
 LSB = 1.6 / 1024
 
@@ -144,6 +145,78 @@ class ComparatorTest(unittest.TestCase):
         self.assertEqual(extract.second_code(2.4), 35)
         self.assertEqual(extract.second_code(0.1), 33)
         self.assertEqual(extract.second_code(-80.0), 1)
+
+    def test_second_code_takes_the_chosen_code(self):
+        self.assertEqual(extract.second_code(-3.9, 30), 30)
+        self.assertEqual(extract.second_code(-3.9, 36), 36)
+        self.assertEqual(extract.second_code(-3.9, 0), 0)
+        self.assertEqual(extract.second_code(-3.9, 63), 63)
+        self.assertEqual(extract.second_code(-3.9, 32), 27)
+        self.assertEqual(extract.second_code(0.1, 32), 33)
+
+    def test_chosen_code_out_of_range_fails(self):
+        for chosen in (-1, 64, 30.0, "30", True):
+            with self.subTest(chosen=chosen), self.assertRaises(extract.ExtractError):
+                extract.second_code(-3.9, chosen)
+
+
+# =============================================================================
+#  Offsets that the production trim reads on the model
+# =============================================================================
+
+def comparator(gain, front, middle, step):
+    return {"frontend_gain": gain, "frontend_offset_v": front, "comparator_offset_v": middle,
+            "trim_step_v": step}
+
+
+def model_decisions(params):
+    """decide() of trim.py on the model's first decision, without noise."""
+    def decide(code, vin_uv, count):
+        trip = params["comparator_offset_v"] - (code - 32) * params["trim_step_v"]
+        sampled = params["frontend_gain"] * vin_uv * 1e-6 + params["frontend_offset_v"]
+        return [1 if sampled > trip else 0] * count
+    return decide
+
+
+class InputOffsetTest(unittest.TestCase):
+
+    def test_known_offsets(self):
+        reading = extract.input_offsets(comparator(1.06, 0.2e-3, 3.9e-3, -0.79e-3), 27)
+        self.assertAlmostEqual(reading["offset_untrimmed_mv"], (0.2 - 3.9) / 1.06, delta=1e-9)
+        self.assertAlmostEqual(reading["residual_mv"], (0.2 - 3.9 + 3.95) / 1.06, delta=1e-9)
+        self.assertAlmostEqual(reading["step_mv"], 0.79 / 1.06, delta=1e-9)
+
+    def test_both_signs_follow_the_trim(self):
+        for params, code in ((comparator(1.06, 0.2e-3, 3.9e-3, -0.79e-3), 27),
+                             (comparator(1.06, -0.1e-3, -2.5e-3, -0.8e-3), 35)):
+            with self.subTest(middle=params["comparator_offset_v"]):
+                reading = extract.input_offsets(params, code)
+                found = trim.trim(model_decisions(params), count=1)
+                self.assertEqual(found["trim_code"], code)
+                self.assertAlmostEqual(reading["offset_untrimmed_mv"], found["offset_untrimmed_mv"],
+                                       delta=0.02)
+                self.assertAlmostEqual(reading["residual_mv"], found["residual_mv"], delta=0.02)
+                self.assertAlmostEqual(reading["step_mv"], found["step_mv"], delta=0.04)
+
+    def test_opposite_offset_reads_opposite(self):
+        plus = extract.input_offsets(comparator(1.06, 0.0, 3.9e-3, -0.79e-3), 32)
+        minus = extract.input_offsets(comparator(1.06, 0.0, -3.9e-3, -0.79e-3), 32)
+        self.assertLess(plus["offset_untrimmed_mv"], -3.6)
+        self.assertGreater(minus["offset_untrimmed_mv"], 3.6)
+
+    def test_missing_or_garbled_parameters_fail(self):
+        good = comparator(1.06, 0.2e-3, 3.9e-3, -0.79e-3)
+        broken = []
+        for name in good:
+            without = dict(good)
+            del without[name]
+            broken.append((without, 27))
+        broken += [(dict(good, frontend_gain=0.0), 27), (dict(good, frontend_gain=-1.06), 27),
+                   (dict(good, comparator_offset_v=math.nan), 27), (dict(good, trim_step_v="-0.79m"), 27),
+                   (good, 64), (good, -1), (good, 27.0)]
+        for params, code in broken:
+            with self.subTest(params=params, code=code), self.assertRaises(extract.ExtractError):
+                extract.input_offsets(params, code)
 
 
 # =============================================================================
