@@ -9,7 +9,9 @@ bench (benches/model_bench.py) then converts a -1 dBFS 21.00 kHz tone of
 1024 samples with them. The decks hold the converter's own top level
 without its SAR control (written from circuit/cassar.spice into the run
 folder), instanced first, so a seed draws the same mismatch for every
-front-end device as in the converter decks.
+front-end device as in the converter decks. A comparison of the drawn
+values confirms this (note "Model agreement through the model's own offset
+path").
 
 The table below lists how each parameter is taken.
 
@@ -18,21 +20,23 @@ The table below lists how each parameter is taken.
 | cap_p_8 ... cap_n_0 | front-end deck, operating point | sum of the instance capacitance of every cap_cmim unit, grouped by the bottom-plate port that the unit takes in the netlist, so a unit wired to the wrong group counts there |
 | parasitic_p, parasitic_n | front-end deck, second transient | top plates sample VCM, then C5 moves as a DN decision through its driver while the comparator is held in evaluation; the load is C5 times the bottom-plate step over the top-plate step, less the nine groups |
 | frontend_gain, frontend_offset_v, frontend_cubic | front-end deck, first transient | seven levels from -0.72 V to +0.72 V are sampled as in a conversion, the held top-plate difference is read in reset and fitted by least squares, then scaled by the ratio of the loads in reset and in evaluation |
-| comparator_offset_v, trim_step_v | offset session | bisection of the P side's C8 bottom plate, one decision a step, at code 32 and at the code nearest balance, in one interactive ngspice session |
+| comparator_offset_v, trim_step_v | offset session | bisection of the P side's C8 bottom plate, one decision a step, at code 32 and at a second code, in one interactive ngspice session; the second code is the one nearest balance in the model bench and the one that the trim chose in the convert bench (the one nearest balance when the trim chose 32) |
 | noise_v | cmpnoise deck | the comparator's input-referred .noise estimate, labelled as one wherever it is printed |
 | trim_code | none | -1 in the model bench, so the model takes the code of a perfect production trim (the smallest trip point at its own step); the convert bench gives the code that its own trim chose |
 | settle_s, decide_s | front-end deck, first transient | EN rises with +0.72 V sampled, and the run stops at the second rise of CLKC; settle is READY falling to that rise, decide is CLKC rising to READY rising |
 | vrt, vcm, vrb, temperature_k, seed | sign-off header | corner parameters and temperature |
 
-The moves of a conversion are made while the comparator resets, and the
-comparator decides on the same charge over its evaluation load. The charge
-balance at each decision threshold therefore sets the code gain as the
-sampled gain times (array plus parasitic in reset) over the array. The
-model divides the sampled difference by its own load, which is the load in
-evaluation, so the extraction scales the fitted front end by the ratio of
-the two loads. The end-to-end gain is then right whatever the evaluation
-load is, and the evaluation load only sets the trip point and noise in
-top-plate volts.
+The top plates are sampled while the comparator resets, so the charge
+captured at the sampling instant sits on the parasitic as well as on the
+array. The moves of a conversion act through the array alone, and at each
+decision threshold the two top plates are back at the trip point, where the
+parasitic holds almost none of that charge. The charge balance therefore
+sets the code gain as the sampled gain times (array plus parasitic in
+reset) over the array. The model divides the sampled difference by its own
+load, which is the load in evaluation, so the extraction scales the fitted
+front end by the ratio of the two loads. The end-to-end gain is then right
+whatever the evaluation load is, and the evaluation load only sets the trip
+point and noise in top-plate volts.
 
 The comparator is held in evaluation for the parasitic step by 1 mOhm from
 both latch nodes to the supply with EN high, as the cmpnoise deck holds it
@@ -80,13 +84,10 @@ costs 19 CPU-s at tt (the hand run on seed 10001), 20 at
 fast_hot and 25 at slow_cold, within the 30 CPU-s that the model's share of
 CI allows. The offset bisection takes 15 decisions.
 
-The convert bench gives the model the trim of its own session and the
-front end of this extraction. At tt on seed 1
-(`signoff sim signoff/cassar.toml convert --corner tt --samples 2 -j 1`,
-stopped after its first seed) seven of the eight levels read the same code
-in the model and on transistors, and the -514 mV level read 163 against
-162, so model_error_lsb is 1. The model's best-fit gain is 1.06084 against
-the converter's 1.06129, 0.042 % low.
+The convert bench runs the model on its own eight levels with every
+parameter from this extraction and the trim code of its own session. Its
+figures stand in the note "Model agreement through the model's own offset
+path".
 
 The planted array fault (tests/faults/cdac_group_swap.patch, C4 and C3
 typed the wrong way round in circuit/cdac.tcl) reads 33.4 dB through
