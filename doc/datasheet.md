@@ -45,13 +45,22 @@ shows 512 and then the trial code while a conversion runs.
 
 When CLK rises, every bottom plate returns to VCM and the samplers close.
 A conversion that has not finished by then ends there: its pending bit
-reads 1 and every later bit 0, and DONE rises with CLK. Because a
-comparator can only hang on a residue near zero, such a code is within
-1 LSB of the ideal one. If the stalled decision resolves less than 10 ns
-before CLK rises, DOUT changes less than 10 ns before DONE rises (the logic
-bench's listed miss clk_after_store, open in the project's pending list),
-so a host that captures on DONE may then take the code before or after
-that last bit.
+reads 1 and every later bit 0, and DONE rises with CLK. A comparator can
+only hang on a residue near zero, so when the stalled decision is still
+pending at CLK's rise the code is within 1 LSB of the ideal one. When the
+stalled decision s resolves in the last decision cycle before CLK rises,
+the SAR control stores it and sets the next bit pending, so DOUT reads the
+decided bits, a 1 at bit s+1 and 0 after it. That code lies the weight of
+bit s+1 from the ideal one (256 LSB after D1, 128 LSB after D2, and
+halving with each later decision), and if the decision was stored less
+than 10 ns before CLK rose, DOUT changes less than 10 ns before DONE rises
+(the logic bench's listed miss clk_after_store, open in the project's
+pending list). The case needs a hang of more than 4 us that then resolves
+within one decision cycle of the window's end. In the timing bench the
+levels that leave residues of 0.05 LSB at D1, D9 and D10 at slow_cold
+still finish with 4.40 us of the window left (decision_margin), and a
+decision that the comparator's input noise (about 190 uV rms, .noise
+estimate) does not resolve within that time is not expected.
 
 The table below gives the loop's timing on the extracted comparator with
 the ready detector (comparator bench, by hand with `signoff sim`, see the
@@ -72,7 +81,10 @@ schematic with the extracted comparator, `make plots`).
 ![One conversion at tt](conversion.png)
 
 RST_N clears the SAR control at once. After reset DOUT reads 512 and DONE
-is low until the first conversion. The trim pins are static and must be set
+is low until the first conversion. The SAR control stores each decision
+once, in a latch that closes on the READY fall ending that decision, and
+counts decisions in four Gray-coded flops that are clocked only when they
+change, so its energy grows with the decisions and not with a clock tree. The trim pins are static and must be set
 before the first sampling instant.
 
 ## 3 Operating conditions
@@ -204,14 +216,14 @@ routing.
 | two arrays of 256 cap_cmim units | about 7,500 um2, estimate | 2 x 2 um units at a pitch of about 3.4 um (the kit's 0.6 um MIM space and 0.6 um Metal5 enclosure at group edges), 5,900 um2, with a ring of dummy units |
 | 17 drivers, two samplers and the ready detector | about 600 um2, estimate | 102 MOS at about 6 um2 each with their spacing |
 | interface cells (45 sg13g2_inv_1, 4 sg13g2_buf_1, 1 sg13g2_buf_2) | 283 um2 | cell areas of the kit's Liberty |
-| SAR control, routed | 15,876 um2 | 126 x 126 um block from the stock flow, 4,306 um2 of cells in a 7,887 um2 core (note "SAR control through the OpenROAD flow") |
-| sum | about 27,000 um2 (0.027 mm2), estimate | |
+| SAR control, routed | 9,216 um2 | 96 x 96 um block from the stock flow, 1,707 um2 of cells in a 3,721 um2 core that the platform's power straps set (note "SAR control through the OpenROAD flow") |
+| sum | about 20,300 um2 (0.020 mm2), estimate | |
 
 ![Comparator layout](comparator_layout.png)
 
-The routed SAR control takes more than half of the sum, mostly in the
-flow's ring margin around a small core, so a hand floorplan of the macro
-would place its cells in far less.
+The routed SAR control takes almost half of the sum, mostly in the flow's
+ring margin and power straps around a small core, so a hand floorplan of
+the macro would place its cells in far less.
 
 ## 8 Offset trim
 
@@ -222,7 +234,11 @@ offset binary: code 32 is mid-range, and a higher code raises the trip
 point of the converter's input. The production trim (scripts/trim.py)
 sets both inputs to VCM, takes the majority of repeated first decisions,
 searches the six bits, then measures codes c and c+1 and keeps the one with
-the smaller residual. Codes 0 and 63 are reported as out of range.
+the smaller residual. Codes 0 and 63 are reported as out of range. The
+chosen code's offset is then measured again from 16 fresh decisions, fitted
+with the comparator's known input noise, and reported with its standard
+error (about 65 uV at tt), so the trimmed offset is not the reading that
+chose the code.
 
 The table below gives the trim's reach and step, from a scan of all 64
 codes on the extracted comparator without mismatch (trimchar bench, by
