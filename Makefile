@@ -6,7 +6,7 @@ SHELL   := /bin/bash
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 GROUPS  := measure trim model cosim logic rules crossings flow signoff
 
-.PHONY: all cdac test convert crossings check-sampler check-logic check-model model-test measure-speed plots clean $(addprefix test-,$(GROUPS))
+.PHONY: all cdac test convert crossings logic-power-spice check-sampler check-logic check-model model-test measure-speed plots clean $(addprefix test-,$(GROUPS))
 
 all: cdac cosim layout model flow
 
@@ -64,6 +64,7 @@ model-test: $(MODEL_VVP)
 test-flow:
 	tclsh tests/test_flowcheck.tcl
 	python3 tests/test_gatepower.py
+	python3 tests/test_gatespice.py
 
 test-rules: rules-test rules
 
@@ -142,6 +143,29 @@ convert: all
 # Not part of test or CI: about 11 CPU-min, two simulations at a time
 crossings: cdac
 	tclsh scripts/crossings.tcl
+
+# ============================================================================
+# Routed SAR control at transistor level
+# ============================================================================
+
+# Not part of test or CI: about 20 CPU-min on one core. It replays the inputs
+# and the window of the last power bench run at tt, which must exist and must
+# have run on the same routed netlist:
+#   signoff sim signoff/cassar.toml power --corner tt
+# writes them below build/signoff/cassar.sim.power/spec/power/tt. Another run
+# is named with POWER_RUN=folder.
+POWER_RUN     ?= build/signoff/cassar.sim.power/spec/power/tt
+GATESPICE_DIR ?= build/gatespice/spice
+
+logic-power-spice: flow
+	@test -f $(POWER_RUN)/power_0/logic_inputs.txt || \
+	    { echo "no power bench run in $(POWER_RUN): run signoff sim signoff/cassar.toml power --corner tt"; exit 1; }
+	python3 scripts/gatespice.py --netlist $(FLOW_RESULTS)/6_final.v --spef $(FLOW_RESULTS)/6_final.spef \
+	    --inputs $(POWER_RUN)/power_0/logic_inputs.txt \
+	    --start "$$(sed -n 's/^window_start_s = //p' $(POWER_RUN)/power_0/power_0.log)" \
+	    --stop "$$(sed -n 's/^window_stop_s = //p' $(POWER_RUN)/power_0/power_0.log)" \
+	    --out $(GATESPICE_DIR)
+	@sed -n 's/^logic_uw = /OpenSTA logic_uw of the power bench = /p' $(POWER_RUN)/command.log
 
 # ============================================================================
 # Datasheet plots
