@@ -15,10 +15,12 @@ class PowerError(Exception):
 #  Waveforms recorded by wrdata
 # =============================================================================
 
-def read_wrdata(path, names):
+def read_wrdata(path, names, repeats=False):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 
-    Returns the time column and one list a name, in the order given.
+    Returns the time column and one list a name, in the order given. With
+    repeats, a time may equal the one before, as printed times of steps
+    shorter than their last digit do.
     """
     try:
         with open(path) as handle:
@@ -46,7 +48,7 @@ def read_wrdata(path, names):
     if len(columns[0]) < 2:
         raise PowerError(f"{path} holds fewer than two timepoints")
     times = columns[0]
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+    if any(later < earlier or later == earlier and not repeats for earlier, later in zip(times, times[1:])):
         raise PowerError(f"{path}: time does not increase")
     return times, [columns[header.index(name)] for name in names]
 

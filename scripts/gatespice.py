@@ -447,10 +447,12 @@ def build_deck(netlist, cells, capacitance, signals, supply, stop, options):
     start, window_stop = options["start"], options["stop"]
     deck = f"""* {netlist['module']}  routed SAR control on the kit's cell netlists
 * A cell's nodes hold a few fC, below ngspice's default chgtol of 10 fC, so
-* the truncation error bounded no step and Newton failed on a too-small
-* timestep at clock edges. chgtol=1e-15 restores the bound. Every node also
-* gets 1 TOhm to ground (rshunt), which draws about 2 nA from VDDD here.
-.option num_threads=1 reltol={RELTOL:g} chgtol=1e-15 rshunt=1e12
+* the truncation error bounded no step, and Newton failed on a too-small
+* timestep at clock edges with Gear or trapezoidal integration and at every
+* reltol tried. chgtol=1e-16 carried the first conversion through, where
+* 1e-15 stopped as before. Every node also gets 1 TOhm to ground (rshunt),
+* which draws about 2 nA from VDDD here.
+.option num_threads=1 reltol={RELTOL:g} chgtol=1e-16 rshunt=1e12
 .lib {MODELS}/cornerMOSlv.lib mos_{options['process']}
 .lib {MODELS}/cornerDIO.lib dio_{options['process']}
 .include {options['cells']}
@@ -525,7 +527,7 @@ def window_charge(times, currents, start, stop):
 
     def at(moment):
         for index in range(1, len(times)):
-            if times[index] >= moment:
+            if times[index] >= moment and times[index] > times[index - 1]:
                 fraction = (moment - times[index - 1]) / (times[index] - times[index - 1])
                 return currents[index - 1] + fraction * (currents[index] - currents[index - 1])
         return currents[-1]
@@ -543,7 +545,7 @@ def mean_power_uw(path, supply, start, stop):
     ngspice counts a source's current into its positive node, so a supply
     that delivers power carries a negative current.
     """
-    times, (currents,) = gatepower.read_wrdata(path, [CURRENT])
+    times, (currents,) = gatepower.read_wrdata(path, [CURRENT], repeats=True)
     charge = window_charge(times, currents, start, stop)
     power = -charge * supply / (stop - start) * 1e6
     if power <= 0:
@@ -568,7 +570,7 @@ def run_deck(folder, deck):
 
     # The kit's compact models load from OSDI before the deck is read
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
-        handle.write("set ng_nomodcheck\n")
+        handle.write("set ng_nomodcheck\nset numdgt=12\n")
         for model in ("psp103.osdi", "psp103_nqs.osdi", "mosvar.osdi", "r3_cmc.osdi"):
             handle.write(f"osdi {os.path.join(OSDI, model)}\n")
 
@@ -601,11 +603,28 @@ def run_deck(folder, deck):
     return result.stdout, cpu, retries
 
 
+def reread(folder, deck):
+    """Output and retries of a finished run whose deck matches this one."""
+    try:
+        with open(os.path.join(folder, "gatespice.sp")) as handle:
+            ran = handle.read()
+        with open(os.path.join(folder, "gatespice.log")) as handle:
+            output = handle.read()
+    except OSError as error:
+        raise PowerError(f"no finished run in {folder}: {error}")
+    retries = len([name for name in os.listdir(folder) if re.fullmatch(r"gatespice\.stop\d+\.log", name)])
+    if re.sub(r"\n\.option reltol=\S+\n", "\n", ran) != deck:
+        raise PowerError(f"the deck in {folder} is not the one these inputs give")
+    if "timestep too small" in output.lower():
+        raise PowerError(f"the run in {folder} stopped on a too-small timestep")
+    return output, None, retries
+
+
 def output_codes(path, node, supply, start, stop):
     """DOUT at each DONE rise inside the window, from the run's outputs."""
     dout = [f"v({node(f'DOUT[{bit}]').lower()})" for bit in range(9, -1, -1)]
     done = f"v({node('DONE').lower()})"
-    times, columns = gatepower.read_wrdata(path, [done] + dout)
+    times, columns = gatepower.read_wrdata(path, [done] + dout, repeats=True)
     codes = []
     for moment, level in gatepower.edges(times, columns[0], supply)[1:]:
         if level == 1 and start <= moment < stop:
@@ -627,6 +646,8 @@ def main():
     parser.add_argument("--process", default="tt")
     parser.add_argument("--temp", default=27.0, type=float)
     parser.add_argument("--deck-only", action="store_true", help="write the deck and stop")
+    parser.add_argument("--reread", action="store_true",
+                        help="read the finished run in --out again instead of running ngspice")
     arguments = parser.parse_args()
 
     try:
@@ -650,10 +671,13 @@ def main():
                 print(f"{name} = {value:.6g}")
             return
 
-        wall = time.time()
-        output, cpu, retries = run_deck(arguments.out, deck)
-        wall = time.time() - wall
         folder = arguments.out
+        wall = time.time()
+        if arguments.reread:
+            output, cpu, retries = reread(folder, deck)
+        else:
+            output, cpu, retries = run_deck(folder, deck)
+        wall = time.time() - wall
         power, charge = mean_power_uw(os.path.join(folder, "supply_current.txt"), supply,
                                       arguments.start, arguments.stop)
         measured = re.findall(r"^logic_charge\s*=\s*(\S+)", output, re.MULTILINE)
@@ -678,8 +702,9 @@ def main():
     print(f"logic_spice_uw = {power:.6g}")
     print(f"energy_per_conversion_pj = {power * (arguments.stop - arguments.start) / count * 1e6:.6g}")
     print(f"sim_retries = {retries}")
-    print(f"ngspice_cpu_s = {cpu:.1f}")
-    print(f"ngspice_wall_s = {wall:.1f}")
+    if cpu is not None:
+        print(f"ngspice_cpu_s = {cpu:.1f}")
+        print(f"ngspice_wall_s = {wall:.1f}")
 
 
 if __name__ == "__main__":

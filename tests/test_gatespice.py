@@ -172,6 +172,11 @@ class Integration(unittest.TestCase):
         power, _ = gatespice.mean_power_uw(case("supply_current.txt"), 1.2, 1.5e-6, 2.5e-6)
         self.assertAlmostEqual(power, 3.0, places=9)
 
+    def test_repeated_time(self):
+        # a step back to 1 uA at 2 us, printed as two rows of one time: 10 pC in 9 us
+        power, _ = gatespice.mean_power_uw(case("supply_current_repeat.txt"), 1.2, 0.5e-6, 9.5e-6)
+        self.assertAlmostEqual(power, 1.2 * 10 / 9, places=9)
+
     def test_reversed_current(self):
         with self.assertRaisesRegex(PowerError, "no power"):
             gatespice.mean_power_uw(case("supply_current_reversed.txt"), 1.2, 0.5e-6, 9.5e-6)
