@@ -30,8 +30,9 @@ covers it. A cover marked
        comparator alone. No code or offset passes between decks.
      - convert bench (dc_linearity), which prints the untrimmed offset, code
        and residual of each run and runs whole in CI; trim bench
-       (trimmed_offset); model_agreement, where the model takes the offset
-       and step that the converter's own trim measured.
+       (trimmed_offset); model_agreement, where the model extracts its own
+       comparator offset and trim step at the code that the converter's
+       trim chose (R25).
    * - R2
      - READY taken from latched outputs never falls, and DEC read on READY
        rising reads a stale 1 at small residues.
@@ -410,3 +411,150 @@ were read. The table below gives each fault shown there and where it stands.
        against about 225 ns of settle delay, so at least 149 ns of margin
        (note "Held groups' return to VCM after a move"); the timing
        bench's six near-edge codes.
+
+6 Findings on the fourth landing
+================================
+
+The fourth landing was run from a clean clone pinned to four cores and to
+two, the routed SAR control was simulated at transistor level over two
+conversions, a back-to-back deck was run on the extracted comparator at
+slow_cold and fast_hot, and the SAR control, the power, trim and convert
+benches and the datasheet were read. The table below gives each fault shown
+there and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R23
+     - The SAR control stored each decision in three flops, clocked 34 of
+       its 36 flops at every fall of READY through a tree of nine buffers,
+       and took 4.03 uW of the 4.62 uW total at tt by OpenSTA, so
+       power_stretch was missed and the figure of merit was 42 fJ a
+       conversion step.
+     - high
+     - rtl/cassar_sar.sv redrawn: one latch a decision, open only in its
+       own cycle and written once a conversion; four Gray-coded flops count
+       the decisions, each clocked only when it changes, from a decode of
+       the count; no clock tree or port buffer (notes "SAR control redrawn
+       for energy", "SAR sequence encoding", "Gated clock of the run
+       flop", "Clock tree of the redrawn control").
+     - power bench at tt (power, power_stretch): logic 0.596 uW by OpenSTA
+       (6.0 pJ a conversion), total 1.19 uW; @LPS@; logic bench, 0
+       failures; flow bench, clean at both corners with the 5 % derate;
+       cosim, Icarus and reset tests of `make test`.
+   * - R24
+     - The codes clip at about +-0.75 V, not +-0.8 V, because the code
+       gain is 1.054 to 1.070 over the corners, while the datasheet gave
+       0.2 V to 1.0 V an input and 1.5625 mV a code.
+     - high
+     - The datasheet gives the input range and the LSB that the codes give
+       at each corner, from the convert bench's fitted gain. The drawn
+       arrays of the plan that replace the wire estimates come later.
+     - convert bench (dc_linearity, three corners, two seeds), which prints
+       the gain and the outer codes; datasheet, section "DC accuracy",
+       @R24RUN@.
+   * - R25
+     - The agreement run gave the model the converter's own measured
+       residual and trim step, so an error of sign or scale in the model's
+       own offset path, which model_sndr runs on, could not move
+       model_error_lsb.
+     - medium
+     - The agreement run extracts the model's comparator offset and trim
+       step with model/extract.py at the run's chosen code in the run's own
+       folder. The model note's reason for the gain is corrected.
+     - model_agreement at three corners and two seeds in the convert bench:
+       1 LSB on all six hand runs of `signoff sim` (note "Model agreement
+       on the model's own offset path"); a sign error in the model's offset
+       planted by hand moved it to 2 LSB. That plant is not a planted fault
+       of the configuration.
+   * - R26
+     - The trimmed offset was the reading that chose the code between c and
+       c+1, so the smaller of two noisy readings was reported, with noise of
+       a few tenths of a millivolt against 0.12 mV of margin.
+     - medium
+     - scripts/trim.py measures the chosen code again from 16 fresh
+       decisions at inputs spread about the trip point and fits them with
+       the comparator's known noise; the fit's residual and standard error
+       are printed as residual_mv and residual_uncertainty_mv, and both
+       rows are judged on it (note "Trimmed offset measured apart from the
+       choice").
+     - trimmed_offset and trimmed_offset_extracted, ten seeds each at three
+       corners: @R26RUN@; tests/test_trim.py with a decision function of
+       known offset and noise.
+   * - R27
+     - When a stalled decision resolves in the last decision cycle before
+       CLK rises, the code lies half the next bit's weight from the ideal
+       one, while the datasheet said within 1 LSB.
+     - low
+     - The datasheet states the bound (256 LSB after D1, 128 after D2,
+       halving after each later decision) and why it is unlikely. DONE
+       keeps its timing (P6).
+     - datasheet, section "Pins and timing"; the logic bench's listed miss
+       clk_after_store and pending row done_setup_clk_end.
+
+7 Findings on the plan beyond the specification
+===============================================
+
+A reading of the plan of the stretch work and the 12-bit variant, with the
+locked limits of the variant, gave the cases below. The plan took each in
+before the work began.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Ref
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P6
+     - DONE at least 10 ns after DOUT's last change also when CLK ends a
+       conversion cannot hold while the logic bench asks DONE to rise with
+       CLK, and 10 ns of delay cells at the fast corner takes 35 to 42 of
+       them.
+     - high
+     - DONE keeps the extra READY cycle in a conversion that ends on its own
+       and rises with CLK in one that CLK ends; clk_after_store stays a
+       listed miss; the datasheet states its bound (R27).
+     - logic bench: 0 failures, clk_after_store a listed miss in 10 of its
+       30 conversions; pending row done_setup_clk_end.
+   * - P7
+     - The thermometer segments do not narrow the width of the midscale
+       code, which the whole array's mismatch sets at D1.
+     - medium
+     - The plan states what the decoder improves (the step across each
+       major carry, the mismatch error over a sine); the unit sets the
+       code width.
+     - not built yet (pending: cassar12_cells, cassar12_dc_linearity12).
+   * - P8
+     - A 3.3 pF array a side misses the budget's mismatch line of 60 uV
+       over a -1 dBFS sine (about 78 uV mean, 126 uV worst of 40 draws).
+     - medium
+     - The 12-bit array takes the 10-bit unit of 2 x 2 um, 6.47 pF a side,
+       about 51 uV mean.
+     - not built yet (pending: cassar12_cells, cassar12_sine12_tt).
+   * - P9
+     - At 45 CPU-s a conversion the 12-bit rows add about 100 CPU-min, and
+       a transistor-level logic run would add more, beyond the CI budget.
+     - medium
+     - A 12-bit conversion is measured on the first schematic before the
+       benches are split; the decision margin's levels go into the
+       slow_cold convert12 deck; the transistor-level logic power is a make
+       target outside CI.
+     - make logic-power-spice, outside CI; the 12-bit cost is not built
+       yet (pending: cassar12_configuration).
+   * - P10
+     - 4 pJ a conversion cannot be read by OpenSTA, which adds the flops'
+       unconditional internal power on top of their conditional groups.
+     - medium
+     - The budget is 4 pJ at transistor level and about 6 pJ by OpenSTA,
+       and the storage elements take their clock from a decode of the
+       sequencer, not from READY gated a gate an element.
+     - power bench at tt: 6.0 pJ a conversion by OpenSTA; @P10LPS@.
