@@ -19,10 +19,13 @@ include flow/Makefile.inc
 # Array netlist
 # ============================================================================
 
-cdac: circuit/cdac.spice
+cdac: circuit/cdac.spice circuit/cdac12.spice
 
 circuit/cdac.spice: circuit/cdac.tcl
 	tclsh circuit/cdac.tcl $@
+
+circuit/cdac12.spice: circuit/cdac12.tcl
+	tclsh circuit/cdac12.tcl $@
 
 # ============================================================================
 # Tests
