@@ -8,7 +8,7 @@ GROUPS  := measure trim model cosim logic rules crossings flow signoff
 
 .PHONY: all cdac test convert crossings logic-power-spice check-sampler check-logic check-model model-test measure-speed plots clean $(addprefix test-,$(GROUPS))
 
-all: cdac cosim layout model flow
+all: cdac cosim cosim12 layout model flow
 
 include rtl/Makefile.inc
 include layout/Makefile.inc

@@ -9,8 +9,11 @@ SAR_COSIM_TOP  := rtl/cassar_sar_cosim.sv
 SAR_COSIM_DIR  := build/cosim
 SAR_COSIM_LIB  := $(SAR_COSIM_DIR)/cassar_sar_cosim.so
 SAR_LOGIC_DIR  := build/logic-test
+SAR12_COSIM_TOP := rtl/cassar_sar12_cosim.sv
+SAR12_COSIM_DIR := build/cosim12
+SAR12_COSIM_LIB := $(SAR12_COSIM_DIR)/cassar_sar12_cosim.so
 
-.PHONY: cosim cosim-test logic-test
+.PHONY: cosim cosim12 cosim-test logic-test
 
 # ============================================================================
 # d_cosim library
@@ -29,11 +32,22 @@ $(SAR_COSIM_LIB): $(SAR_COSIM_TOP) $(SAR_RTL)
 	test -f $(SAR_COSIM_DIR)/.so || { cat $(SAR_COSIM_DIR)/vlnggen.log; exit 1; }
 	mv $(SAR_COSIM_DIR)/.so $@
 
+cosim12: $(SAR12_COSIM_LIB)
+
+$(SAR12_COSIM_LIB): $(SAR12_COSIM_TOP) $(SAR_RTL)
+	rm -rf $(SAR12_COSIM_DIR)
+	mkdir -p $(SAR12_COSIM_DIR)
+	cd $(SAR12_COSIM_DIR) && ngspice vlnggen -- \
+	    --x-initial unique --top-module cassar_sar12_cosim --build-jobs 2 \
+	    $(abspath $(SAR12_COSIM_TOP)) $(abspath $(SAR_RTL)) > vlnggen.log 2>&1
+	test -f $(SAR12_COSIM_DIR)/.so || { cat $(SAR12_COSIM_DIR)/vlnggen.log; exit 1; }
+	mv $(SAR12_COSIM_DIR)/.so $@
+
 # ============================================================================
 # Tests
 # ============================================================================
 
-cosim-test: $(SAR_COSIM_LIB)
+cosim-test: $(SAR_COSIM_LIB) $(SAR12_COSIM_LIB)
 	tclsh tests/cosim/run.tcl
 
 logic-test:

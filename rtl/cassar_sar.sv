@@ -150,6 +150,8 @@ module cassar_sar #(
   always_comb begin : segment_decoder
     int remaining;
     int pick;
+    remaining     = 0;
+    pick          = 0;
     segment_moved = '0;
     segment_down  = '0;
     for (int k = 1; k <= SEGMENT_BITS; k++)

@@ -47,12 +47,13 @@ def render(path, values):
 
 
 def circuit(folder):
-    """Copies of the top level and the SAR control's netlist with $ROOT filled.
+    """Copies of the top levels and the SAR controls' netlists with $ROOT filled.
 
-    ngspice reads included files itself, so the d_cosim library path in
-    circuit/sar.spice would keep its $ROOT. The copies go beside the decks.
+    ngspice reads included files itself, so the d_cosim library paths in
+    circuit/sar.spice and circuit/sar12.spice would keep their $ROOT. The
+    copies go beside the decks.
     """
-    for name in ("cassar.spice", "sar.spice"):
+    for name in ("cassar.spice", "sar.spice", "cassar12.spice", "sar12.spice"):
         with open(os.path.join(folder, name), "w") as handle:
             handle.write(render(os.path.join(ROOT, "circuit", name), {}))
     return folder

@@ -5,12 +5,13 @@
 
 set here  [file dirname [file normalize [info script]]]
 set root  [file dirname [file dirname $here]]
-set decks {reset stall}
+set decks {reset stall segments12}
 if {$argc > 0} {
     set decks $argv
 }
 
-set library   [file join $root build cosim cassar_sar_cosim.so]
+set libraries [list [file join $root build cosim cassar_sar_cosim.so] \
+                   [file join $root build cosim12 cassar_sar12_cosim.so]]
 set spiceinit [file join /opt/pdk ihp-sg13g2 libs.tech ngspice .spiceinit]
 set env(PDK)  ihp-sg13g2
 if {![info exists env(PDK_ROOT)]} {
@@ -53,7 +54,7 @@ proc expand {path root} {
 # Runs
 # ============================================================================
 
-foreach required [list $library $spiceinit] {
+foreach required [concat $libraries [list $spiceinit]] {
     if {![file exists $required]} {
         fail "missing $required"
     }
