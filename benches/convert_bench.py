@@ -3,6 +3,7 @@
 #  convert_bench.py   trimmed whole converter on 8 DC levels
 # =============================================================================
 
+import argparse
 import os
 import re
 import subprocess
@@ -17,6 +18,20 @@ import trim
 
 ROOT = benchrun.ROOT
 LSB  = 1.6 / 1024
+
+# decks of each variant; the 12-bit model comes later, so it has no agreement run
+VARIANTS = {
+    10: {"levels": "benches/convert.tpl", "trim": "benches/convert_trim.tpl",
+         "noise": "benches/cmpnoise.sp", "agreement": True},
+    12: {"levels": "benches/convert12.tpl", "trim": "benches/convert12_trim.tpl",
+         "noise": "benches/cmpnoise12.sp", "agreement": False},
+}
+
+# near-edge levels of the 12-bit deck at slow_cold, in LSB of 12 bits at the
+# comparator about the trimmed trip point: residues of +0.05 and -0.05 LSB
+# at D1 and of about +0.05 LSB at D12, divided by a code gain of about 1.06
+EDGE_LSB  = (0.05, -0.05, 1.05)
+EDGE_GAIN = 1.06
 
 # clock of the trim session
 CLOCK_START = 1e-6          # first rising edge of CLK in the frame
@@ -47,20 +62,26 @@ def first_decision(body, folder, header, netlist, vdd):
     return benchrun.figure(benchrun.run("convert_d1", text, folder, header, netlist), "d1_ns") * 1e-9
 
 
-def session_body(circuit, noise, window):
-    return benchrun.body(os.path.join(ROOT, "benches/convert_trim.tpl"),
+def session_body(template, circuit, noise, window):
+    return benchrun.body(os.path.join(ROOT, template),
                          {"NOISE_PWL": noise, "CIRCUIT": circuit, "TRACK": f"{TRACK:.6g}",
                           "PERIOD": f"{TRACK + window + 2 * EDGE:.9g}"})
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Trims the whole converter and converts 8 DC levels.")
+    parser.add_argument("--bits", type=int, choices=sorted(VARIANTS), default=10)
+    arguments = parser.parse_args()
+    variant = VARIANTS[arguments.bits]
+    lsb = 1.6 / 2 ** arguments.bits
+
     header, netlist, folder = benchrun.environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     vdd = float(os.environ.get("SIGNOFF_VDD") or 1.2)
     circuit = benchrun.circuit(folder)
 
     # noise estimate of this corner
-    noise_text = benchrun.run("cmpnoise", benchrun.body(os.path.join(ROOT, "benches/cmpnoise.sp"), {}),
+    noise_text = benchrun.run("cmpnoise", benchrun.body(os.path.join(ROOT, variant["noise"]), {}),
                               folder, header, netlist)
     noise_uv = benchrun.figure(noise_text, "noise_uv_rms")
     print(f"noise_uv_rms = {noise_uv:.6g}")
@@ -70,11 +91,13 @@ def main():
     # trim reads, so the window is set from one conversion at this corner.
     # The deck holds the converter in the same instance order as the level
     # decks, so a seed draws the same devices in both.
-    window = first_decision(session_body(circuit, "0", 1e-6), folder, header, netlist, vdd) + MARGIN
+    window = first_decision(session_body(variant["trim"], circuit, "0", 1e-6), folder, header, netlist,
+                            vdd) + MARGIN
     print(f"trim_window_ns = {window * 1e9:.1f}")
     period = TRACK + window + 2 * EDGE
     noise = benchrun.noise_pwl(noise_uv, period, SLOT_START + 10e-9, SLOTS, seed, ramp=10e-9)
-    deck = benchrun.deck_text("convert trim session", session_body(circuit, noise, window), header, netlist)
+    deck = benchrun.deck_text("convert trim session", session_body(variant["trim"], circuit, noise, window),
+                              header, netlist)
     sampling = CLOCK_START + EDGE + TRACK
     reader = trim.ReadyReader("xadc.ready", "xadc.dec", sampling - SLOT_START, window, vdd / 2)
     session = trim.Session(deck, folder, SLOT_START, period, SLOTS, 20e-9, reader,
@@ -87,9 +110,16 @@ def main():
     code = result["trim_code"]
 
     # levels with the chosen code, in one deck
-    bits = {f"T{bit}": (code >> bit) & 1 for bit in range(6)}
-    bits["CIRCUIT"] = circuit
-    output = benchrun.run("convert", benchrun.body(os.path.join(ROOT, "benches/convert.tpl"), bits),
+    fields = {f"T{bit}": (code >> bit) & 1 for bit in range(6)}
+    fields["CIRCUIT"] = circuit
+    if arguments.bits == 12:
+        edges = os.environ.get("SIGNOFF_CORNER") == "slow_cold"
+        trip = result["residual_mv"] * 1e-3
+        for index, residue in enumerate(EDGE_LSB):
+            fields[f"N{index}"] = f"{trip + residue * lsb / EDGE_GAIN:.9g}"
+        fields["COUNT"] = 11 if edges else 8
+        fields["STOP"] = "110.9u" if edges else "80.9u"
+    output = benchrun.run("convert", benchrun.body(os.path.join(ROOT, variant["levels"]), fields),
                           folder, header, netlist)
     pairs = re.findall(r"^level_(\d) = (\S+) code (\d+)\s*$", output, re.MULTILINE)
     if len(pairs) != 8 or sorted(int(index) for index, _, _ in pairs) != list(range(8)):
@@ -102,6 +132,8 @@ def main():
             print(f"# level {float(level):9.2f} LSB  code {code_read}")
     print(f"code_lowest_level = {pairs[0][2]}")
     print(f"code_highest_level = {pairs[-1][2]}")
+    for index, level, code_read in re.findall(r"^edge_(\d+) = (\S+) code (\d+)\s*$", output, re.MULTILINE):
+        print(f"# near-edge level {float(level):9.3f} LSB  code {code_read}")
 
     fit = subprocess.run(["tclsh", os.path.join(ROOT, "scripts/measure.tcl"), "linefit", levels],
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
@@ -109,6 +141,11 @@ def main():
     if fit.returncode != 0:
         raise benchrun.BenchError("line fit failed")
     sys.stdout.write(fit.stdout)
+
+    if not variant["agreement"]:
+        print(f"margin_us = {benchrun.figure(output, 'margin_us'):.6g}")
+        print(f"sim_retries = {benchrun.retries + result['sim_retries']}")
+        return
 
     # model on the same levels
     levels_v = [float(level) * LSB for _, level, _ in pairs]
