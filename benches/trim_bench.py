@@ -26,21 +26,29 @@ RESIDUAL_DECISIONS = 16
 READY_DETECTOR = "xrdy   outp outn vdda clkr ready vdda 0 cassar_readydet"
 READY_LOAD     = "xldp   outpl outp  vdda  0 sg13g2_inv_1\nxldn   outnl outn  vdda  0 sg13g2_inv_1"
 
+# comparator line of the session deck
+SESSION_CELL = "+      cassar_comparator\n"
+
 
 def main():
     parser = argparse.ArgumentParser(description="production trim of the comparator")
     parser.add_argument("--alone", action="store_true",
                         help="no ready detector: kit inverters load the comparator outputs in the noise deck too")
+    parser.add_argument("--cell", default="cassar_comparator",
+                        help="comparator cell of the session deck")
+    parser.add_argument("--noise-deck", default="benches/cmpnoise.sp",
+                        help="noise deck of that cell, from the project's root")
     options = parser.parse_args()
     header, netlist, folder = benchrun.environment()
     seed = int(os.environ.get("SIGNOFF_SEED") or 0)
     vdd = float(os.environ.get("SIGNOFF_VDD") or 1.2)
 
     # noise estimate
-    noise_deck = benchrun.body(os.path.join(benchrun.ROOT, "benches/cmpnoise.sp"), {})
+    noise_deck = benchrun.body(os.path.join(benchrun.ROOT, options.noise_deck), {})
     if options.alone:
         if noise_deck.count(READY_DETECTOR) != 1:
-            raise benchrun.BenchError("cmpnoise.sp: the ready detector line to replace is not there once")
+            raise benchrun.BenchError(f"{os.path.basename(options.noise_deck)}: "
+                                      "the ready detector line to replace is not there once")
         noise_deck = noise_deck.replace(READY_DETECTOR, READY_LOAD)
     noise_text = benchrun.run("cmpnoise", noise_deck, folder, header, netlist)
     noise_uv = benchrun.figure(noise_text, "noise_uv_rms")
@@ -51,6 +59,9 @@ def main():
     body = benchrun.body(os.path.join(benchrun.ROOT, "benches/trim.tpl"),
                          {"NOISE_PWL": noise, "RISE": f"{START + LOW:.6g}",
                           "HIGH": f"{HIGH:.6g}", "PERIOD": f"{PERIOD:.6g}"})
+    if body.count(SESSION_CELL) != 1:
+        raise benchrun.BenchError("trim.tpl: the comparator line to replace is not there once")
+    body = body.replace(SESSION_CELL, f"+      {options.cell}\n")
     deck = benchrun.deck_text("trim session", body, header, netlist)
     reader = trim.ClockedReader("outp", "outn", "dec", LOW + EDGE + HIGH - 1e-9, vdd / 2)
     session = trim.Session(deck, folder, START, PERIOD, SLOTS, 0.5e-9, reader,
