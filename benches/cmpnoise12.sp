@@ -18,7 +18,7 @@ xclk   clkc  clka  vdda  0     sg13g2_buf_2
 
 * inputs
 * The noise input is vinp alone, so noise referred to it is the differential
-* input noise. The two source resistors contribute about 47 uV rms of it at tt.
+* input noise. The two source resistors contribute about 36 uV rms of it at tt.
 vinp   inps  0     dc 0.6 ac 1
 vinn   inns  0     0.6
 rinp   inps  inp   1k

@@ -13,7 +13,7 @@
 xtail  tail  CLKC  VSSA  VSSA  sg13_lv_nmos w=0.3u  l=1u    ng=1  $ twice the 10-bit tail, 13 ns integration on 330 fF at tt
 
 * input pair
-xinp   fp    INP   tail  VSSA  sg13_lv_nmos w=32u   l=0.5u  ng=16 $ 16 um2 halves flicker and mismatch, gm/I 23 in weak inversion
+xinp   fp    INP   tail  VSSA  sg13_lv_nmos w=32u   l=0.5u  ng=16 $ 16 um2 halves flicker and mismatch, gm/I 26 in weak inversion
 xinn   fn    INN   tail  VSSA  sg13_lv_nmos w=32u   l=0.5u  ng=16 $ matches xinp
 
 * integrating capacitors
@@ -22,8 +22,8 @@ xcin   fn    VSSA  cap_cmim w=8.5u l=8.5u                     $ matches xcip
 
 * regenerative latch
 * The noise estimate biases the latch NMOS with the pair current, so their
-* noise counts as the pair's. Long channels keep their gm and flicker low,
-* and regeneration stays well under a nanosecond.
+* noise counts as the pair's. Long channels keep their gm at a third of the
+* pair's and their flicker low.
 xlnp   xa    xb    fp    VSSA  sg13_lv_nmos w=2u    l=1u    ng=1  $ at 1/0.13 um each added 66 uV rms at tt, mostly flicker
 xlnn   xb    xa    fn    VSSA  sg13_lv_nmos w=2u    l=1u    ng=1  $ matches xlnp
 xlpp   xa    xb    VDDA  VDDA  sg13_lv_pmos w=1u    l=0.13u ng=1  $ as the 10-bit latch
