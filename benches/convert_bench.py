@@ -135,7 +135,8 @@ def main():
     for index, level, code_read in re.findall(r"^edge_(\d+) = (\S+) code (\d+)\s*$", output, re.MULTILINE):
         print(f"# near-edge level {float(level):9.3f} LSB  code {code_read}")
 
-    fit = subprocess.run(["tclsh", os.path.join(ROOT, "scripts/measure.tcl"), "linefit", levels],
+    fit = subprocess.run(["tclsh", os.path.join(ROOT, "scripts/measure.tcl"), "linefit", levels,
+                          "-bits", str(arguments.bits)],
                          stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
     sys.stderr.write(fit.stderr)
     if fit.returncode != 0:

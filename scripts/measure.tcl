@@ -370,7 +370,7 @@ proc measure::linefit {pairs} {
 
 proc measure::usage {} {
     return "usage: tclsh measure.tcl sndr FILE -n N -fs HZ -fin HZ -mode window|coherent\n\
-           \       tclsh measure.tcl linefit FILE"
+           \       tclsh measure.tcl linefit FILE ?-bits N?"
 }
 
 proc measure::main {arguments} {
@@ -409,16 +409,24 @@ proc measure::main {arguments} {
             puts [format "sfdr_db = %.3f" [dict get $result sfdr_db]]
         }
         linefit {
-            if {[llength $options]} {
-                error "linefit takes no options\n[usage]"
+            set bits 10
+            if {[llength $options] == 2 && [lindex $options 0] eq "-bits"} {
+                set bits [lindex $options 1]
+            } elseif {[llength $options]} {
+                error "unknown linefit options \"$options\"\n[usage]"
+            }
+            if {$bits ni {10 12}} {
+                error "-bits must be 10 or 12, got \"$bits\""
             }
             set result [linefit [read_pairs $path]]
             puts [format "fit_error_lsb = %.4f" [dict get $result error_lsb]]
 
-            # end-to-end gain and offset, the ideal code being the level plus 511.5
+            # end-to-end gain and offset, the ideal code being the level plus
+            # half the codes less a half (511.5 for 10 bits)
+            set middle [expr {2 ** ($bits - 1) - 0.5}]
             set slope [dict get $result slope]
             puts [format "fit_gain = %.5f" $slope]
-            puts [format "fit_offset_lsb = %.3f" [expr {([dict get $result offset] - 511.5) / $slope}]]
+            puts [format "fit_offset_lsb = %.3f" [expr {([dict get $result offset] - $middle) / $slope}]]
         }
         default {
             error "unknown command \"$command\"\n[usage]"

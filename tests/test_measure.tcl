@@ -425,6 +425,15 @@ test cli-linefit {line error, gain and offset in volts and codes} -body {
     cli linefit [file join $cases linefit_bump.txt]
 } -result [list 0 "fit_error_lsb = 2.0536\nfit_gain = 639.55357\nfit_offset_lsb = 0.001" {}]
 
+# the same line read as 12-bit codes: offset (512.3125 - 2047.5) / 639.55357
+test cli-linefit-12 {12-bit midscale} -body {
+    cli linefit [file join $cases linefit_bump.txt] -bits 12
+} -result [list 0 "fit_error_lsb = 2.0536\nfit_gain = 639.55357\nfit_offset_lsb = -2.400" {}]
+
+test cli-linefit-bits {an 11-bit midscale exits non-zero} -body {
+    lrange [cli linefit [file join $cases linefit_bump.txt] -bits 11] 0 1
+} -result {1 {}}
+
 test cli-short {127 samples for -n 128 exit non-zero} -body {
     lrange [cli sndr [file join $cases sine_127.txt] -n 128 -fs 100e3 -fin 21.09e3 -mode window] 0 1
 } -result {1 {}}
