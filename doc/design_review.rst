@@ -442,10 +442,14 @@ there and where it stands.
        own cycle and written once a conversion; four Gray-coded flops count
        the decisions, each clocked only when it changes, from a decode of
        the count; no clock tree or port buffer (notes "SAR control redrawn
-       for energy", "SAR sequence encoding", "Gated clock of the run
-       flop", "Clock tree of the redrawn control").
+       for energy", "SAR control: sequence re-encoded by synthesis", "SAR
+       control: a clock gate enable that CLK could move" and "SAR control:
+       clock trees that no load needed").
      - power bench at tt (power, power_stretch): logic 0.596 uW by OpenSTA
-       (6.0 pJ a conversion), total 1.19 uW; @LPS@; logic bench, 0
+       (6.0 pJ a conversion), total 1.19 uW (CI run of the README, section 4);
+       0.580 uW (5.8 pJ) at transistor level on the same edges by `make
+       logic-power-spice`, against the plan's 4 pJ (pending:
+       logic_energy_budget); logic bench, 0
        failures; flow bench, clean at both corners with the 5 % derate;
        cosim, Icarus and reset tests of `make test`.
    * - R24
@@ -458,7 +462,9 @@ there and where it stands.
        arrays of the plan that replace the wire estimates come later.
      - convert bench (dc_linearity, three corners, two seeds), which prints
        the gain and the outer codes; datasheet, section "DC accuracy",
-       @R24RUN@.
+       from the CI run of the README, section 4: +-0.759 V and 1.482 mV
+       at slow_cold, +-0.754 V and 1.473 mV at tt, +-0.748 V and 1.461 mV
+       at fast_hot.
    * - R25
      - The agreement run gave the model the converter's own measured
        residual and trim step, so an error of sign or scale in the model's
@@ -470,8 +476,8 @@ there and where it stands.
        folder. The model note's reason for the gain is corrected.
      - model_agreement at three corners and two seeds in the convert bench:
        1 LSB on all six hand runs of `signoff sim` (note "Model agreement
-       on the model's own offset path"); a sign error in the model's offset
-       planted by hand moved it to 2 LSB. That plant is not a planted fault
+       through the model's own offset path"); a sign error in the model's
+       offset planted by hand moved it to 2 LSB. That plant is not a planted fault
        of the configuration.
    * - R26
      - The trimmed offset was the reading that chose the code between c and
@@ -482,11 +488,13 @@ there and where it stands.
        decisions at inputs spread about the trip point and fits them with
        the comparator's known noise; the fit's residual and standard error
        are printed as residual_mv and residual_uncertainty_mv, and both
-       rows are judged on it (note "Trimmed offset measured apart from the
-       choice").
-     - trimmed_offset and trimmed_offset_extracted, ten seeds each at three
-       corners: @R26RUN@; tests/test_trim.py with a decision function of
-       known offset and noise.
+       rows are judged on it (note "Trimmed residual measured apart from
+       the choice").
+     - trimmed_offset and trimmed_offset_extracted, ten seeds each at tt:
+       -0.55 to +0.45 mV with standard errors of 0.063 to 0.067 mV, against
+       -0.36 to +0.68 mV for the readings that chose the codes (CI run of
+       the README, section 4); tests/test_trim.py with a decision function
+       of known offset and noise.
    * - R27
      - When a stalled decision resolves in the last decision cycle before
        CLK rises, the code lies half the next bit's weight from the ideal
@@ -557,4 +565,6 @@ before the work began.
      - The budget is 4 pJ at transistor level and about 6 pJ by OpenSTA,
        and the storage elements take their clock from a decode of the
        sequencer, not from READY gated a gate an element.
-     - power bench at tt: 6.0 pJ a conversion by OpenSTA; @P10LPS@.
+     - power bench at tt: 6.0 pJ a conversion by OpenSTA; 5.8 pJ at
+       transistor level by `make logic-power-spice`, which misses the 4 pJ
+       (pending: logic_energy_budget).

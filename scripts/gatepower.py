@@ -15,12 +15,13 @@ class PowerError(Exception):
 #  Waveforms recorded by wrdata
 # =============================================================================
 
-def read_wrdata(path, names, repeats=False):
+def read_wrdata(path, names, repeats=False, subset=False):
     """Columns of a wrdata file written with wr_singlescale and wr_vecnames.
 
     Returns the time column and one list a name, in the order given. With
     repeats, a time may equal the one before, as printed times of steps
-    shorter than their last digit do.
+    shorter than their last digit do. With subset, the file may hold
+    columns besides the names.
     """
     try:
         with open(path) as handle:
@@ -30,7 +31,8 @@ def read_wrdata(path, names, repeats=False):
     if not lines:
         raise PowerError(f"{path} is empty")
     header = lines[0].split()
-    if header[:1] != ["time"] or sorted(header[1:]) != sorted(names):
+    named = set(names) <= set(header[1:]) if subset else sorted(header[1:]) == sorted(names)
+    if header[:1] != ["time"] or not named:
         raise PowerError(f"{path}: header {header} does not name time and {names}")
     columns = [[] for _ in header]
     for number, line in enumerate(lines[1:], 2):

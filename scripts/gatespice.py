@@ -624,7 +624,7 @@ def output_codes(path, node, supply, start, stop):
     """DOUT at each DONE rise inside the window, from the run's outputs."""
     dout = [f"v({node(f'DOUT[{bit}]').lower()})" for bit in range(9, -1, -1)]
     done = f"v({node('DONE').lower()})"
-    times, columns = gatepower.read_wrdata(path, [done] + dout, repeats=True)
+    times, columns = gatepower.read_wrdata(path, [done] + dout, repeats=True, subset=True)
     codes = []
     for moment, level in gatepower.edges(times, columns[0], supply)[1:]:
         if level == 1 and start <= moment < stop:

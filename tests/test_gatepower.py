@@ -75,6 +75,14 @@ class Waveforms(unittest.TestCase):
         with self.assertRaisesRegex(PowerError, "header"):
             gatepower.read_wrdata(case("wrdata_ramp.txt"), ["v(vddd)", "v(ready)"])
 
+    def test_subset(self):
+        with self.assertRaisesRegex(PowerError, "header"):
+            gatepower.read_wrdata(case("wrdata_ramp.txt"), ["v(clk)"])
+        times, (clk,) = gatepower.read_wrdata(case("wrdata_ramp.txt"), ["v(clk)"], subset=True)
+        self.assertEqual(clk[2], 1.2)
+        with self.assertRaisesRegex(PowerError, "header"):
+            gatepower.read_wrdata(case("wrdata_ramp.txt"), ["v(ready)"], subset=True)
+
 
 # =============================================================================
 #  Stimulus and clock rates

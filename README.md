@@ -34,28 +34,28 @@ row dec_setup, with the figure of the latest run and the run that made it.
 The comparator is drawn, and every converter figure below comes from the
 schematic of the other blocks with the extracted comparator. Every row of
 the specification is built and run, and `signoff run` gives SIGNOFF PASS on
-both configurations. The two stretch rows, which gate nothing, are not met
-and stand in signoff/pending with the project's other open items, which CI
-prints.
+both configurations. Of the two stretch rows, which gate nothing,
+power_stretch is met and model_sfdr is not; model_sfdr stands in
+signoff/pending with the project's other open items, which CI prints.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| dc_linearity | at most 3 LSB | 0.49 and 0.55 LSB at tt, 0.47 and 0.42 LSB at slow_cold, 0.47 and 0.42 LSB at fast_hot (seeds 1 and 2), at eight levels from -0.72 V to +0.72 V; codes of the outer levels 23 and 1000 to 1001 (tt), 26 and 997 (slow_cold), 19 and 1004 (fast_hot); best-fit gain 1.061, 1.054 and 1.069 to 1.070 codes per input LSB, offset -0.12 to +0.12 LSB; no deck retried. Trim in the converter's own session, 33 to 35 decisions: codes 30 and 33 at every corner, residuals -0.1 to +0.3 mV, untrimmed -1.7 to +0.9 mV | schematic with the extracted comparator, CI run of section 4 |
+| dc_linearity | at most 3 LSB | 0.49 and 0.55 LSB at tt, 0.47 and 0.42 LSB at slow_cold, 0.47 and 0.42 LSB at fast_hot (seeds 1 and 2), at eight levels from -0.72 V to +0.72 V; codes of the outer levels 23 and 1000 to 1001 (tt), 26 and 997 (slow_cold), 19 and 1004 (fast_hot); best-fit gain 1.061, 1.054 and 1.069 to 1.070 codes per input LSB, offset -0.12 to +0.12 LSB. Three of the six level decks (slow_cold on both seeds, tt on seed 2) stopped once on a too-small timestep and passed on their retry at reltol 5e-5. Trim in the converter's own session, 33 to 35 decisions: codes 30 and 33 at every corner, residuals -0.1 to +0.3 mV, untrimmed -1.7 to +0.9 mV | schematic with the extracted comparator, CI run of section 4 |
 | sine_tt | at least 56 dB | SNDR 62.6 dB, SFDR 66.9 dB, 4 decks of 8 consecutive conversions, no deck retried | schematic with the extracted comparator, CI run of section 4 |
-| decision_margin | at least 1 us | 4.40 us at slow_cold, in 2 decks of full scale followed by three near-edge levels. The near-edge codes read 511, 511, 512, 509, 514 and 511 against the ideal 512, 511, 513, 510, 514 and 511, one below where a converter offset between -0.05 and -0.5 LSB at trim code 32 puts them. The first deck stopped once on a too-small timestep, 0.81 us into the conversion of the +0.05 LSB level, and passed on its retry (sim_retries 1) | schematic with the extracted comparator, CI run of section 4 |
+| decision_margin | at least 1 us | 4.40 us at slow_cold, in 2 decks of full scale followed by three near-edge levels, no deck retried. The near-edge codes read 511, 511, 512, 509, 514 and 511 against the ideal 512, 511, 513, 510, 514 and 511, one below where a converter offset between -0.05 and -0.5 LSB at trim code 32 puts them | schematic with the extracted comparator, CI run of section 4 |
 | sampler_sfdr | at least 62 dB | 71.2 dB at slow_cold (SNDR 67.6 dB, Ron at most 5.45 kOhm); 33.8 dB with the planted sampler fault. The operating point now converges directly, with the clock high and a nodeset on the comparator's decision latch; with the transient fallback it read 71.8 dB | schematic, CI run of section 4 (the fault through `make check-sampler`) |
-| trimmed_offset | within 0.8 mV | -0.36 to +0.68 mV over 10 seeds at tt (untrimmed -4.35 to +2.25 mV, codes 27 to 35, noise estimate 185 to 193 uV rms), 41 to 59 decisions a seed, no decision timed out, no retry. The trim session loads the raw outputs with kit inverters, as the trim of signoff/comparator.toml does, and only the noise deck of this row carries the ready detector, so the two rows gave the same codes and residuals | extracted comparator, CI run of section 4 |
-| trimmed_offset_extracted | within 0.8 mV | -0.36 to +0.68 mV over 10 seeds at tt, as above; kit DRC clean, LVS matched, planted layout fault caught by LVS; SIGNOFF PASS | extracted comparator alone, CI run of section 4 (`signoff run signoff/comparator.toml`) |
+| trimmed_offset | within 0.8 mV | -0.55 to +0.45 mV over 10 seeds at tt, each the chosen code's offset measured again from 16 fresh decisions with a standard error of 0.063 to 0.067 mV (the readings that chose the code were -0.36 to +0.68 mV); untrimmed -4.35 to +2.25 mV, codes 27 to 35, noise estimate 185 to 193 uV rms, 57 to 75 decisions a seed, no decision timed out, no retry. The trim session loads the raw outputs with kit inverters, as the trim of signoff/comparator.toml does, and only the noise deck of this row carries the ready detector, so the two rows gave the same codes and residuals within 0.2 uV | extracted comparator, CI run of section 4 |
+| trimmed_offset_extracted | within 0.8 mV | -0.55 to +0.45 mV over 10 seeds at tt, as above; kit DRC clean, LVS matched, planted layout fault caught by LVS; SIGNOFF PASS | extracted comparator alone, CI run of section 4 (`signoff run signoff/comparator.toml`) |
 | dec_setup (own row) | at least 2 ns | DEC settled 4.06 to 4.34 ns before READY falls at fast_hot, 5 seeds, at +-0.5 LSB about each seed's trip point | extracted comparator with the ready detector, CI run of section 4 |
 | logic_reset | 0 | 0 unknown outputs | RTL in Icarus, CI run of section 4 |
-| power | at most 8 uW | total 4.62 uW: analog blocks 0.467 uW (VDDA), interface cells 0.074 uW (input buffers and switch-gate inverters), reference charge 0.049 uW, routed SAR control 4.030 uW (its routed netlist replayed in Icarus on the run's own READY, DEC, CLK and RST_N edges, read by OpenSTA with the typical Liberty and routed parasitics) | schematic with the extracted comparator, and the routed SAR control at gate level, CI run of section 4 |
-| power_stretch (stretch) | at most 4 uW | not met, 4.62 uW (pending, with its figures) | as power |
-| model_agreement | at most 1 LSB | 0 to 1 LSB: 1 and 0 LSB at tt, 1 and 1 at slow_cold, 1 and 1 at fast_hot (seeds 1 and 2); the model's gain is within -0.051 to +0.034 % of each run's best-fit slope | model with the convert run's own trim against the schematic with the extracted comparator, CI run of section 4 |
+| power | at most 8 uW | total 1.19 uW: analog blocks 0.467 uW (VDDA), interface cells 0.074 uW (input buffers and switch-gate inverters), reference charge 0.049 uW, routed SAR control 0.596 uW (its routed netlist replayed in Icarus on the run's own READY, DEC, CLK and RST_N edges, read by OpenSTA with the typical Liberty and routed parasitics). The same netlist at transistor level on the same edges draws 0.580 uW (`make logic-power-spice`, outside CI), against the plan's 0.4 uW (pending) | schematic with the extracted comparator, and the routed SAR control at gate level, CI run of section 4; the transistor-level figure by hand on the same commit |
+| power_stretch (stretch) | at most 4 uW | met, 1.19 uW | as power |
+| model_agreement | at most 1 LSB | 1 LSB at every corner and seed (tt, slow_cold, fast_hot, seeds 1 and 2); the model takes its own extracted comparator offset and trim step at the code that the converter's trim chose (untrimmed -1.40 to +0.96 mV, against the converter's -1.7 to +0.9 mV), and its gain is within -0.051 to +0.035 % of each run's best-fit slope | model on its own extraction against the schematic with the extracted comparator, CI run of section 4 |
 | model_sndr | at least 58 dB | 59.1 to 60.8 dB over 3 corners x 10 seeds: 59.7 to 60.8 dB at tt, 59.4 to 60.8 dB at slow_cold, 59.1 to 60.4 dB at fast_hot; the planted array fault (unit counts of C4 and C3 swapped in the array generator) reads 33.4 dB | model, parameters from the schematic with the extracted comparator, CI run of section 4 |
 | model_sfdr (stretch) | at least 72 dB | not met: 67.7 to 73.7 dB, 18 of the 30 runs below 72 dB (pending, with its figures) | model, as model_sndr |
-| logic_bench | 0 | 0 failures in 176 conversions of 20 cases; a further case, CLK rising 5 ns after a stored decision, is a listed miss (DOUT changes 5 ns before DONE rises, pending); the planted pending-bit fault gives 48 failures | RTL with the model, CI run of section 4 |
-| flow_slack_slow, flow_slack_fast | at least 0 ns | 0.445 ns at the slow corner (1.08 V, 125 C) and 0.187 ns at the fast (1.32 V, -40 C), both hold; worst setup slack 1.406 and 1.752 ns; 5 % derate | routed SAR control, CI run of section 4 |
-| flow_violations | 0 | 0 routing and 0 antenna violations; 348 cells, 126 x 126 um | routed SAR control, CI run of section 4 |
+| logic_bench | 0 | 0 failures in 176 conversions of 20 cases; a further case, CLK rising 5 ns after a stored decision, is a listed miss in 10 conversions (DOUT changes 5 ns before DONE rises, pending); the planted pending-bit fault gives 54 failures | RTL with the model, CI run of section 4 |
+| flow_slack_slow, flow_slack_fast | at least 0 ns | 0 ns at the slow corner (1.08 V, 125 C) and at the fast (1.32 V, -40 C): the paths from DEC through the decision latches borrow time, which OpenSTA reports as 0 ns of slack; worst hold slack 0.063 and 0.023 ns; 5 % derate | routed SAR control, CI run of section 4 |
+| flow_violations | 0 | 0 routing and 0 antenna violations; 152 cells, 96 x 96 um | routed SAR control, CI run of section 4 |
 
 The convert bench applies its eight levels as input voltages evenly spaced
 over +-0.72 V differential, +-90 % of full scale, which no gain scales, in
@@ -122,9 +122,10 @@ timing bench full scale before three near-edge levels, and the convert
 levels in one deck of 8. A stopped deck or trim session is run again with a
 tighter tolerance (reltol 5e-5, then 3e-5), never a looser one, and every
 bench prints the number of such retries (sim_retries). In the CI run of
-section 4 one deck stopped, the first timing deck, while the comparator
-resolved a 0.05 LSB residue, and it passed on its retry. The notes in
-doc/notes/ give the failures met and their fixes.
+section 4 three convert decks stopped once each, at slow_cold on both
+seeds and at tt on seed 2, each inside a conversion, and passed on their
+retry; the timing deck that had stopped in the runs before ran through.
+The notes in doc/notes/ give the failures met and their fixes.
 
 The real-number model (model/cassar_model.sv) describes the sampler, both
 arrays and the comparator as equations around the SAR control's own RTL,
@@ -136,8 +137,10 @@ one short front-end transient, the comparator's trip point and trim step
 from a bisection in one ngspice session, and its noise from a .noise run
 (an estimate, and labelled as one). It then converts a -1 dBFS 21.00 kHz
 tone over 1024 samples. The convert bench runs the model on its own eight
-levels with the offset and step that its trim measured, so model_agreement
-compares codes of one part. The planted array fault swaps the unit counts
+levels, with the comparator offset and trim step that the model's own
+extraction bisects at the code that the converter's trim chose, so
+model_agreement compares codes of one part and also sees the model's
+offset path (note "Model agreement through the model's own offset path"). The planted array fault swaps the unit counts
 of C4 and C3 in the array generator, and the model bench reads it through
 the drawn capacitances (note "Model parameters from the blocks").
 
@@ -151,8 +154,14 @@ and fast corners, READY as a clock of 50 ns, CLK of 10 us and a derate of
 control through the OpenROAD flow"). The power bench replays the READY,
 DEC, CLK and RST_N edges of its own transistor run into the routed netlist
 in Icarus and reads the logic's power with OpenSTA, so the total holds the
-routed SAR control. The routed control takes most of the total, and its
-flops and clock tree most of that.
+routed SAR control. The SAR control stores each decision once, in a latch
+open only during its own decision cycle, and counts the decisions in four
+Gray-coded flops, each clocked only when it changes from a decode of the
+count, so no clock tree runs at every READY edge (notes "SAR control
+redrawn for energy" and "SAR control: sequence re-encoded by synthesis"). `make logic-power-spice`
+runs the routed netlist again at transistor level, outside CI, on the
+power bench's own recorded edges (note "Routed SAR control power at
+transistor level").
 
 The datasheet (doc/datasheet.md) gives pins, timing, conditions, every
 figure with its limit and margin, gain error, power by part and area. Its
@@ -162,21 +171,29 @@ plots by `make plots`.
 The production trim (scripts/trim.py) drives one interactive ngspice
 session a run, so the circuit and its mismatch draw load once. It alters
 the trim and offset sources between decisions, and a vote of three ends as
-soon as two agree. The trim bench clocks the comparator alone from a kit
+soon as two agree. Once it has chosen between codes c and c+1 it measures
+the chosen code's offset again from 16 fresh decisions at inputs spread
+about the trip point, fits them with the comparator's known noise, and
+reports that figure with its standard error, so the trimmed-offset rows do
+not judge the reading that chose the code (note "Trimmed residual measured
+apart from the choice"). The trim bench clocks the comparator alone from a kit
 buffer. The convert bench trims the whole converter in a session that keeps
 the 3 us track phase and ends each conversion shortly after D1.
 
 ## 2 Use
 
-Three commands cover the work. Each builds what it needs from source first
-(the array netlist from circuit/cdac.tcl, the d_cosim library of the SAR
-control, the comparator layout, the model and the routed SAR control).
+The commands below cover the work. Each builds what it needs from source
+first, out of the array netlist from circuit/cdac.tcl, the d_cosim library
+of the SAR control, the comparator layout, the model and the routed SAR
+control: `make convert` builds only the first three, which its sine run
+uses.
 
 | Command | What it does |
 |---|---|
-| `make convert` | runs the whole converter on transistors at typical on the 32-sample sine record and prints its codes, SNDR and SFDR |
+| `make convert` | runs the whole converter on transistors at typical on the 32-sample sine record and prints its codes, SNDR and SFDR; on a fresh clone pinned to two cores it took 15.3 min and 29.8 CPU-min with the machine's load at 4 to 6, build included, and read 62.6 dB with the codes of the CI run (2026-12-26, on the commit that cut its build to the three parts) |
 | `make test` | runs the measurement, trim, model, crossings record, d_cosim, logic, layout rule and flow-report tests and the rule measurement on the comparator layout, then `signoff run` on each configuration in signoff/, and closes with a line `N passed, N failed` |
 | `make crossings` | runs the block benches once at four crossings of process, supply, temperature and passives outside the lock's corners, and writes the record doc/crossings.md (about 11 CPU-min, not part of `make test` or CI) |
+| `make logic-power-spice` | runs the routed SAR control at transistor level in ngspice (the kit's standard-cell SPICE netlists with the SPEF's wire capacitance) on the edges that the last power bench run at tt recorded (`signoff sim signoff/cassar.toml power --corner tt`), and prints its power beside OpenSTA's (about 15 CPU-min and 27 min on a loaded machine, not part of `make test` or CI) |
 | `make plots` | runs the model and wave benches at tt and draws the datasheet's plots into doc/ from them and from the convert runs of the last `make test` (installs matplotlib into a venv under build/, not part of CI) |
 
 The project needs the `signoff` command, which is installed on the
@@ -200,68 +217,72 @@ The tree below shows where each part lives.
 | model/ | real-number model, its record harness and its parameter extraction |
 | flow/ | OpenROAD flow configuration, constraints and make rules of the SAR control |
 | benches/ | ngspice decks, trim templates, command benches and the logic testbenches |
-| scripts/ | spectrum and line-fit measurements, the crossings record and the flow report readers (Tcl), production trim, deck runner, gate-level power, datasheet tables and plots (Python) |
+| scripts/ | spectrum and line-fit measurements, the crossings record and the flow report readers (Tcl), production trim, deck runner, gate-level and transistor-level power of the routed SAR control, datasheet tables and plots (Python) |
 | layout/ | comparator layout script, own LU.b and wide-metal rule measurement, layout plot |
 | signoff/ | configuration, locked limits copies, pending list |
-| tests/ | measurement, trim, crossings-record, model, flow-report and gate-level power tests, d_cosim and logic tests, planted faults, cases/ written here |
+| tests/ | measurement, trim, crossings-record, model, flow-report, gate-level and transistor-level power tests, d_cosim and logic tests, planted faults, cases/ written here |
 | doc/ | datasheet and its plots, design review table, design notes, layout plot |
 
 ## 4 Run time
 
 The whole CI job, `.ci/run` in a fresh clone with an empty HOME, was timed
-twice on 2026-12-25 on the commit "Layout build: the kit's PCell library
-gets a temporary folder of its own, since two builds at once collided
-there", each under `/usr/bin/time -v`. The two runs went side by side on
-disjoint cores of one eight-core machine, one pinned to two cores and one
-to the other six.
+on 2026-12-26 on the commit "Review table: findings R23 to R27 and P6 to
+P10 drafted, R1's cover on the model's own offset path", under
+`/usr/bin/time -v`, on all eight cores of a machine that it shared. Beside
+it ran one transistor-level run of the routed SAR control (one ngspice
+thread) and, from about a quarter of the way in, design runs of the 12-bit
+variant's cells, so the one-minute load stood at 12.2 in the median and
+20.6 at most, above the eight cores.
 
 | Command | Cores | Wall time | CPU | Result |
 |---|---|---|---|---|
-| `taskset -c 0,1 bash .ci/run` | 2 | 51.1 min | 99.2 CPU-min | `make test` "9 passed, 0 failed"; SIGNOFF PASS on signoff/cassar.toml and on signoff/comparator.toml |
-| `taskset -c 2-7 bash .ci/run`, started 20 s later | 6 | 19.9 min | 101.3 CPU-min | the same |
+| `bash .ci/run` | 8, shared, load 12 in the median | 31.9 min | 126.3 CPU-min | `make test` "9 passed, 0 failed"; SIGNOFF PASS on signoff/cassar.toml and on signoff/comparator.toml |
 
-Both gave the same values.csv. The two-core run is within CI's 120
-minutes, and the six-core run within the goal of 30 minutes set for eight
-cores. The commits after these runs change documents, the datasheet's
-plots and tables, and signoff/pending, whose remaining rows have no colon
-and so leave the verdict as it was. With four cores or more `make test`
-runs the two configurations side by side; on two it runs them in turn.
+The run is within CI's 120 minutes and 1.9 minutes over the goal of 30
+minutes on eight cores, on a machine loaded beyond its cores. The commits
+after it change documents, the datasheet's tables, the transistor-level
+power script and its tests, which are not part of any bench, and
+signoff/pending, whose rows have no colon and so leave the verdict as it
+was. With four cores or more `make test` runs the two configurations side
+by side; on two it runs them in turn.
 
-The CPU of each simulation bench in the two-core run is given below. It
-was read from /proc every 2 s for every process working in the clone, and
-the benches of the table add up to 90.7 of the 99.2 CPU-min. The rest is
-the build, with the stock flow at 1.9 CPU-min by its own timing
-(build/flow/time.txt), the tests, the logic and flow benches, DRC, LVS and
-extraction, and the fault runs, which work in a copy of the tree.
+The CPU of each simulation bench is given below. It was read from /proc
+every 2 s for every process working in the clone, and the benches of the
+table add up to 119.4 of the 126.3 CPU-min. The rest is the build, with
+the stock flow at 0.9 CPU-min by its own timing (build/flow/time.txt), the
+tests, the logic and flow benches, DRC, LVS and extraction, and the fault
+runs, which work in a copy of the tree. On a machine loaded beyond its
+cores a run takes more CPU than on a quiet one: the sine bench took 20.9
+CPU-min here against 17.7 in the two-core run of the landing before.
 
 | Configuration | Bench | Runs | CPU |
 |---|---|---|---|
-| signoff/cassar.toml | convert | 3 corners x 2 seeds, each a trim of 33 to 35 decisions, one deck of 8 levels and the model's parameters | 47.0 CPU-min |
-| signoff/cassar.toml | sine | 4 decks of 8 conversions at tt | 17.7 CPU-min |
-| signoff/cassar.toml | model | 3 corners x 10 seeds | 8.6 CPU-min |
-| signoff/cassar.toml | timing | 2 decks of 4 conversions at slow_cold | 5.8 CPU-min |
-| signoff/cassar.toml | trim | 10 seeds at tt | 3.4 CPU-min |
-| signoff/comparator.toml | trim | 10 seeds at tt, extracted comparator alone | 3.3 CPU-min |
-| signoff/cassar.toml | power | one deck of five periods at tt and the gate-level replay | 2.7 CPU-min |
-| signoff/cassar.toml | dechold | 5 seeds at fast_hot | 1.6 CPU-min |
+| signoff/cassar.toml | convert | 3 corners x 2 seeds, each a trim of 33 to 35 decisions, one deck of 8 levels, the model's parameters and its own offset extraction | 66.8 CPU-min |
+| signoff/cassar.toml | sine | 4 decks of 8 conversions at tt | 20.9 CPU-min |
+| signoff/cassar.toml | model | 3 corners x 10 seeds | 12.1 CPU-min |
+| signoff/cassar.toml | timing | 2 decks of 4 conversions at slow_cold | 5.6 CPU-min |
+| signoff/comparator.toml | trim | 10 seeds at tt, extracted comparator alone, 57 to 75 decisions a seed | 4.5 CPU-min |
+| signoff/cassar.toml | trim | 10 seeds at tt | 4.2 CPU-min |
+| signoff/cassar.toml | power | one deck of five periods at tt and the gate-level replay | 2.9 CPU-min |
+| signoff/cassar.toml | dechold | 5 seeds at fast_hot | 1.9 CPU-min |
 | signoff/cassar.toml | sampler | one deck at slow_cold | 0.6 CPU-min |
 
-`signoff run` printed these wall times for its checks in the two-core run:
-spec of signoff/cassar.toml 45.4 min, its faults (the sampler, logic and
-array faults, each run clean and patched) 1.4 min, spec of
-signoff/comparator.toml 1.9 min and its DRC 0.5 min. In the six-core run
-they were 16.2, 1.3, 1.4 (beside the other configuration) and 0.2 min.
+`signoff run` printed these wall times for its checks: spec of
+signoff/cassar.toml 28.7 min, its faults (the sampler, logic and array
+faults, each run clean and patched) 1.7 min, spec of
+signoff/comparator.toml 2.1 min (beside the other configuration) and its
+DRC 0.4 min.
 
-In both runs every bench printed sim_retries 0 except the timing bench,
-whose first deck stopped once on a too-small timestep 0.81 us into the
-+0.05 LSB conversion after full scale and passed on its retry at reltol
-5e-5, as in the runs before (note "Too-small-timestep stops of the
-converter decks").
+Every bench printed sim_retries 0 except the convert bench, three of whose
+six level decks stopped once on a too-small timestep inside a conversion
+and passed on their retry at reltol 5e-5 (note "Too-small-timestep stops
+of the converter decks").
 
 One conversion costs 32.2 CPU-s at tt in a deck of eight (the sine bench,
 1,032 CPU-s for 32 conversions, run by hand under /usr/bin/time), against
-the budget's 35 CPU-s, a trim search about 20 CPU-s a seed on the
-comparator alone against 1 CPU-min, and a model bench run about 17 CPU-s
-(8.6 CPU-min for 30 runs) against 30 CPU-s. The simulation budget note
+the budget's 35 CPU-s, a trim with its second measurement of the chosen
+code about 27 CPU-s a seed on the comparator alone against 1 CPU-min, and a
+model bench run about 24 CPU-s against 30 CPU-s (both in the loaded CI run
+above: 4.5 CPU-min for 10 seeds and 12.1 CPU-min for 30 runs). The simulation budget note
 breaks the benches into conversions or decisions, timepoints and CPU a
 timepoint.

@@ -20,7 +20,7 @@ The macro has the pins below. Bus pins are written TRIM5 ... TRIM0 in SPICE.
 
 | Pin | Direction | Description |
 |---|---|---|
-| VINP, VINN | analog in | differential input, 0.2 V to 1.0 V each about a common mode of 0.6 V |
+| VINP, VINN | analog in | differential input about a common mode of 0.6 V; the codes span about 0.22 V to 0.98 V on each input (section 5) |
 | VRT, VCM, VRB | reference in | 1.0 V, 0.6 V and 0.2 V, each characterised from a source of 1 kOhm |
 | VDDA, VSSA | supply | analog blocks |
 | VDDD, VSSD | supply | SAR control and interface cells |
@@ -99,16 +99,18 @@ with 2 ns edges through 100 Ohm.
 | slow_cold | slow | 1.08 V | 0 C | worst case |
 | fast_hot | fast | 1.32 V | 70 C | best case |
 
-Full scale is 1.6 V peak to peak differential (+-0.8 V), so 1 LSB is
-1.5625 mV.
+The nominal full scale is 1.6 V peak to peak differential (+-0.8 V), so
+1 LSB of the references is 1.5625 mV. The code gain of 1.054 to 1.070 narrows
+the range that the codes span to about +-0.75 V and the input step of a
+code to about 1.47 mV (section 5).
 
 ## 4 Performance
 
 The table below gives every row of the specification, and the project's
-own row dec_setup, from the CI run of the commit "Layout build: the kit's
-PCell library gets a temporary folder of its own, since two builds at once
-collided there" (`.ci/run` pinned to two cores on 2026-12-25, SIGNOFF PASS,
-the project's README section 4). The worst value is the one nearest its
+own row dec_setup, from the CI run of the commit "Review table: findings
+R23 to R27 and P6 to P10 drafted, R1's cover on the model's own offset
+path" (`.ci/run` on eight cores on 2026-12-26, SIGNOFF PASS, the project's
+README section 4). The worst value is the one nearest its
 limit over the row's corners and seeds, and the margin is its distance
 from the limit. A stretch row gates nothing.
 
@@ -119,19 +121,19 @@ from the limit. A stretch row gates nothing.
 | model_agreement | at most 1 LSB | 1 LSB | 0 LSB | tt sample 1 | 6 | model and schematic, extracted comparator | met |
 | sine_tt | at least 56 dB | 62.6 dB | 6.64 dB | tt | 1 | schematic, extracted comparator | met |
 | decision_margin | at least 1 us | 4.4 us | 3.4 us | slow_cold | 1 | schematic, extracted comparator | met |
-| trimmed_offset | -0.8 to 0.8 mV | 0.68 mV | 0.12 mV | tt sample 9 | 10 | extracted comparator | met |
+| trimmed_offset | -0.8 to 0.8 mV | -0.546 mV | 0.254 mV | tt sample 7 | 10 | extracted comparator | met |
 | sampler_sfdr | at least 62 dB | 71.2 dB | 9.19 dB | slow_cold | 1 | schematic | met |
-| power | at most 8 uW | 4.62 uW | 3.38 uW | tt | 1 | schematic, extracted comparator, routed SAR control | met |
-| power_stretch | at most 4 uW | 4.62 uW | -0.62 uW | tt | 1 | schematic, extracted comparator, routed SAR control | stretch, not met |
+| power | at most 8 uW | 1.19 uW | 6.81 uW | tt | 1 | schematic, extracted comparator, routed SAR control | met |
+| power_stretch | at most 4 uW | 1.19 uW | 2.81 uW | tt | 1 | schematic, extracted comparator, routed SAR control | stretch, met |
 | model_sndr | at least 58 dB | 59.1 dB | 1.11 dB | fast_hot sample 10 | 30 | model | met |
 | model_sfdr | at least 72 dB | 67.7 dB | -4.26 dB | fast_hot sample 2 | 30 | model | stretch, not met |
 | logic_bench | at most 0 | 0 | 0 | tt | 1 | RTL with the model | met |
 | logic_reset | at most 0 | 0 | 0 | tt | 1 | RTL in Icarus | met |
-| flow_slack_slow | at least 0 ns | 0.445 ns | 0.445 ns | tt | 1 | routed SAR control | met |
-| flow_slack_fast | at least 0 ns | 0.187 ns | 0.187 ns | tt | 1 | routed SAR control | met |
+| flow_slack_slow | at least 0 ns | 0 ns | 0 ns | tt | 1 | routed SAR control | met |
+| flow_slack_fast | at least 0 ns | 0 ns | 0 ns | tt | 1 | routed SAR control | met |
 | flow_violations | at most 0 | 0 | 0 | tt | 1 | routed SAR control | met |
 | dec_setup | at least 2 ns | 4.06 ns | 2.06 ns | fast_hot sample 1 | 5 | extracted comparator | met |
-| trimmed_offset_extracted | -0.8 to 0.8 mV | 0.68 mV | 0.12 mV | tt sample 9 | 10 | extracted comparator | met |
+| trimmed_offset_extracted | -0.8 to 0.8 mV | -0.546 mV | 0.254 mV | tt sample 7 | 10 | extracted comparator | met |
 <!-- end figures -->
 
 The spectrum below is the model's at tt on seed 1 (`make plots`), with its
@@ -156,14 +158,24 @@ move of the array but not the sampled charge.
 |---|---|---|---|---|---|---|
 | fast_hot, seed 1 | +6.93 % | +0.12 LSB (+0.18 mV) | 19 and 1004 | 0.47 LSB | 1 LSB | -0.051 % |
 | fast_hot, seed 2 | +6.97 % | +0.00 LSB (+0.00 mV) | 19 and 1004 | 0.42 LSB | 1 LSB | -0.025 % |
-| slow_cold, seed 1 | +5.40 % | +0.12 LSB (+0.19 mV) | 26 and 997 | 0.47 LSB | 1 LSB | -0.051 % |
-| slow_cold, seed 2 | +5.45 % | +0.00 LSB (+0.00 mV) | 26 and 997 | 0.42 LSB | 1 LSB | +0.034 % |
+| slow_cold, seed 1 | +5.40 % | +0.12 LSB (+0.19 mV) | 26 and 997 | 0.47 LSB | 1 LSB | +0.035 % |
+| slow_cold, seed 2 | +5.45 % | +0.00 LSB (+0.00 mV) | 26 and 997 | 0.42 LSB | 1 LSB | -0.026 % |
 | tt, seed 1 | +6.13 % | +0.12 LSB (+0.18 mV) | 23 and 1001 | 0.49 LSB | 1 LSB | -0.042 % |
-| tt, seed 2 | +6.08 % | -0.12 LSB (-0.18 mV) | 23 and 1000 | 0.55 LSB | 0 LSB | +0.000 % |
+| tt, seed 2 | +6.08 % | -0.12 LSB (-0.18 mV) | 23 and 1000 | 0.55 LSB | 1 LSB | +0.009 % |
 <!-- end transfer -->
 
-The codes then clip at about +-0.8 V divided by the code gain, +-0.75 V at
-fast_hot, where the gain is largest.
+The codes clip at about +-0.8 V differential divided by the code gain,
+since the gain makes each code narrower than 1.5625 mV at the input. The
+table below gives the input range and the input step of one code at each
+corner, from the best-fit gains of the CI run of section 4 (both seeds
+within 0.05 % of each other). 60 fF of the top-plate parasitic that sets
+the gain are wire estimates, so the drawn arrays will move these figures.
+
+| Corner | Code gain | Differential input range | Each input (VCM 0.6 V) | Input step of one code |
+|---|---|---|---|---|
+| slow_cold | 1.054 | +-0.759 V | 0.220 V to 0.980 V | 1.482 mV |
+| tt | 1.061 | +-0.754 V | 0.223 V to 0.977 V | 1.473 mV |
+| fast_hot | 1.069 to 1.070 | +-0.748 V | 0.226 V to 0.974 V | 1.461 mV |
 
 ![Transfer and distance from the best-fit line of the DC levels](dc_levels.png)
 
@@ -182,8 +194,8 @@ below gives each part in the CI run of section 4.
 | analog blocks (VDDA) | 0.467 uW |
 | interface cells (VDDD) | 0.074 uW |
 | reference charge (VRT, VCM, VRB) | 0.049 uW |
-| routed SAR control | 4.030 uW |
-| total | 4.620 uW |
+| routed SAR control | 0.596 uW |
+| total | 1.185 uW |
 <!-- end power -->
 
 The Walden figure of merit, P / (2^ENOB x fs), is given below from the
@@ -193,15 +205,18 @@ ideal quantiser about 2 dB high.
 
 | SNDR taken | SNDR | ENOB | Figure of merit |
 |---|---|---|---|
-| model_sndr at tt, lowest of 10 seeds (model) | 59.7 dB | 9.62 bit | 59 fJ a conversion step |
-| sine_tt, 32 samples (schematic, extracted comparator) | 62.6 dB | 10.11 bit | 42 fJ a conversion step |
+| model_sndr at tt, lowest of 10 seeds (model) | 59.7 dB | 9.62 bit | 15 fJ a conversion step |
+| sine_tt, 32 samples (schematic, extracted comparator) | 62.6 dB | 10.11 bit | 11 fJ a conversion step |
 
-The routed SAR control draws 87 % of the total. Its flops and clock tree
-take most of it at about one READY edge a microsecond, and the figure may
-hold about 1.2 uW from the clock pins' internal-power group without a
-condition, which OpenSTA adds on top of the six conditional groups (note
-"SAR control through the OpenROAD flow"), so it is an upper bound of the
-logic's share.
+The routed SAR control draws half of the total, 6.0 pJ a conversion as
+OpenSTA reads it. The same routed netlist, run at transistor level in
+ngspice on the same recorded edges over the same window (the kit's
+standard-cell SPICE netlists with the SPEF's wire capacitance, `make
+logic-power-spice` by hand on the commit of the CI run), draws 0.580 uW,
+5.8 pJ a conversion, 2.7 % below OpenSTA's reading (note "Routed SAR
+control power at transistor level"). The table keeps OpenSTA's figure,
+the higher one. Both exceed the plan's budget of 4 pJ a conversion at
+transistor level, which stands open in the project's pending list.
 
 ## 7 Area
 
@@ -267,4 +282,8 @@ runs at the same corner and seed (model bench, see the project's note
 estimate, and the sampled kT/C noise is computed from the capacitances,
 so the model's noise is an estimate too. The model serves the long records
 (model_sndr, model_sfdr) and is held to the transistor codes on the eight
-DC levels of every convert run (model_agreement).
+DC levels of every convert run (model_agreement). In that run the model
+bisects its own comparator offset and trim step at the code that the
+converter's trim chose, so an error in the model's offset path shows in
+the agreement: it agreed within 1 LSB on all six runs, with its gain
+within -0.051 to +0.035 % of each run's best-fit slope (section 5).

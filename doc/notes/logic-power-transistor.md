@@ -46,11 +46,45 @@ and its results go to build/gatespice/spice. The target is not part of
 
 ## 3 Results
 
-RESULTS
+The run below used the routed netlist and SPEF of the CI run's commit
+(section 4 of the README) and the recorded edges of a power bench run at tt
+on the same commit (`signoff sim signoff/cassar.toml power --corner tt`,
+then `make logic-power-spice`). The deck simulated every one of the 152
+cells and 156 nets, 526 fF of wire capacitance in all, over 51 us, and
+read its window of 21 to 51 us.
+
+| Figure | Transistor level (ngspice) | OpenSTA (power bench) |
+|---|---|---|
+| routed SAR control | 0.580 uW | 0.596 uW |
+| energy a conversion (3 conversions in the window) | 5.80 pJ | 5.96 pJ |
+| codes at DONE in the window | 430, 989, 77 | the replay's 121 checks, 0 mismatches |
+
+ngspice's own integral of the VDDD current, 14.51 pC over the window,
+agrees with the script's. No deck stopped (sim_retries 0). The run took
+1,607 s of ngspice time and about 14.6 CPU-min on a machine of 8 cores
+whose load stood between 10 and 13, beside a CI run.
+
+The plan's budget for the redrawn control is 4 pJ a conversion at
+transistor level (0.4 uW) and about 6 pJ as OpenSTA reads it. OpenSTA's
+reading meets its line, and the transistor-level figure misses its own by
+1.8 pJ, so the row stands in signoff/pending. The split at transistor level
+was not measured. OpenSTA puts 0.339 uW of its 0.596 uW (3.4 pJ a
+conversion) in the logic, buffers and wires, 0.134 uW in the four sequence
+flops and 0.099 uW in the ten latches (note "SAR control redrawn for
+energy"). By a count of C x V^2 alone, the 57 output nets, each loaded with
+the 10 fF and kit inverter of the constraints, take about 0.8 pJ of it: the
+27 switch-gate nets that rise and fall once a conversion and the DOUT bits.
 
 ## 4 Difference against OpenSTA
 
-DIFFERENCE
+The two readings differ by 2.7 %, well inside 20 %. For the first control
+the review of the fourth landing read 2.69 uW at transistor level against
+OpenSTA's 4.03 uW, a third less, because
+OpenSTA adds each flop's unconditional clock-pin group on top of its
+conditional groups, about 32 fJ a flop and clock cycle. The redrawn control
+clocks each of its six flops only a few times a conversion, so that group
+adds little, and the rest of the power is the switching of nets, which both
+readings count alike.
 
 ## 5 Too-small-timestep stops
 
@@ -65,3 +99,14 @@ switching edge and Newton is left to fail there, as met before in the
 ready detector (note "Too-small-timestep stops of the converter decks").
 chgtol=1e-15 stopped at the same point as the default, and 1e-16 carried
 the first conversion through, so the deck runs with 1e-16.
+
+## 6 Codes read from a wider output file
+
+The first run on the CI commit's netlist finished its transient and then
+stopped in the script: the reader of the wrdata files wanted exactly the
+columns that it was asked for, while outputs.txt holds every output of the
+control and the codes need only DONE and DOUT. The reader now takes a
+subset where the caller asks for one (tests/test_gatepower.py keeps the
+exact check for the other callers), and the finished run was read again
+with `--reread`, which checks that the deck in the folder is the one that
+the inputs give before it reads the results.

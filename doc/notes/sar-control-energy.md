@@ -65,4 +65,7 @@ conversions.
 OpenSTA adds each flop's and latch's clock-pin internal-power group that
 has no condition on top of the conditional groups, so these figures are an
 upper bound (note "Gate-level power: clock activity taken from the timing
-clock").
+clock"). The same netlist at transistor level on the same edges draws
+0.580 uW, 5.80 pJ a conversion (note "Routed SAR control power at
+transistor level"), within 3 % of OpenSTA's reading, and misses the plan's
+budget of 4 pJ, which stands in signoff/pending.

@@ -140,7 +140,10 @@ one without, whose energy lies close to their mean. OpenSTA adds all seven,
 so the group without a condition, 35 nW of a flop's 71 nW at the first
 control's clock rate, reads as the library's default counted on top of the
 others. On the first control that was about 1.2 uW of its 4.03 uW. It is
-kept as OpenSTA reports it, and the figure is an upper bound.
+kept as OpenSTA reports it, and the figure is an upper bound. On the
+redrawn control it adds little: the same netlist at transistor level on
+the same edges draws 0.580 uW (note "Routed SAR control power at
+transistor level").
 
 The whole bench took 203 CPU-s (3 min 23 s wall) with four other
 simulations on the machine, almost all of it the ngspice run.

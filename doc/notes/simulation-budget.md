@@ -76,25 +76,30 @@ comparator alone.
 ## 3 Budget
 
 The table below gives each bench of `signoff run` with its runs in CI and
-their CPU in the two-core CI run of the README (section 4), read from /proc
-every 2 s. The comparator is the redrawn cell of 77 MOS.
+their CPU in the eight-core CI run of the README (section 4), read from
+/proc every 2 s. That machine was loaded beyond its cores (one-minute load
+12 in the median), so each figure is higher than a quiet machine's: the
+sine bench took 20.9 CPU-min there against 17.7 in the two-core run of the
+landing before. The comparator is the redrawn cell of 77 MOS.
 
 | Bench | Runs in CI | Count a run | CPU in CI |
 |---|---|---|---|
-| convert | 3 corners x 2 seeds | a trim of 33 to 35 decisions, one deck of 8 levels, the model's front-end deck and the model | 47.0 CPU-min, 7.8 CPU-min a run |
-| sine | 4 decks at tt | 8 conversions and one start-up | 17.7 CPU-min, 33 CPU-s a conversion |
-| model | 3 corners x 10 seeds, and twice more for the fault | a front-end deck, an offset bisection of 15 decisions, a .noise run and the model | 8.6 CPU-min, 17 CPU-s a run |
-| timing | 2 decks at slow_cold | 4 conversions and one start-up | 5.8 CPU-min |
-| trim, both configurations | 20 seeds at tt | 41 to 59 decisions and a noise deck | 6.7 CPU-min, 20 CPU-s a seed |
-| power | 1 deck at tt | five periods, then the routed SAR control replayed at gate level | 2.7 CPU-min |
-| dechold | 5 seeds at fast_hot | a trip-point bisection of 8 short transients and two decisions | 1.6 CPU-min |
+| convert | 3 corners x 2 seeds | a trim of 33 to 35 decisions, one deck of 8 levels, the model's front-end deck, its own offset bisection at the chosen code and the model | 66.8 CPU-min, 11.1 CPU-min a run |
+| sine | 4 decks at tt | 8 conversions and one start-up | 20.9 CPU-min, 39 CPU-s a conversion |
+| model | 3 corners x 10 seeds, and twice more for the fault | a front-end deck, an offset bisection of 15 decisions, a .noise run and the model | 12.1 CPU-min, 24 CPU-s a run |
+| timing | 2 decks at slow_cold | 4 conversions and one start-up | 5.6 CPU-min |
+| trim, both configurations | 20 seeds at tt | 57 to 75 decisions (16 of them the second measurement of the chosen code) and a noise deck | 8.7 CPU-min, 26 CPU-s a seed |
+| power | 1 deck at tt | five periods, then the routed SAR control replayed at gate level | 2.9 CPU-min |
+| dechold | 5 seeds at fast_hot | a trip-point bisection of 8 short transients and two decisions | 1.9 CPU-min |
 | sampler | 1 deck at slow_cold, and twice more for the fault | 128 samples | 0.6 CPU-min sampled for the first |
 
-The whole job took 99.2 CPU-min and 51.1 minutes on two cores, and 19.9
-minutes on six, against the budget of 170 CPU-min and the limit of 120
-minutes. The stock flow of the SAR control adds 1.9 CPU-min to the build.
-The convert bench is about half of it. Its levers are
-the trim's decisions, of which 6 votes of the search and two bisections of
-4 steps at codes c and c+1 choose the code and 8 single decisions read the
-untrimmed offset, and the level conversions, each about 34 CPU-s at
-slow_cold.
+The whole job took 126.3 CPU-min and 31.9 minutes on the eight loaded
+cores, against the budget of 170 CPU-min and the limit of 120 minutes. The
+stock flow of the SAR control adds 0.9 CPU-min to the build. The convert
+bench is about half of it. Its levers are the trim's decisions, of which
+6 votes of the search and two bisections of 4 steps at codes c and c+1
+choose the code and 8 single decisions read the untrimmed offset, and the
+level conversions, each about 34 CPU-s at slow_cold on a quiet machine.
+The transistor-level run of the routed SAR control (`make
+logic-power-spice`, 152 cells over 51 us) took about 15 CPU-min and stays
+outside CI.
