@@ -241,9 +241,11 @@ variant's cells, so the one-minute load stood at 12.2 in the median and
 The run is within CI's 120 minutes and 1.9 minutes over the goal of 30
 minutes on eight cores, on a machine loaded beyond its cores. The commits
 after it change documents, the datasheet's tables, the transistor-level
-power script and its tests, which are not part of any bench, and
-signoff/pending, whose rows have no colon and so leave the verdict as it
-was. With four cores or more `make test` runs the two configurations side
+power script, an optional argument of the wrdata reader that the power
+bench shares (its default behaviour is unchanged, and the power bench was
+run again with it at tt on the commit after, reading the same 1.18549 uW),
+their tests, and signoff/pending, whose rows have no colon and so leave
+the verdict as it was. With four cores or more `make test` runs the two configurations side
 by side; on two it runs them in turn.
 
 The CPU of each simulation bench is given below. It was read from /proc
