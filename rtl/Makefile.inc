@@ -32,7 +32,10 @@ $(SAR_COSIM_LIB): $(SAR_COSIM_TOP) $(SAR_RTL)
 	test -f $(SAR_COSIM_DIR)/.so || { cat $(SAR_COSIM_DIR)/vlnggen.log; exit 1; }
 	mv $(SAR_COSIM_DIR)/.so $@
 
-cosim12: $(SAR12_COSIM_LIB)
+cosim12: $(SAR12_COSIM_LIB) circuit/sar12.spice
+
+circuit/sar12.spice: circuit/sar12.tcl
+	tclsh circuit/sar12.tcl $@
 
 $(SAR12_COSIM_LIB): $(SAR12_COSIM_TOP) $(SAR_RTL)
 	rm -rf $(SAR12_COSIM_DIR)
