@@ -73,7 +73,9 @@ test-rules: rules-test rules
 
 # The verdict is the last line; SIGNOFF FAIL and ERROR exit non-zero. With
 # four cores or more the configurations run side by side, each into its
-# log, which is printed once all have ended; with fewer they run in turn.
+# log, which is printed once all have ended, and each on half the cores, so
+# that the two converters' benches do not crowd the machine past its cores
+# and into their time-outs; with fewer cores they run in turn.
 test-signoff: all
 	@echo "pending rows:"; sed 's/^/  /' signoff/pending
 	@status=0; \
@@ -81,7 +83,7 @@ test-signoff: all
 	    rm -f build/signoff-*.code; \
 	    for config in $(CONFIGS); do \
 	        name=$$(basename $$config .toml); \
-	        ( signoff run $$config > build/signoff-$$name.log 2>&1; \
+	        ( signoff run -j $$(( $$(nproc) / 2 )) $$config > build/signoff-$$name.log 2>&1; \
 	          echo $$? > build/signoff-$$name.code ) & \
 	    done; \
 	    wait; \

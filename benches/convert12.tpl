@@ -12,11 +12,14 @@
 
 * eight levels evenly spaced over +-0.72 V differential, alternating
 * between the ends of the range, then up to three near-edge levels that
-* leave small residues and so time the slowest decisions
+* leave small residues and so time the slowest decisions. The inputs sit at
+* VCM until the supplies are up and reach the first level by 1 us, before
+* the first track phase ends: with -0.72 V applied from the start, Newton
+* failed in the bootstrapped sampler 15 ns into the supply ramp at fast_hot.
 .param l0=-0.72 l1=-0.514286 l2=-0.308571 l3=-0.102857
 .param l4=0.102857 l5=0.308571 l6=0.514286 l7=0.72
 .param n0=$N0 n1=$N1 n2=$N2
-vdiff diff 0 pwl(0 {l0} 11.5u {l0} 11.502u {l7} 21.5u {l7} 21.502u {l1}
+vdiff diff 0 pwl(0 0 1u {l0} 11.5u {l0} 11.502u {l7} 21.5u {l7} 21.502u {l1}
 +     31.5u {l1} 31.502u {l6} 41.5u {l6} 41.502u {l2} 51.5u {l2} 51.502u {l5}
 +     61.5u {l5} 61.502u {l3} 71.5u {l3} 71.502u {l4} 81.5u {l4} 81.502u {n0}
 +     91.5u {n0} 91.502u {n1} 101.5u {n1} 101.502u {n2})

@@ -212,14 +212,14 @@ The tree below shows where each part lives.
 
 | Folder | Contents |
 |---|---|
-| circuit/ | one block a file, the top level (cassar.spice), the array generator (cdac.tcl) and its output |
-| rtl/ | SAR control, its d_cosim wrapper, build and test rules |
+| circuit/ | one block a file, the top levels (cassar.spice, cassar12.spice), the array generators (cdac.tcl, cdac12.tcl) and the 12-bit control's netlist generator (sar12.tcl), each with its output |
+| rtl/ | SAR control of both widths, its d_cosim wrappers, build and test rules |
 | model/ | real-number model, its record harness and its parameter extraction |
 | flow/ | OpenROAD flow configuration, constraints and make rules of the SAR control |
 | benches/ | ngspice decks, trim templates, command benches and the logic testbenches |
 | scripts/ | spectrum and line-fit measurements, the crossings record and the flow report readers (Tcl), production trim, deck runner, gate-level and transistor-level power of the routed SAR control, datasheet tables and plots (Python) |
 | layout/ | comparator layout script, own LU.b and wide-metal rule measurement, layout plot |
-| signoff/ | configuration, locked limits copies, pending list |
+| signoff/ | configurations (cassar, comparator, cassar12), locked limits copies, pending list |
 | tests/ | measurement, trim, crossings-record, model, flow-report, gate-level and transistor-level power tests, d_cosim and logic tests, planted faults, cases/ written here |
 | doc/ | datasheet and its plots, design review table, design notes, layout plot |
 

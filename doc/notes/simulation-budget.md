@@ -103,3 +103,27 @@ level conversions, each about 34 CPU-s at slow_cold on a quiet machine.
 The transistor-level run of the routed SAR control (`make
 logic-power-spice`, 152 cells over 51 us) took about 15 CPU-min and stays
 outside CI.
+
+## 4 The 12-bit variant
+
+One 12-bit conversion was timed on the first schematic of the variant
+before its benches were split: the sine12 bench at tt, 4 decks of 8
+conversions run four at a time, under /usr/bin/time around `signoff sim`,
+with the 12-bit array, the 12-bit SAR control through d_cosim and the
+10-bit sampler and comparator copied as the variant's first cells. It took
+1,941 CPU-s, 60.7 CPU-s a conversion, with the machine's load at 7 to 8 on
+8 cores. With the variant's own comparator and bootstrapped sampler the
+same bench took 2,154 CPU-s, 67 CPU-s a conversion, at a load of 4 to 7.
+The plan's estimate was 45 to 50 CPU-s. The 12-bit converter holds 2,048
+array units against 512 and 29 drivers against 17, and it takes two more
+decision cycles a conversion.
+
+| Run | CPU |
+|---|---|
+| sine12 at tt, 32 conversions, first schematic | 1,941 CPU-s, 60.7 CPU-s a conversion |
+| sine12 at tt, 32 conversions, the variant's own cells | 2,154 CPU-s, 67 CPU-s a conversion |
+| convert12 at slow_cold, two seeds side by side, each a trim of 33 or 34 decisions and 11 conversions | 1,904 CPU-s, 15.9 CPU-min a run |
+| power12 at tt, one deck of five periods | 282 CPU-s |
+
+The convert12 deck adds its three near-edge levels at slow_cold only, so
+the decision margin needs no deck of its own.
