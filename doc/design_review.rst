@@ -445,10 +445,10 @@ there and where it stands.
        for energy", "SAR control: sequence re-encoded by synthesis", "SAR
        control: a clock gate enable that CLK could move" and "SAR control:
        clock trees that no load needed").
-     - power bench at tt (power, power_stretch): logic 0.596 uW by OpenSTA
-       (6.0 pJ a conversion), total 1.19 uW (CI run of the README, section 4);
-       0.580 uW (5.8 pJ) at transistor level on the same edges by `make
-       logic-power-spice`, against the plan's 4 pJ (pending:
+     - power bench at tt (power, power_stretch): logic 0.589 uW by OpenSTA
+       (5.9 pJ a conversion), total 1.18 uW (CI run of the README, section 4);
+       0.550 uW (5.5 pJ) at transistor level on the same netlist and edges
+       by `make logic-power-spice`, against the plan's 4 pJ (pending:
        logic_energy_budget); logic bench, 0
        failures; flow bench, clean at both corners with the 5 % derate;
        cosim, Icarus and reset tests of `make test`.
@@ -540,14 +540,22 @@ before the work began.
      - The plan states what the decoder improves (the step across each
        major carry, the mismatch error over a sine); the unit sets the
        code width.
-     - not built yet (pending: cassar12_cells, cassar12_dc_linearity12).
+     - rtl/cassar_sar.sv with BITS = 12: every path of D1 to D3 checked in
+       Icarus (tests/logic/cassar_sar12_tb.sv) and through d_cosim
+       (tests/cosim/segments12.sp); dc_linearity12 at three corners and two
+       seeds, 0.39 to 0.77 LSB (CI run of the README, section 4). The code
+       widths across the major carries are not measured: that histogram
+       needs the 12-bit model (pending: cassar12_model_logic_flow).
    * - P8
      - A 3.3 pF array a side misses the budget's mismatch line of 60 uV
        over a -1 dBFS sine (about 78 uV mean, 126 uV worst of 40 draws).
      - medium
      - The 12-bit array takes the 10-bit unit of 2 x 2 um, 6.47 pF a side,
        about 51 uV mean.
-     - not built yet (pending: cassar12_cells, cassar12_sine12_tt).
+     - circuit/cdac12.spice from circuit/cdac12.tcl, 1024 units of 2 x 2
+       um a side; sine12_tt 75.8 dB at tt (CI run of the README, section
+       4). The mismatch error over a sine is not measured apart from the
+       other noise.
    * - P9
      - At 45 CPU-s a conversion the 12-bit rows add about 100 CPU-min, and
        a transistor-level logic run would add more, beyond the CI budget.
@@ -556,8 +564,12 @@ before the work began.
        benches are split; the decision margin's levels go into the
        slow_cold convert12 deck; the transistor-level logic power is a make
        target outside CI.
-     - make logic-power-spice, outside CI; the 12-bit cost is not built
-       yet (pending: cassar12_configuration).
+     - one 12-bit conversion at 60.7 CPU-s on the first schematic and 67
+       CPU-s with the variant's own cells (simulation budget note); the
+       near-edge levels in the slow_cold convert12 deck (decision_margin12);
+       make logic-power-spice outside CI; the whole job with both variants
+       took 40.4 min and 263.6 CPU-min on 8 cores, over the aim of 30 min
+       (README, run time).
    * - P10
      - 4 pJ a conversion cannot be read by OpenSTA, which adds the flops'
        unconditional internal power on top of their conditional groups.
@@ -565,6 +577,6 @@ before the work began.
      - The budget is 4 pJ at transistor level and about 6 pJ by OpenSTA,
        and the storage elements take their clock from a decode of the
        sequencer, not from READY gated a gate an element.
-     - power bench at tt: 6.0 pJ a conversion by OpenSTA; 5.8 pJ at
+     - power bench at tt: 5.9 pJ a conversion by OpenSTA; 5.5 pJ at
        transistor level by `make logic-power-spice`, which misses the 4 pJ
        (pending: logic_energy_budget).

@@ -107,10 +107,12 @@ code to about 1.47 mV (section 5).
 ## 4 Performance
 
 The table below gives every row of the specification, and the project's
-own row dec_setup, from the CI run of the commit "Review table: findings
-R23 to R27 and P6 to P10 drafted, R1's cover on the model's own offset
-path" (`.ci/run` on eight cores on 2026-12-26, SIGNOFF PASS, the project's
-README section 4). The worst value is the one nearest its
+own row dec_setup, from the CI run of the commit "12-bit convert deck
+reaches its first level after the supplies; side-by-side sign-off runs on
+half the cores each; convert12 time-out 30 min; notes on the d_cosim
+vector order, the 12-bit line fit offset and the start-up stop; budget
+note on the 12-bit conversion" (`.ci/run` on eight cores on 2026-12-26,
+SIGNOFF PASS on all three configurations, the project's README section 4). The worst value is the one nearest its
 limit over the row's corners and seeds, and the margin is its distance
 from the limit. A stretch row gates nothing.
 
@@ -123,8 +125,8 @@ from the limit. A stretch row gates nothing.
 | decision_margin | at least 1 us | 4.4 us | 3.4 us | slow_cold | 1 | schematic, extracted comparator | met |
 | trimmed_offset | -0.8 to 0.8 mV | -0.546 mV | 0.254 mV | tt sample 7 | 10 | extracted comparator | met |
 | sampler_sfdr | at least 62 dB | 71.2 dB | 9.19 dB | slow_cold | 1 | schematic | met |
-| power | at most 8 uW | 1.19 uW | 6.81 uW | tt | 1 | schematic, extracted comparator, routed SAR control | met |
-| power_stretch | at most 4 uW | 1.19 uW | 2.81 uW | tt | 1 | schematic, extracted comparator, routed SAR control | stretch, met |
+| power | at most 8 uW | 1.18 uW | 6.82 uW | tt | 1 | schematic, extracted comparator, routed SAR control | met |
+| power_stretch | at most 4 uW | 1.18 uW | 2.82 uW | tt | 1 | schematic, extracted comparator, routed SAR control | stretch, met |
 | model_sndr | at least 58 dB | 59.1 dB | 1.11 dB | fast_hot sample 10 | 30 | model | met |
 | model_sfdr | at least 72 dB | 67.7 dB | -4.26 dB | fast_hot sample 2 | 30 | model | stretch, not met |
 | logic_bench | at most 0 | 0 | 0 | tt | 1 | RTL with the model | met |
@@ -194,8 +196,8 @@ below gives each part in the CI run of section 4.
 | analog blocks (VDDA) | 0.467 uW |
 | interface cells (VDDD) | 0.074 uW |
 | reference charge (VRT, VCM, VRB) | 0.049 uW |
-| routed SAR control | 0.596 uW |
-| total | 1.185 uW |
+| routed SAR control | 0.589 uW |
+| total | 1.178 uW |
 <!-- end power -->
 
 The Walden figure of merit, P / (2^ENOB x fs), is given below from the
@@ -208,15 +210,16 @@ ideal quantiser about 2 dB high.
 | model_sndr at tt, lowest of 10 seeds (model) | 59.7 dB | 9.62 bit | 15 fJ a conversion step |
 | sine_tt, 32 samples (schematic, extracted comparator) | 62.6 dB | 10.11 bit | 11 fJ a conversion step |
 
-The routed SAR control draws half of the total, 6.0 pJ a conversion as
+The routed SAR control draws half of the total, 5.9 pJ a conversion as
 OpenSTA reads it. The same routed netlist, run at transistor level in
 ngspice on the same recorded edges over the same window (the kit's
 standard-cell SPICE netlists with the SPEF's wire capacitance, `make
-logic-power-spice` by hand on the commit of the CI run), draws 0.580 uW,
-5.8 pJ a conversion, 2.7 % below OpenSTA's reading (note "Routed SAR
-control power at transistor level"). The table keeps OpenSTA's figure,
-the higher one. Both exceed the plan's budget of 4 pJ a conversion at
-transistor level, which stands open in the project's pending list.
+logic-power-spice` by hand on the netlist and power bench run of the CI
+run), draws 0.550 uW, 5.5 pJ a conversion, 6.7 % below OpenSTA's reading
+(note "Routed SAR control power at transistor level"). The table keeps
+OpenSTA's figure, the higher one. Both exceed the plan's budget of 4 pJ a
+conversion at transistor level, which stands open in the project's pending
+list.
 
 ## 7 Area
 
@@ -231,7 +234,7 @@ routing.
 | two arrays of 256 cap_cmim units | about 7,500 um2, estimate | 2 x 2 um units at a pitch of about 3.4 um (the kit's 0.6 um MIM space and 0.6 um Metal5 enclosure at group edges), 5,900 um2, with a ring of dummy units |
 | 17 drivers, two samplers and the ready detector | about 600 um2, estimate | 102 MOS at about 6 um2 each with their spacing |
 | interface cells (45 sg13g2_inv_1, 4 sg13g2_buf_1, 1 sg13g2_buf_2) | 283 um2 | cell areas of the kit's Liberty |
-| SAR control, routed | 9,216 um2 | 96 x 96 um block from the stock flow, 1,707 um2 of cells in a 3,721 um2 core that the platform's power straps set (note "SAR control through the OpenROAD flow") |
+| SAR control, routed | 9,216 um2 | 96 x 96 um block from the stock flow, 1,660 um2 of cells (148) in a 3,721 um2 core that the platform's power straps set (note "SAR control through the OpenROAD flow") |
 | sum | about 20,300 um2 (0.020 mm2), estimate | |
 
 ![Comparator layout](comparator_layout.png)
@@ -287,3 +290,40 @@ bisects its own comparator offset and trim step at the code that the
 converter's trim chose, so an error in the model's offset path shows in
 the agreement: it agreed within 1 LSB on all six runs, with its gain
 within -0.051 to +0.035 % of each run's best-fit slope (section 5).
+
+## 10 12-bit variant
+
+cassar12 is the same macro with 12 bits (1 LSB is 0.390625 mV): the pins
+of section 1 with DOUT[11:0], the operating conditions of section 3 and the
+timing of section 2 with twelve decisions. Its array holds 1024 units a
+side, whose three top weights are seven segments of 128 units moved as a
+thermometer code. Its sampler is a bootstrapped NMOS switch a side, and
+its comparator has the 10-bit trim bank's structure on integrating nodes
+about five times larger. The table below gives its rows from the CI run of
+section 4, all on the schematic.
+
+| Row | Limit | Worst value | Margin | Where (corner, seed) | Runs | Status |
+|---|---|---|---|---|---|---|
+| sine12_tt | at least 68 dB | 75.8 dB | 7.8 dB | tt | 1 | met |
+| dc_linearity12 | at most 3 LSB | 0.774 LSB | 2.23 LSB | slow_cold seed 1 | 6 | met |
+| decision_margin12 (project's own) | at least 1 us | 3.64 us | 2.64 us | slow_cold seed 1 | 2 | met |
+| dec_setup12 (project's own) | at least 2 ns | 4.16 ns | 2.16 ns | fast_hot seed 4 | 5 | met |
+| power12 (project's own, without the SAR control) | at most 8 uW | 1.34 uW | 6.66 uW | tt | 1 | met |
+
+The top-plate parasitic is a smaller share of the 12-bit array than of the
+10-bit one (the gain less one is 3.1 to 3.8 % against 5.4 to 7.0 %), so the
+codes span more of the nominal full scale. The table below gives the input
+range and the input step of one code at each corner, from the best-fit
+gains of the same run (both seeds within 0.02 % of each other).
+
+| Corner | Code gain | Differential input range | Input step of one code |
+|---|---|---|---|
+| slow_cold | 1.031 | +-0.776 V | 0.379 mV |
+| tt | 1.034 | +-0.774 V | 0.378 mV |
+| fast_hot | 1.038 | +-0.771 V | 0.376 mV |
+
+The variant's cells are not drawn, its 12-bit SAR control runs as RTL
+through d_cosim and its power above leaves out the control's share, which
+comes with its flow. Its inputs must not be driven before the supplies are
+up: that case is not characterised (the project's note "12-bit convert deck
+stopped at power-up").

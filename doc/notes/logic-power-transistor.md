@@ -46,9 +46,10 @@ and its results go to build/gatespice/spice. The target is not part of
 
 ## 3 Results
 
-The run below used the routed netlist and SPEF of the CI run's commit
-(section 4 of the README) and the recorded edges of a power bench run at tt
-on the same commit (`signoff sim signoff/cassar.toml power --corner tt`,
+The first run below used the routed netlist and SPEF of the commit
+"Review table: findings R23 to R27 and P6 to P10 drafted, R1's cover on
+the model's own offset path", the first CI run of 2026-12-26, and the
+recorded edges of a power bench run at tt on the same commit (`signoff sim signoff/cassar.toml power --corner tt`,
 then `make logic-power-spice`). The deck simulated every one of the 152
 cells and 156 nets, 526 fF of wire capacitance in all, over 51 us, and
 read its window of 21 to 51 us.
@@ -64,6 +65,20 @@ agrees with the script's. No deck stopped (sim_retries 0). The run took
 1,607 s of ngspice time and about 14.6 CPU-min on a machine of 8 cores
 whose load stood between 10 and 13, beside a CI run.
 
+The CI run of 2026-12-26 (README, section 4) synthesised the control to
+148 cells (note "SAR control through the OpenROAD flow", section 5), and
+the target was run again on its netlist, SPEF and power bench folder
+(`make logic-power-spice POWER_RUN=build/signoff/cassar/spec/power/tt` in
+the CI clone), on a machine with nothing else running.
+
+| Figure | Transistor level (ngspice) | OpenSTA (power bench) |
+|---|---|---|
+| routed SAR control, 148 cells, 519 fF of wire | 0.550 uW | 0.589 uW |
+| energy a conversion | 5.50 pJ | 5.89 pJ |
+| codes at DONE in the window | 430, 989, 77 | |
+
+That run took 684 CPU-s of ngspice (11.4 CPU-min), with no retry.
+
 The plan's budget for the redrawn control is 4 pJ a conversion at
 transistor level (0.4 uW) and about 6 pJ as OpenSTA reads it. OpenSTA's
 reading meets its line, and the transistor-level figure misses its own by
@@ -77,7 +92,8 @@ the 10 fF and kit inverter of the constraints, take about 0.8 pJ of it: the
 
 ## 4 Difference against OpenSTA
 
-The two readings differ by 2.7 %, well inside 20 %. For the first control
+The two readings differ by 2.7 % on the first netlist and 6.7 % on the
+CI run's, well inside 20 %. For the first control
 the review of the fourth landing read 2.69 uW at transistor level against
 OpenSTA's 4.03 uW, a third less, because
 OpenSTA adds each flop's unconditional clock-pin group on top of its

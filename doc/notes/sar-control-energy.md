@@ -68,4 +68,6 @@ upper bound (note "Gate-level power: clock activity taken from the timing
 clock"). The same netlist at transistor level on the same edges draws
 0.580 uW, 5.80 pJ a conversion (note "Routed SAR control power at
 transistor level"), within 3 % of OpenSTA's reading, and misses the plan's
-budget of 4 pJ, which stands in signoff/pending.
+budget of 4 pJ, which stands in signoff/pending. The netlist of the CI run
+of 2026-12-26, 148 cells from the same logic, reads 0.589 uW by OpenSTA and
+0.550 uW at transistor level.

@@ -147,3 +147,16 @@ transistor level").
 
 The whole bench took 203 CPU-s (3 min 23 s wall) with four other
 simulations on the machine, almost all of it the ngspice run.
+
+## 5 Netlist of the CI run
+
+The CI run of the README's section 4 (2026-12-26) synthesised the control
+after an edit of rtl/cassar_sar.sv that only gives the 12-bit segment
+decoder's two loop variables a value at the top of their block, so that
+Verilator builds the 12-bit d_cosim library; the 10-bit control has no
+segment decoder and its logic is the same. Yosys and ABC nevertheless
+mapped it differently: 148 cells of 1660 um2 with two fanout buffers
+instead of five, in the same 96 x 96 um block. The flow bench read setup
+slack 0 ns at both corners (the latches borrow, as above), hold slack
+0.061 and 0.021 ns, and no routing or antenna violation, and the power
+bench 0.589 uW for the logic and 1.178 uW in all.

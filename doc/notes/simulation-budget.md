@@ -77,31 +77,34 @@ comparator alone.
 
 The table below gives each bench of `signoff run` with its runs in CI and
 their CPU in the eight-core CI run of the README (section 4), read from
-/proc every 2 s. That machine was loaded beyond its cores (one-minute load
-12 in the median), so each figure is higher than a quiet machine's: the
-sine bench took 20.9 CPU-min there against 17.7 in the two-core run of the
-landing before. The comparator is the redrawn cell of 77 MOS.
+/proc every 2 s, with the machine's one-minute load at 9.6 in the median.
+The comparator is the redrawn cell of 77 MOS.
 
 | Bench | Runs in CI | Count a run | CPU in CI |
 |---|---|---|---|
-| convert | 3 corners x 2 seeds | a trim of 33 to 35 decisions, one deck of 8 levels, the model's front-end deck, its own offset bisection at the chosen code and the model | 66.8 CPU-min, 11.1 CPU-min a run |
-| sine | 4 decks at tt | 8 conversions and one start-up | 20.9 CPU-min, 39 CPU-s a conversion |
-| model | 3 corners x 10 seeds, and twice more for the fault | a front-end deck, an offset bisection of 15 decisions, a .noise run and the model | 12.1 CPU-min, 24 CPU-s a run |
-| timing | 2 decks at slow_cold | 4 conversions and one start-up | 5.6 CPU-min |
-| trim, both configurations | 20 seeds at tt | 57 to 75 decisions (16 of them the second measurement of the chosen code) and a noise deck | 8.7 CPU-min, 26 CPU-s a seed |
-| power | 1 deck at tt | five periods, then the routed SAR control replayed at gate level | 2.9 CPU-min |
-| dechold | 5 seeds at fast_hot | a trip-point bisection of 8 short transients and two decisions | 1.9 CPU-min |
-| sampler | 1 deck at slow_cold, and twice more for the fault | 128 samples | 0.6 CPU-min sampled for the first |
+| convert12 | 3 corners x 2 seeds | a trim of 32 to 34 decisions and one deck of 8 levels, 11 at slow_cold | 98.7 CPU-min, 16.5 CPU-min a run |
+| convert | 3 corners x 2 seeds | a trim of 33 to 35 decisions, one deck of 8 levels, the model's front-end deck, its own offset bisection at the chosen code and the model | 62.0 CPU-min, 10.3 CPU-min a run |
+| sine12 | 4 decks at tt | 8 conversions and one start-up | 40.2 CPU-min, 75 CPU-s a conversion |
+| sine | 4 decks at tt | 8 conversions and one start-up | 19.0 CPU-min, 36 CPU-s a conversion |
+| model | 3 corners x 10 seeds, and twice more for the fault | a front-end deck, an offset bisection of 15 decisions, a .noise run and the model | 9.1 CPU-min, 18 CPU-s a run |
+| power12 | 1 deck at tt | five periods | 5.5 CPU-min |
+| timing | 2 decks at slow_cold | 4 conversions and one start-up | 4.8 CPU-min |
+| trim, both 10-bit configurations | 20 seeds at tt | 57 to 75 decisions (16 of them the second measurement of the chosen code) and a noise deck | 7.8 CPU-min, 23 CPU-s a seed |
+| power | 1 deck at tt | five periods, then the routed SAR control replayed at gate level | 2.5 CPU-min |
+| dechold, dechold12 | 5 seeds at fast_hot each | a trip-point bisection of 8 short transients and two decisions | 1.5 and 1.3 CPU-min |
+| sampler | 1 deck at slow_cold, and twice more for the fault | 128 samples | 0.5 CPU-min sampled for the first |
 
-The whole job took 126.3 CPU-min and 31.9 minutes on the eight loaded
-cores, against the budget of 170 CPU-min and the limit of 120 minutes. The
-stock flow of the SAR control adds 0.9 CPU-min to the build. The convert
-bench is about half of it. Its levers are the trim's decisions, of which
-6 votes of the search and two bisections of 4 steps at codes c and c+1
-choose the code and 8 single decisions read the untrimmed offset, and the
-level conversions, each about 34 CPU-s at slow_cold on a quiet machine.
-The transistor-level run of the routed SAR control (`make
-logic-power-spice`, 152 cells over 51 us) took about 15 CPU-min and stays
+The whole job took 263.6 CPU-min and 40.4 minutes on eight cores, against
+the limit of 120 minutes and the aim of 30 minutes, about 220 CPU-min, set
+for both variants. The 12-bit configuration added about 140 CPU-min. The
+stock flow of the SAR control adds 0.9 CPU-min to the build. The two
+convert benches are more than half of the job. Their levers are the trim's
+decisions, of which 6 votes of the search and two bisections of 4 steps at
+codes c and c+1 choose the code and 8 single decisions read the untrimmed
+offset, and the level conversions, about 34 CPU-s each at slow_cold for 10
+bits and 60 to 75 CPU-s for 12. The transistor-level run of the routed SAR
+control (`make logic-power-spice`, about 150 cells over 51 us) took 11.4
+CPU-min on a quiet machine and 14.6 CPU-min beside a CI run, and stays
 outside CI.
 
 ## 4 The 12-bit variant
