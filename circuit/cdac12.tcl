@@ -10,9 +10,8 @@ set segment_units 128
 set groups   {6 64  5 32  4 16  3 8  2 4  1 2  0a 1  0 1}
 
 # estimated wires
-# Top plate 0.156 fF a unit, as the 10-bit array's 40 fF over 256 units, so
-# the gain that the parasitic sets stays that of the 10-bit macro. Bottom
-# plates 0.2 fF a unit.
+# Top plate 0.156 fF a unit, the 10-bit array's 40 fF over 256 units, so the
+# wire is the same share of the array. Bottom plates 0.2 fF a unit.
 set top_wire_per_unit 0.15625
 set bot_wire_per_unit 0.2
 

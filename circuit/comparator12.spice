@@ -50,7 +50,7 @@ xonp   OUTN  xb    VDDA  VDDA  sg13_lv_pmos w=0.15u l=0.13u ng=1  $ matches xopp
 * decision latch
 * NOR set-reset on the raw outputs, which are both low in reset, so DEC holds
 * through the reset without a glitch.
-xq1n   q     OUTN  VSSA  VSSA  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ flips 18 fF of drawn latch wiring within the raw pulse at ff
+xq1n   q     OUTN  VSSA  VSSA  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ flips the 18 fF wiring estimate on qb within the raw pulse at ff
 xq2n   q     qb    VSSA  VSSA  sg13_lv_nmos w=0.5u  l=0.13u ng=1  $ as xq1n
 xq1p   q1    OUTN  VDDA  VDDA  sg13_lv_pmos w=1u    l=0.13u ng=1  $ twice xq1n for the series pair
 xq2p   q     qb    q1    VDDA  sg13_lv_pmos w=1u    l=0.13u ng=1  $ as xq1p

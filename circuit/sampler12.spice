@@ -9,17 +9,17 @@
 
 * clkb kicks the gate latches, so its rising edge sets the sampling instant
 xbuf1p clkb   CLK    VDDA VDDA sg13_lv_pmos w=4u   l=0.13u ng=2  $ 120 fF of kick capacitors, 0.4 ns edge at tt
-xbuf1n clkb   CLK    VSSA VSSA sg13_lv_nmos w=2u   l=0.13u ng=1
-xbuf2p clkt   clkb   VDDA VDDA sg13_lv_pmos w=1u   l=0.13u ng=1
-xbuf2n clkt   clkb   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1
+xbuf1n clkb   CLK    VSSA VSSA sg13_lv_nmos w=2u   l=0.13u ng=1  $ half xbuf1p for equal edges
+xbuf2p clkt   clkb   VDDA VDDA sg13_lv_pmos w=1u   l=0.13u ng=1  $ drives only the delay stage
+xbuf2n clkt   clkb   VSSA VSSA sg13_lv_nmos w=0.5u l=0.13u ng=1  $ half xbuf2p
 
 * delayed clock of the discharge switches
 * The bottom plates of the bootstrap capacitors must stay on the inputs until
 * the switch gates have fallen below threshold, so this stage is slow on
 * purpose. A capacitor gives the delay rather than a longer channel, whose
 * Miller kick from clkt drove clkbd 0.1 V beyond the rails.
-xbuf3p clkbd  clkt   VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u  ng=1
-xbuf3n clkbd  clkt   VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u ng=1
+xbuf3p clkbd  clkt   VDDA VDDA sg13_lv_pmos w=0.3u l=0.5u  ng=1  $ weak into 40 fF, clkbd 0.6 to 1.4 ns after clkb
+xbuf3n clkbd  clkt   VSSA VSSA sg13_lv_nmos w=0.15u l=0.5u ng=1  $ half xbuf3p
 xcdel  clkbd  VSSA   cap_cmim w=5.1u l=5.1u                        $ 40 fF
 
 * ----------------------------------------------------------------------------
@@ -48,7 +48,7 @@ xchp   tp     gp     VDDA tp   sg13_lv_pmos w=1u   l=0.3u  ng=1  $ long channel 
 xgpp   gp     xp     tp   tp   sg13_lv_pmos w=2u   l=0.13u ng=1  $ gate within 10 % of T 2.5 ns into track
 xgnp   gp     xp     bp   bp   sg13_lv_nmos w=4u   l=0.13u ng=2  $ pulls the gate onto B at the sampling instant
 xk1p   xp     gp     bp   bp   sg13_lv_nmos w=0.15u l=1u   ng=1  $ weak keepers, which the kick overrides
-xk2p   xp     gp     tp   tp   sg13_lv_pmos w=0.15u l=1u   ng=1
+xk2p   xp     gp     tp   tp   sg13_lv_pmos w=0.15u l=1u   ng=1  $ as xk1p; 0.3/0.5 um keepers held the latch against the kick
 
 * kick from clkb flips the latch at either edge
 * The second capacitor carries X with T when B moves, which the weak keepers
@@ -59,8 +59,8 @@ xcbxp  xp     tp     cap_cmim w=3.6u l=3.6u                        $ 20 fF
 * input and discharge switches of B
 * The input switch shares the bootstrapped gate, so it opens with the main
 * switch and its resistance does not move with the input.
-xinp   bp     gp     VINP bp   sg13_lv_nmos w=1u   l=0.13u ng=1
-xdisp  bp     clkbd  VSSA VSSA sg13_lv_nmos w=1u   l=0.13u ng=1
+xinp   bp     gp     VINP bp   sg13_lv_nmos w=1u   l=0.13u ng=1  $ fast; slowed with xdisp it eased the latch but cost SFDR at fast_hot, so xcbxp does that
+xdisp  bp     clkbd  VSSA VSSA sg13_lv_nmos w=1u   l=0.13u ng=1  $ fast, a slow discharge left the switch leaking at 70 C
 
 * ----------------------------------------------------------------------------
 * N side

@@ -116,12 +116,23 @@ class Deck(unittest.TestCase):
         self.assertIn("9.950000e-08 0 1.005000e-07 1.2 3.995000e-07 1.2 4.005000e-07 0", line)
 
     def test_missing_cell(self):
+        # a cell that the kit lacks
+        with open(case("small.v")) as handle:
+            text = handle.read()
+        changed = text.replace(" sg13g2_inv_1 output2 (", " sg13g2_inv_3 output2 (")
+        self.assertNotEqual(changed, text)
         with self.assertRaisesRegex(PowerError, "sg13g2_inv_3"):
-            small_deck(netlist="small_missing_cell.v")
+            small_deck(netlist=self.written(changed, ".v"))
 
     def test_garbled_spef(self):
-        with self.assertRaisesRegex(PowerError, "small_garbled.spef:80"):
-            gatespice.read_spef(case("small_garbled.spef"))
+        # a comma in the total of net2, on line 80
+        with open(case("small.spef")) as handle:
+            text = handle.read()
+        changed = text.replace("*D_NET *8 3.0\n", "*D_NET *8 3,0\n")
+        self.assertNotEqual(changed, text)
+        path = self.written(changed, ".spef")
+        with self.assertRaisesRegex(PowerError, os.path.basename(path) + ":80"):
+            gatespice.read_spef(path)
 
     def test_net_without_parasitics(self):
         with open(case("small.spef")) as handle:
@@ -143,12 +154,15 @@ class Deck(unittest.TestCase):
         with self.assertRaisesRegex(PowerError, "pin capacitance"):
             self.deck_from_spef(text.replace('"PIN_CAP NONE"', '"PIN_CAP INCLUDED"'))
 
-    def deck_from_spef(self, text):
-        handle = tempfile.NamedTemporaryFile("w", suffix=".spef", delete=False)
+    def written(self, text, suffix):
+        handle = tempfile.NamedTemporaryFile("w", suffix=suffix, delete=False)
         handle.write(text)
         handle.close()
         self.addCleanup(os.unlink, handle.name)
-        return small_deck(spef=handle.name)
+        return handle.name
+
+    def deck_from_spef(self, text):
+        return small_deck(spef=self.written(text, ".spef"))
 
     def test_missing_spef(self):
         with self.assertRaises(PowerError):

@@ -41,7 +41,7 @@ signoff/pending with the project's other open items, which CI prints.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
-| dc_linearity | at most 3 LSB | 0.49 and 0.55 LSB at tt, 0.47 and 0.42 LSB at slow_cold, 0.47 and 0.42 LSB at fast_hot (seeds 1 and 2), at eight levels from -0.72 V to +0.72 V; codes of the outer levels 23 and 1000 to 1001 (tt), 26 and 997 (slow_cold), 19 and 1004 (fast_hot); best-fit gain 1.061, 1.054 and 1.069 to 1.070 codes per input LSB, offset -0.12 to +0.12 LSB. Three of the six level decks (slow_cold on both seeds, tt on seed 2) stopped once on a too-small timestep and passed on their retry at reltol 5e-5. Trim in the converter's own session, 33 to 35 decisions: codes 30 and 33 at every corner, residuals -0.1 to +0.3 mV, untrimmed -1.7 to +0.9 mV | schematic with the extracted comparator, CI run of section 4 |
+| dc_linearity | at most 3 LSB | 0.49 and 0.55 LSB at tt, 0.47 and 0.42 LSB at slow_cold, 0.47 and 0.42 LSB at fast_hot (seeds 1 and 2), at eight levels from -0.72 V to +0.72 V; codes of the outer levels 23 and 1000 to 1001 (tt), 26 and 997 (slow_cold), 19 and 1004 (fast_hot); best-fit gain 1.061, 1.054 and 1.069 to 1.070 codes per input LSB, offset -0.12 to +0.12 LSB. Three of the six level decks (slow_cold on both seeds, tt on seed 2) stopped once on a too-small timestep and passed on their retry at reltol 5e-5. Trim in the converter's own session, 33 to 35 decisions: codes 30 and 33 at every corner; the offsets that chose them read -0.1 to +0.3 mV, biased towards zero and not measured again in this bench (the trimmed-offset rows measure again); untrimmed -1.7 to +0.9 mV | schematic with the extracted comparator, CI run of section 4 |
 | sine_tt | at least 56 dB | SNDR 62.6 dB, SFDR 66.9 dB, 4 decks of 8 consecutive conversions, no deck retried | schematic with the extracted comparator, CI run of section 4 |
 | decision_margin | at least 1 us | 4.40 us at slow_cold, in 2 decks of full scale followed by three near-edge levels, no deck retried. The near-edge codes read 511, 511, 512, 509, 514 and 511 against the ideal 512, 511, 513, 510, 514 and 511, one below where a converter offset between -0.05 and -0.5 LSB at trim code 32 puts them | schematic with the extracted comparator, CI run of section 4 |
 | sampler_sfdr | at least 62 dB | 71.2 dB at slow_cold (SNDR 67.6 dB, Ron at most 5.45 kOhm); 33.8 dB with the planted sampler fault. The operating point now converges directly, with the clock high and a nodeset on the comparator's decision latch; with the transient fallback it read 71.8 dB | schematic, CI run of section 4 (the fault through `make check-sampler`) |
@@ -334,7 +334,7 @@ its model, logic bench and routed SAR control come later (signoff/pending).
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
 | sine12_tt | at least 68 dB | SNDR 75.8 dB, SFDR 78.9 dB at tt, 4 decks of 8 consecutive conversions, coherent, no window, no deck retried; like the 10-bit record, 32 samples read an ideal quantiser high | schematic, CI run of section 4 |
-| dc_linearity12 | at most 3 LSB | 0.46 and 0.39 LSB at tt, 0.77 and 0.46 LSB at slow_cold, 0.57 and 0.46 LSB at fast_hot (seeds 1 and 2), at eight levels from -0.72 V to +0.72 V; codes of the outer levels 141 and 3954 (tt), 147 to 148 and 3949 (slow_cold), 134 and 3960 (fast_hot); best-fit gain 1.034, 1.031 and 1.038 codes per input LSB, offset -0.84 to +0.73 LSB; no deck retried. Trim in the converter's own session, 32 to 34 decisions: codes 32 and 33, residuals -0.3 to +0.3 mV as read by the trim's bisection to 0.1 mV, untrimmed -0.1 to +0.7 mV | schematic, CI run of section 4 |
+| dc_linearity12 | at most 3 LSB | 0.46 and 0.39 LSB at tt, 0.77 and 0.46 LSB at slow_cold, 0.57 and 0.46 LSB at fast_hot (seeds 1 and 2), at eight levels from -0.72 V to +0.72 V; codes of the outer levels 141 and 3954 (tt), 147 to 148 and 3949 (slow_cold), 134 and 3960 (fast_hot); best-fit gain 1.034, 1.031 and 1.038 codes per input LSB, offset -0.84 to +0.73 LSB; no deck retried. Trim in the converter's own session, 32 to 34 decisions: codes 32 and 33; the offsets that chose them read -0.3 to +0.3 mV on the trim's bisection to 0.1 mV, biased towards zero and not measured again; untrimmed -0.1 to +0.7 mV | schematic, CI run of section 4 |
 | decision_margin12 (own row) | at least 1 us | 3.64 and 3.86 us at slow_cold (seeds 1 and 2), the least over the eight levels and three levels placed +0.05, -0.05 and +1.05 LSB from the trim's reading of the trip point, which has a resolution of 0.1 mV, so their residues at D1 are a few tenths of an LSB at most | schematic, CI run of section 4 |
 | dec_setup12 (own row) | at least 2 ns | DEC settled 4.16 to 4.26 ns before READY falls at fast_hot, 5 seeds, at +-0.5 LSB of 12 bits about each seed's trip point | schematic, CI run of section 4 |
 | power12 (own row) | at most 8 uW | 1.34 uW at tt: analog blocks 1.080 uW (VDDA, of which the comparator takes most), interface cells 0.114 uW, reference charge 0.149 uW; the 12-bit SAR control's share comes with its routed netlist (pending) | schematic, CI run of section 4 |

@@ -26,3 +26,13 @@ rtl/cassar_sar12_cosim.sv declares the vectors in vlnggen's order (dout,
 moves, gates, steer) and says why, and circuit/sar12.tcl types out the node
 list in the same order. The deck now passes all 56 checks (`make
 test-cosim`, 287 checks with the 10-bit decks).
+
+## 4 Latch warning of the segment decoder
+
+Before that, the first `make cosim12` stopped in Verilator with two LATCH
+warnings: the segment decoder's loop variables remaining and pick kept a
+value from one evaluation to the next on paths where the loop did not run,
+so Verilator inferred latches. Both now get a value at the top of the
+block. The 10-bit control has no segment decoder and its logic did not
+change, but Yosys and ABC mapped it to 148 cells instead of 152 (note "SAR
+control through the OpenROAD flow", section 5).
