@@ -50,6 +50,13 @@ harmonics 2 to 10 over their window lobes (benches/sampler12_thd.tcl). The
 10-bit transmission gate on the same load is given for reference, from the
 same decks with the cell replaced by the first commit's copy of it.
 
+The runs of this table loaded the top plates with the 12-bit comparator
+cell as it stood before it was resized, a copy of the 10-bit cell. With
+the resized cell the bench read at tt SFDR 111.9 dB, SNDR 105.8 dB, THD
+-106.8 dB, Ron 50.5 to 52.9 Ohm, a common-mode pedestal of -0.738 mV and
+373 fJ a period (`signoff sim signoff/cassar12.toml sampler12 --corner tt`
+on the final cells); slow_cold and fast_hot were not run again.
+
 | Figure | tt | slow_cold | fast_hot | Target |
 |---|---|---|---|---|
 | SFDR | 110.7 dB | 113.3 dB | 99.6 dB | 78 dB at tt, 74 dB at slow_cold |
