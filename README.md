@@ -347,7 +347,7 @@ figure and the failures met.
 |---|---|---|
 | comparator | .noise estimate 77.9 uV rms at tt, 67.6 at slow_cold and 92.3 at fast_hot (code 32); trim monotonic at the three corners, 26.0 and 25.2 mV from code 32 down and up at tt, steps at most 0.87 mV; production trim of the comparator alone over 10 seeds at tt: untrimmed -1.85 to +1.75 mV, residual -0.31 to +0.40 mV with standard errors of about 0.027 mV; decision time at 0.5 LSB of 12 bits 21.5, 29.4 and 19.8 ns and a decision cycle of 150, 267 and 97 ns at tt, slow_cold and fast_hot; 656 fJ a decision at tt | cmpnoise12, trimchar12, trim12, comparator12 (note "Comparator of the 12-bit variant") |
 | sampler | SFDR 111.9 dB at tt with the final comparator as input load, and 113.3 dB at slow_cold and 99.6 dB at fast_hot with the comparator's first copy, for the -1 dBFS 21 kHz tone on the 12-bit array, above the simulator's floor of about 2.5 uV rms; Ron 50 to 69 Ohm over 0.2 to 1.0 V; one period lost after power-up at tt and slow_cold; every terminal pair within 1.37 V | sampler12, sampler12_start (note "12-bit sampler") |
-| drivers and ready detector | the 10-bit cells serve: every move settles on the top plate to 1/4 LSB of 12 bits within 185 ns at slow_cold over 5 seeds (D1, four segments with the held ones returning to VCM), against a settle delay of 229 ns | held12, with the first copy of the 10-bit sampler (note "Held segments and groups of the 12-bit array") |
+| drivers and ready detector | the 10-bit cells serve: every move settles on the top plate to 1/4 LSB of 12 bits within 185 ns at slow_cold over 5 seeds (D1, four segments with the held ones returning to VCM), against a settle delay of 229 ns | held12, run again with the final bootstrapped sampler, 161.8 to 184.6 ns for D1 as with the first sampler copy (note "Held segments and groups of the 12-bit array") |
 | SAR control | the segment decoder on every path of D1 to D3: 56 checks in Icarus and 56 through d_cosim, with the codes of 8 conversions | tests/logic/cassar_sar12_tb.sv, tests/cosim/segments12.sp (`make test`) |
 
 One 12-bit conversion took 60.7 CPU-s at tt on the first schematic, with

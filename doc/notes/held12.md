@@ -96,6 +96,12 @@ the drift stayed at or below 0.0063 LSB.
 | 4 | 161.8 ns | 185.4 ns | 169.0 ns | 122.8 ns | 32.9 ns | 14.1 ns |
 | 5 | 162.2 ns | 186.1 ns | 165.1 ns | 110.1 ns | 35.8 ns | 13.3 ns |
 
+The runs above used the first 12-bit sampler, a copy of the 10-bit
+transmission gate. The same five seeds at slow_cold with the final
+bootstrapped sampler read D1 in 161.8 to 184.6 ns, D2 in 110.1 to 143.8 ns
+and D3 in 32.9 to 38.0 ns, the figures above (`signoff sim -j 5
+signoff/cassar12.toml held12 --corner slow_cold --samples 5`, 4.5 CPU-min).
+
 ## 4 Margin
 
 The moves start about 4 ns after READY falls in the 10-bit SAR control, and
